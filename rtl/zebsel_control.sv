@@ -1,0 +1,97 @@
+// zebsel conversion control
+
+module zebsel_control (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       c0,
+    input  logic       c1,
+    input  logic       c2,
+    input  logic       f0,
+    input  logic       f1,
+    input  logic       f2,
+    output logic       sample,
+    output logic       cstrobe,
+    output logic       fstrobe,
+    output logic       connect,
+    output logic [3:0] dout,
+    output logic       drdy
+);
+
+    logic       reset_meta;
+    logic       reset_sync_n;
+    logic       phase_a;
+    logic       phase_b;
+    logic       phase_c;
+    logic       late_b;
+    logic       late_c;
+    logic       armed;
+    logic [3:0] code;
+
+    // synchronise reset release
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta   <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta   <= 1'b1;
+            reset_sync_n <= reset_meta;
+        end
+    end
+
+    // step the one-hot sequencer
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            phase_a <= 1'b1;
+            phase_b <= 1'b0;
+            phase_c <= 1'b0;
+        end else begin
+            phase_a <= ~(phase_a | phase_b);
+            phase_b <= phase_a;
+            phase_c <= phase_b;
+        end
+    end
+
+    // Capture B and C on the falling edge. Each strobe is then the AND of two
+    // registers whose edges are half a cycle apart, so it cannot glitch.
+    always_ff @(negedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            late_b <= 1'b0;
+            late_c <= 1'b0;
+        end else begin
+            late_b <= phase_b;
+            late_c <= phase_c;
+        end
+    end
+
+    // drive phases
+    assign sample  = phase_a;
+    assign cstrobe = phase_b & late_b;
+    assign fstrobe = phase_c & late_c;
+    assign connect = phase_c;
+
+    // decode comparators
+    assign code = {c1, c1 ? c2 : c0, f1, f1 ? f2 : f0};
+
+    // Arm the output register only after a C phase that followed reset
+    // release. The load at the first A to B edge would otherwise pass on
+    // comparator states latched before the reset.
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            armed <= 1'b0;
+        else if (phase_c)
+            armed <= 1'b1;
+    end
+
+    // load output register
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            dout <= 4'd0;
+            drdy <= 1'b0;
+        end else begin
+            drdy <= phase_a & armed;
+            if (phase_a && armed)
+                dout <= code;
+        end
+    end
+
+endmodule
