@@ -1,0 +1,128 @@
+zebsel comparator polarity at the logic inputs
+
+.include $ROOT/spice/zebsel.spice
+.include $ROOT/spice/zebsel_comparator.spice
+.include $ROOT/spice/zebsel_mux4.spice
+.include $ROOT/build/logic/zebsel_control.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param tclk={12.5n/3}
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* reference and bias
+vrefp vrefp_s 0 1.0
+rrefp vrefp_s vrefp 50
+vrefn vrefn_s 0 0.2
+rrefn vrefn_s vrefn 50
+iibias avdd ibias 10u
+ribias avdd ibias 10meg
+
+* clock and reset, 100 ps edges through 50 ohm
+vclk clk_s 0 pulse(0 {dvdd} 1n 100p 100p {tclk/2-100p} {tclk})
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 10n 0 10.1n {dvdd})
+rrst rst_s rst_n 50
+
+* Step the input 100 ps after each sample phase begins: 25 mV below and above
+* taps 4, 8 and 12 (coarse) and taps 5, 6 and 7 (fine, quarter 1).
+vin vin_s 0 pwl(0.000n 0.375 30.267n 0.375 30.367n 0.375 42.767n 0.375 42.867n 0.425 55.267n 0.425
++ 55.367n 0.575 67.767n 0.575 67.867n 0.625 80.267n 0.625 80.367n 0.775 92.767n 0.775 92.867n 0.825
++ 105.267n 0.825 105.367n 0.425 117.767n 0.425 117.867n 0.475 130.267n 0.475 130.367n 0.475
++ 142.767n 0.475 142.867n 0.525 155.267n 0.525 155.367n 0.525 167.767n 0.525 167.867n 0.575)
+rin vin_s vin 50
+
+xdut vin vrefp vrefn ibias clk rst_n dout3 dout2 dout1 dout0 drdy avdd dvdd 0 zebsel
+
+* output loads
+cd3 dout3 0 10f
+cd2 dout2 0 10f
+cd1 dout1 0 10f
+cd0 dout0 0 10f
+cdr drdy 0 10f
+
+.control
+set num_threads=1
+save dvdd xdut.sample_d xdut.c0_d xdut.c1_d xdut.c2_d xdut.f0_d xdut.f1_d xdut.f2_d
+tran 20p 185n
+let half_d = v(dvdd)[0]/2
+let errors = 0
+
+* read each logic input at the end of its conversion
+* conversion 1, tap 4 -25 mV, c0
+meas tran edge1 when v(xdut.sample_d)=$&half_d rise=2
+let at1 = edge1 - 0.2e-9
+meas tran level1 find v(xdut.c0_d) at=$&at1
+let errors = errors + (level1 > half_d)
+
+* conversion 2, tap 4 +25 mV, c0
+meas tran edge2 when v(xdut.sample_d)=$&half_d rise=3
+let at2 = edge2 - 0.2e-9
+meas tran level2 find v(xdut.c0_d) at=$&at2
+let errors = errors + (level2 < half_d)
+
+* conversion 3, tap 8 -25 mV, c1
+meas tran edge3 when v(xdut.sample_d)=$&half_d rise=4
+let at3 = edge3 - 0.2e-9
+meas tran level3 find v(xdut.c1_d) at=$&at3
+let errors = errors + (level3 > half_d)
+
+* conversion 4, tap 8 +25 mV, c1
+meas tran edge4 when v(xdut.sample_d)=$&half_d rise=5
+let at4 = edge4 - 0.2e-9
+meas tran level4 find v(xdut.c1_d) at=$&at4
+let errors = errors + (level4 < half_d)
+
+* conversion 5, tap 12 -25 mV, c2
+meas tran edge5 when v(xdut.sample_d)=$&half_d rise=6
+let at5 = edge5 - 0.2e-9
+meas tran level5 find v(xdut.c2_d) at=$&at5
+let errors = errors + (level5 > half_d)
+
+* conversion 6, tap 12 +25 mV, c2
+meas tran edge6 when v(xdut.sample_d)=$&half_d rise=7
+let at6 = edge6 - 0.2e-9
+meas tran level6 find v(xdut.c2_d) at=$&at6
+let errors = errors + (level6 < half_d)
+
+* conversion 7, tap 5 -25 mV, f0
+meas tran edge7 when v(xdut.sample_d)=$&half_d rise=8
+let at7 = edge7 - 0.2e-9
+meas tran level7 find v(xdut.f0_d) at=$&at7
+let errors = errors + (level7 > half_d)
+
+* conversion 8, tap 5 +25 mV, f0
+meas tran edge8 when v(xdut.sample_d)=$&half_d rise=9
+let at8 = edge8 - 0.2e-9
+meas tran level8 find v(xdut.f0_d) at=$&at8
+let errors = errors + (level8 < half_d)
+
+* conversion 9, tap 6 -25 mV, f1
+meas tran edge9 when v(xdut.sample_d)=$&half_d rise=10
+let at9 = edge9 - 0.2e-9
+meas tran level9 find v(xdut.f1_d) at=$&at9
+let errors = errors + (level9 > half_d)
+
+* conversion 10, tap 6 +25 mV, f1
+meas tran edge10 when v(xdut.sample_d)=$&half_d rise=11
+let at10 = edge10 - 0.2e-9
+meas tran level10 find v(xdut.f1_d) at=$&at10
+let errors = errors + (level10 < half_d)
+
+* conversion 11, tap 7 -25 mV, f2
+meas tran edge11 when v(xdut.sample_d)=$&half_d rise=12
+let at11 = edge11 - 0.2e-9
+meas tran level11 find v(xdut.f2_d) at=$&at11
+let errors = errors + (level11 > half_d)
+
+* conversion 12, tap 7 +25 mV, f2
+meas tran edge12 when v(xdut.sample_d)=$&half_d rise=13
+let at12 = edge12 - 0.2e-9
+meas tran level12 find v(xdut.f2_d) at=$&at12
+let errors = errors + (level12 < half_d)
+
+echo "polarity_errors = $&errors"
+.endc
+.end

@@ -1,0 +1,94 @@
+zebsel power over 16 conversions after reset
+
+.include $ROOT/spice/zebsel.spice
+.include $ROOT/spice/zebsel_comparator.spice
+.include $ROOT/spice/zebsel_mux4.spice
+.include $ROOT/build/logic/zebsel_control.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param period=12.5n
+.param tclk={period/3}
+
+* supplies, with the bias feed apart so that each share can be read
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vbiasfeed avdd_bias 0 {vdd}
+
+* reference and bias
+vrefp vrefp_s 0 1.0
+rrefp vrefp_s vrefp 50
+vrefn vrefn_s 0 0.2
+rrefn vrefn_s vrefn 50
+iibias avdd_bias ibias 10u
+ribias avdd_bias ibias 10meg
+
+* Release rst_n 30 ps before the clock edge that starts at 13.5 ns (its
+* midpoint at 13.55 ns), inside the flops' recovery window.
+vclk clk_s 0 pulse(0 {dvdd} 1n 100p 100p {tclk/2-100p} {tclk})
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 13.47n 0 13.57n {dvdd})
+rrst rst_s rst_n 50
+
+* mid-scale sine
+vin vin_s 0 sin(0.6 0.3 4.7meg)
+rin vin_s vin 50
+
+xdut vin vrefp vrefn ibias clk rst_n dout3 dout2 dout1 dout0 drdy avdd dvdd 0 zebsel
+
+* output loads
+cd3 dout3 0 10f
+cd2 dout2 0 10f
+cd1 dout1 0 10f
+cd0 dout0 0 10f
+cdr drdy 0 10f
+
+.control
+set num_threads=1
+save avdd dvdd vin xdut.sample_d xdut.sample_a dout3 dout2 dout1 dout0 drdy
++ vavdd#branch vdvdd#branch vbiasfeed#branch vrefp#branch
+tran 20p 260n
+
+* supplies as vectors for the control block
+let vdd_v = v(avdd)[0]
+let dvdd_v = v(dvdd)[0]
+let half_d = dvdd_v/2
+let half_a = vdd_v/2
+
+* average over the 16 conversions after the first sample phase that follows reset
+meas tran tstart when v(xdut.sample_d)=$&half_d rise=1
+let tstop = tstart + 16*12.5e-9
+meas tran i_avdd avg i(vavdd) from=$&tstart to=$&tstop
+meas tran i_dvdd avg i(vdvdd) from=$&tstart to=$&tstop
+meas tran i_bias avg i(vbiasfeed) from=$&tstart to=$&tstop
+meas tran i_ref avg i(vrefp) from=$&tstart to=$&tstop
+let avdd_mw = -1e3*vdd_v*i_avdd
+let dvdd_mw = -1e3*dvdd_v*i_dvdd
+let bias_mw = -1e3*vdd_v*i_bias
+let ref_mw = -1e3*vdd_v*i_ref
+let total_mw = avdd_mw + dvdd_mw + bias_mw + ref_mw
+echo "avdd_mw = $&avdd_mw"
+echo "dvdd_mw = $&dvdd_mw"
+echo "bias_mw = $&bias_mw"
+echo "ref_mw = $&ref_mw"
+echo "total_mw = $&total_mw"
+
+* first drdy, its code and the code of the input it belongs to
+meas tran tdrdy when v(drdy)=$&half_d rise=1
+let tread = tdrdy + 2e-9
+let tsearch = tdrdy - 12.5e-9
+meas tran thold when v(xdut.sample_a)=$&half_a fall=1 td=$&tsearch
+meas tran vheld find v(vin) at=$&thold
+meas tran b3 find v(dout3) at=$&tread
+meas tran b2 find v(dout2) at=$&tread
+meas tran b1 find v(dout1) at=$&tread
+meas tran b0 find v(dout0) at=$&tread
+let code = 8*(b3 > half_d) + 4*(b2 > half_d) + 2*(b1 > half_d) + (b0 > half_d)
+let expected = floor((vheld - 0.2)/0.05)
+let first_drdy_ns = 1e9*tdrdy
+let first_code_error = abs(code - expected)
+echo "first_drdy_ns = $&first_drdy_ns"
+echo "first_code = $&code"
+echo "first_code_expected = $&expected"
+echo "first_code_error = $&first_code_error"
+.endc
+.end

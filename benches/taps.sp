@@ -1,0 +1,78 @@
+zebsel fine tap selection over every pair of quarters
+
+.include $ROOT/spice/zebsel.spice
+.include $ROOT/spice/zebsel_comparator.spice
+.include $ROOT/spice/zebsel_mux4.spice
+.include $ROOT/build/logic/zebsel_control.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param tclk={12.5n/3}
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* reference and bias
+vrefp vrefp_s 0 1.0
+rrefp vrefp_s vrefp 50
+vrefn vrefn_s 0 0.2
+rrefn vrefn_s vrefn 50
+iibias avdd ibias 10u
+ribias avdd ibias 10meg
+
+* clock and reset, 100 ps edges through 50 ohm
+vclk clk_s 0 pulse(0 {dvdd} 1n 100p 100p {tclk/2-100p} {tclk})
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 10n 0 10.1n {dvdd})
+rrst rst_s rst_n 50
+
+* Step the input 100 ps after each sample phase begins. The quarters run
+* 0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0, so every pair of previous and current
+* quarter occurs, each input 3 mV above its coarse tap.
+vin vin_s 0 pwl(0.000n 0.203 30.267n 0.203 30.367n 0.203 42.767n 0.203 42.867n 0.403
++ 55.267n 0.403 55.367n 0.203 67.767n 0.203 67.867n 0.603 80.267n 0.603 80.367n 0.203
++ 92.767n 0.203 92.867n 0.803 105.267n 0.803 105.367n 0.403 117.767n 0.403 117.867n 0.403
++ 130.267n 0.403 130.367n 0.603 142.767n 0.603 142.867n 0.403 155.267n 0.403 155.367n 0.803
++ 167.767n 0.803 167.867n 0.603 180.267n 0.603 180.367n 0.603 192.767n 0.603 192.867n 0.803
++ 205.267n 0.803 205.367n 0.803 217.767n 0.803 217.867n 0.203)
+rin vin_s vin 50
+
+xdut vin vrefp vrefn ibias clk rst_n dout3 dout2 dout1 dout0 drdy avdd dvdd 0 zebsel
+
+* output loads
+cd3 dout3 0 10f
+cd2 dout2 0 10f
+cd1 dout1 0 10f
+cd0 dout0 0 10f
+cdr drdy 0 10f
+
+* spare preamp with a static 10 mV input for the gain that refers outputs to the input
+vgp gp_s 0 0.605
+rgp gp_s gp 50
+vgn gn_s 0 0.595
+rgn gn_s gn 50
+iigain avdd gibias 10u
+rigain avdd gibias 10meg
+xgbias gibias gvbp avdd 0 zebsel_bias
+xgain gp gn gop gon 0 avdd gvbp avdd 0 zebsel_preamp
+xgload gop gon 0 avdd gsp gsn avdd 0 zebsel_strongarm
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vin xdut.vh xdut.sample_a xdut.cstrobe_a xdut.fstrobe_a xdut.connect_a
++ xdut.fin1 xdut.fin2 xdut.fin3
++ PREAMP_SAVES
++ gop gon dout3 dout2 dout1 dout0 drdy
++ xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8
++ xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
+tran 10p 250n
+wrdata taps.dat v(vin) v(xdut.vh) v(xdut.sample_a) v(xdut.cstrobe_a) v(xdut.fstrobe_a)
++ v(xdut.connect_a) v(xdut.fin1) v(xdut.fin2) v(xdut.fin3)
++ PREAMP_DIFFS
++ v(gop)-v(gon) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
++ v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8)
++ v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
+.endc
+.end

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan of zebsel was reviewed before any circuit was drawn. Each finding below
+was shown by a worked case, and the plan carries its fix. The last column says
+which test or run covers the finding now, and what is still to come. Runs named
+here are listed in the results table of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At ss_hot a quarter jump moves a fine tap input by 0.6 V through about
+       5.5 kohm into about 200 fF, and the preamp output pole leaves a quarter
+       of the step at the latch, so codes after a quarter change read 4s+1.
+     - high
+     - Fine tap inputs preset to vin while sampling and connected at the start
+       of cycle C, 500 ohm ladder segments, gates of at most 150 ohm, preamp
+       outputs equalized until their window opens.
+     - taps bench (tap_error_mv, decision_error_mv) at every corner. The
+       extracted core is still to come.
+   * - 2
+     - Without the preset, switching the fine taps after hold kicks vh by 24 to
+       47 mV, only in conversions whose quarter changed.
+     - high
+     - The preset and connect scheme of finding 1, so the kick depends on vh
+       alone.
+     - taps bench prints vh_change_mv for every pair of previous and current
+       quarter and their spread. The transistor sine near 40 MHz against the
+       model comes with the model.
+   * - 3
+     - rsil spans 2.2:1 over the corners while the tail current is fixed, so
+       no common-mode window of 0.3 to 0.5 V holds, and a gain of 6 costs an
+       output pole of up to 2.1 ns.
+     - high
+     - Common mode stated as a 2.2:1 spread, a PMOS-input StrongARM for all of
+       it, gain of at least 4 with equalized outputs.
+     - preamp bench (gain, common mode, input capacitance, time constant) at
+       every corner, run by hand. ramp at tt.
+   * - 4
+     - A 2 pF hold capacitor with six comparator inputs misses the track row.
+     - high
+     - Hold capacitor of about 1 pF, on-resistance budget of 330 ohm,
+       half-size dummies.
+     - track bench, six real comparators, at every corner.
+   * - 5
+     - An inverting down-shifter hands the logic ~c and ~f, and only codes 0,
+       3, 12 and 15 appear.
+     - high
+     - c and f true-high everywhere, down-shifters fed from qb.
+     - conversion_tt (all 16 codes). The per-comparator polarity bench is
+       still to come.
+   * - 6
+     - rst_n released inside the recovery window can leave the one-hot
+       sequencer with two tokens or none.
+     - high
+     - Two-flop reset synchroniser and a self-correcting next state.
+     - power bench releases rst_n 30 ps before a clock edge at tt. The Icarus
+       reset test of the eight states and the ss_hot and ff_cold releases are
+       still to come.
+   * - 7
+     - The first drdy after reset carries a code that no strobe set.
+     - medium
+     - dout held at 0 and drdy masked until the first whole conversion.
+     - power bench prints the time and code of the first drdy against the
+       input it belongs to. The Icarus reset test is still to come.
+   * - 8
+     - At 3.6 V full-rail gates exceed the 3.3 V rating of hv devices.
+     - medium
+     - Minimum hv lengths (0.6 um NMOS, 0.5 um PMOS) on every device with a
+       full-rail VGS or VDS, and a datasheet statement.
+     - Lengths are set in the cells. The script that lists each device's worst
+       VGS and VDS at ff_cold is still to come.
+   * - 9
+     - Ramps at four corners, the model's ramps and the mismatch runs overrun
+       the 30-minute CI aim.
+     - medium
+     - A run-time budget per bench, faults aimed at short benches, minutes set
+       on long benches.
+     - CI prints the wall time of each signoff run. The time of the first tt
+       ramp is recorded in the run-time note.
+   * - 10
+     - The drawn core of three separate leaf cells carries no tap, vh or
+       preamplifier-to-latch routing, and the estimated loads are dropped once
+       drawn, so the extracted rows would pass on a circuit lighter than the
+       schematic.
+     - high
+     - One core cell holding the ladder, six preamplifiers, six latches and
+       their routing is drawn, checked and extracted. A net loses its
+       estimated load only when its own wire is in the extraction.
+     - Not built yet. Listed as open with the drawn core.
+   * - 11
+     - The corners move AVDD and DVDD together, so the up-shifter is never run
+       with slow devices at -40 C, AVDD 3.6 V and DVDD 1.08 V, where its NMOS
+       pull-downs have the least drive against the strongest PMOS pair.
+     - high
+     - The up-shifter is sized at that crossing, and the case is kept as a
+       row of the project's own configuration.
+     - shifter bench at ss_cold with vdd 3.6 V.

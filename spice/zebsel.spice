@@ -1,0 +1,109 @@
+* zebsel converter
+
+.subckt zebsel vin vrefp vrefn ibias clk rst_n dout3 dout2 dout1 dout0 drdy avdd dvdd vss
+
+* reference ladder and bias
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss zebsel_ladder
+xbias ibias vbp avdd vss zebsel_bias
+
+* track and hold
+xtrack vin vh sample_a sample_ab avdd vss zebsel_track
+
+* coarse comparators on taps 4, 8 and 12, equalized while sampling
+xcoarse0 vh t4 cstrobe_a cstrobe_ab sample_a sample_ab vbp c0 c0b avdd vss zebsel_comparator
+xcoarse1 vh t8 cstrobe_a cstrobe_ab sample_a sample_ab vbp c1 c1b avdd vss zebsel_comparator
+xcoarse2 vh t12 cstrobe_a cstrobe_ab sample_a sample_ab vbp c2 c2b avdd vss zebsel_comparator
+
+* fine tap selection, preset to vin while sampling
+xmux1 t1 t5 t9 t13 c0 c0b c1 c1b c2 c2b connect_a connect_ab sample_a sample_ab vin fin1 avdd vss zebsel_mux4
+xmux2 t2 t6 t10 t14 c0 c0b c1 c1b c2 c2b connect_a connect_ab sample_a sample_ab vin fin2 avdd vss zebsel_mux4
+xmux3 t3 t7 t11 t15 c0 c0b c1 c1b c2 c2b connect_a connect_ab sample_a sample_ab vin fin3 avdd vss zebsel_mux4
+
+* fine comparators, equalized until connect rises
+xfine1 vh fin1 fstrobe_a fstrobe_ab connect_ab connect_a vbp f0 f0b avdd vss zebsel_comparator
+xfine2 vh fin2 fstrobe_a fstrobe_ab connect_ab connect_a vbp f1 f1b avdd vss zebsel_comparator
+xfine3 vh fin3 fstrobe_a fstrobe_ab connect_ab connect_a vbp f2 f2b avdd vss zebsel_comparator
+
+* phase up-shifters
+xinv_sample sample_db sample_d dvdd vss sg13g2_inv_1
+xinv_cstrobe cstrobe_db cstrobe_d dvdd vss sg13g2_inv_1
+xinv_fstrobe fstrobe_db fstrobe_d dvdd vss sg13g2_inv_1
+xinv_connect connect_db connect_d dvdd vss sg13g2_inv_1
+xup_sample sample_d sample_db sample_a sample_ab avdd vss zebsel_upshift
+xup_cstrobe cstrobe_d cstrobe_db cstrobe_a cstrobe_ab avdd vss zebsel_upshift
+xup_fstrobe fstrobe_d fstrobe_db fstrobe_a fstrobe_ab avdd vss zebsel_upshift
+xup_connect connect_d connect_db connect_a connect_ab avdd vss zebsel_upshift
+
+* decision down-shifters
+* Each takes qb, so the inverting stage hands the logic true-high c and f.
+xdown_c0 c0b c0_s dvdd vss zebsel_downshift
+xdown_c1 c1b c1_s dvdd vss zebsel_downshift
+xdown_c2 c2b c2_s dvdd vss zebsel_downshift
+xdown_f0 f0b f0_s dvdd vss zebsel_downshift
+xdown_f1 f1b f1_s dvdd vss zebsel_downshift
+xdown_f2 f2b f2_s dvdd vss zebsel_downshift
+xbuf_c0 c0_d c0_s dvdd vss sg13g2_buf_1
+xbuf_c1 c1_d c1_s dvdd vss sg13g2_buf_1
+xbuf_c2 c2_d c2_s dvdd vss sg13g2_buf_1
+xbuf_f0 f0_d f0_s dvdd vss sg13g2_buf_1
+xbuf_f1 f1_d f1_s dvdd vss sg13g2_buf_1
+xbuf_f2 f2_d f2_s dvdd vss sg13g2_buf_1
+
+* control logic
+xcontrol clk rst_n c0_d c1_d c2_d f0_d f1_d f2_d sample_d cstrobe_d fstrobe_d connect_d
++ dout3 dout2 dout1 dout0 drdy dvdd vss zebsel_control
+
+* wire loads, 300 um: held input and phases
+xw_vh vh vss cparasitic c=60f
+xw_sa sample_a vss cparasitic c=60f
+xw_sab sample_ab vss cparasitic c=60f
+xw_ca cstrobe_a vss cparasitic c=60f
+xw_cab cstrobe_ab vss cparasitic c=60f
+xw_fa fstrobe_a vss cparasitic c=60f
+xw_fab fstrobe_ab vss cparasitic c=60f
+xw_na connect_a vss cparasitic c=60f
+xw_nab connect_ab vss cparasitic c=60f
+
+* wire loads, 150 um: taps and selects
+xw_t1 t1 vss cparasitic c=30f
+xw_t2 t2 vss cparasitic c=30f
+xw_t3 t3 vss cparasitic c=30f
+xw_t4 t4 vss cparasitic c=30f
+xw_t5 t5 vss cparasitic c=30f
+xw_t6 t6 vss cparasitic c=30f
+xw_t7 t7 vss cparasitic c=30f
+xw_t8 t8 vss cparasitic c=30f
+xw_t9 t9 vss cparasitic c=30f
+xw_t10 t10 vss cparasitic c=30f
+xw_t11 t11 vss cparasitic c=30f
+xw_t12 t12 vss cparasitic c=30f
+xw_t13 t13 vss cparasitic c=30f
+xw_t14 t14 vss cparasitic c=30f
+xw_t15 t15 vss cparasitic c=30f
+xw_c0 c0 vss cparasitic c=30f
+xw_c0b c0b vss cparasitic c=30f
+xw_c1 c1 vss cparasitic c=30f
+xw_c1b c1b vss cparasitic c=30f
+xw_c2 c2 vss cparasitic c=30f
+xw_c2b c2b vss cparasitic c=30f
+
+* wire loads, 50 um: other nets between blocks
+xw_vin vin vss cparasitic c=10f
+xw_vbp vbp vss cparasitic c=10f
+xw_fin1 fin1 vss cparasitic c=10f
+xw_fin2 fin2 vss cparasitic c=10f
+xw_fin3 fin3 vss cparasitic c=10f
+xw_f0b f0b vss cparasitic c=10f
+xw_f1b f1b vss cparasitic c=10f
+xw_f2b f2b vss cparasitic c=10f
+xw_c0d c0_d vss cparasitic c=10f
+xw_c1d c1_d vss cparasitic c=10f
+xw_c2d c2_d vss cparasitic c=10f
+xw_f0d f0_d vss cparasitic c=10f
+xw_f1d f1_d vss cparasitic c=10f
+xw_f2d f2_d vss cparasitic c=10f
+xw_sd sample_d vss cparasitic c=10f
+xw_cd cstrobe_d vss cparasitic c=10f
+xw_fd fstrobe_d vss cparasitic c=10f
+xw_nd connect_d vss cparasitic c=10f
+.ends zebsel
