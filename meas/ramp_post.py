@@ -12,49 +12,22 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas.linearity import linearity  # noqa: E402
-from meas.waveform import WaveformError, crossings, high_pulses, read_table, value_at  # noqa: E402
+from meas.waveform import (  # noqa: E402
+    WaveformError,
+    crossings,
+    figure_line,
+    pair_codes,
+    read_codes,
+    read_table,
+    supply,
+    value_at,
+)
 
 COLUMNS = ("time", "vin", "sample", "dout3", "dout2", "dout1", "dout0", "drdy")
-DRDY_TO_HOLD = 0.75
 
 
 class RampError(Exception):
     pass
-
-
-def supply(name):
-    text = os.environ.get(name)
-    if text is None or not text.strip():
-        raise RampError(f"environment variable {name} is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise RampError(f"environment variable {name} is not a number: {text!r}") from None
-    if not value > 0:
-        raise RampError(f"environment variable {name} must be a positive supply, not {text!r}")
-    return value
-
-
-def pair_codes(holds, drdy_rises, period):
-    """Hold index of each code, or -1 where no hold lies within half a period of the expected one.
-
-    The register loads 4 Tc after a conversion starts and the hold falls about Tc plus the shifter
-    delay after it, so drdy trails its hold by 3 Tc (one period) minus that delay. Aiming at
-    drdy minus 0.75 period leaves the true hold 0.25 period minus the delay away, which stays
-    well inside half a period for any delay from 0.1 to 0.9 ns."""
-    holds = np.asarray(holds, dtype=float)
-    owners = np.full(len(drdy_rises), -1)
-    if holds.size == 0:
-        return owners
-    for index, rise in enumerate(drdy_rises):
-        target = rise - DRDY_TO_HOLD * period
-        nearest = int(np.argmin(np.abs(holds - target)))
-        if abs(holds[nearest] - target) < 0.5 * period:
-            owners[index] = nearest
-    taken = owners[owners >= 0]
-    if np.unique(taken).size != taken.size:
-        raise RampError("two drdy pulses belong to one hold instant")
-    return owners
 
 
 def extract(path, period, avdd, dvdd):
@@ -70,13 +43,7 @@ def extract(path, period, avdd, dvdd):
     held = value_at(time, vin, holds)
 
     # read codes in the middle of drdy pulses
-    pulses = high_pulses(time, drdy, 0.5 * dvdd)
-    if not pulses:
-        raise RampError(f"drdy has no complete high pulse through {0.5 * dvdd:g} V (half of SIGNOFF_DVDD)")
-    middles = np.array([0.5 * (rise + fall) for rise, fall in pulses])
-    levels = np.column_stack([value_at(time, bits[:, column], middles) for column in range(4)])
-    weights = np.array([8, 4, 2, 1])
-    codes = (levels > 0.5 * dvdd).astype(int) @ weights
+    pulses, codes = read_codes(time, bits, drdy, dvdd)
 
     # pair each code with its hold
     owners = pair_codes(holds, [rise for rise, _ in pulses], period)
@@ -90,15 +57,6 @@ def extract(path, period, avdd, dvdd):
         "pulses": len(pulses),
         "unpaired": int(np.count_nonzero(~paired)),
     }
-
-
-def figure_line(name, value):
-    if isinstance(value, int):
-        return f"{name} = {value}"
-
-    # Round before printing so that a residue of 1e-16 reads as 0 and never as a number
-    # without its unit's prefix, and add 0.0 to turn -0.0 into 0.0.
-    return f"{name} = {round(value, 4) + 0.0:.4f}"
 
 
 def end_reasons(result):

@@ -1,8 +1,11 @@
 """zebsel waveform reading and edges"""
 
 import math
+import os
 
 import numpy as np
+
+DRDY_TO_HOLD = 0.75
 
 
 class WaveformError(ValueError):
@@ -102,3 +105,60 @@ def high_pulses(time, signal, level):
         if later.size:
             pulses.append((float(rise), float(later[0])))
     return pulses
+
+
+def supply(name):
+    """Positive supply voltage from an environment variable such as SIGNOFF_VDD."""
+    text = os.environ.get(name)
+    if text is None or not text.strip():
+        raise WaveformError(f"environment variable {name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise WaveformError(f"environment variable {name} is not a number: {text!r}") from None
+    if not value > 0:
+        raise WaveformError(f"environment variable {name} must be a positive supply, not {text!r}")
+    return value
+
+
+def read_codes(time, bits, drdy, dvdd):
+    """Complete drdy pulses and the code on dout3..dout0 (columns of bits) in the middle of each."""
+    pulses = high_pulses(time, drdy, 0.5 * dvdd)
+    if not pulses:
+        raise WaveformError(f"drdy has no complete high pulse through {0.5 * dvdd:g} V (half of SIGNOFF_DVDD)")
+    middles = np.array([0.5 * (rise + fall) for rise, fall in pulses])
+    bits = np.asarray(bits, dtype=float)
+    levels = np.column_stack([value_at(time, bits[:, column], middles) for column in range(4)])
+    codes = (levels > 0.5 * dvdd).astype(int) @ np.array([8, 4, 2, 1])
+    return pulses, codes
+
+
+def pair_codes(holds, drdy_rises, period):
+    """Hold index of each code, or -1 where no hold lies within half a period of the expected one.
+
+    The register loads 4 Tc after a conversion starts and the hold falls about Tc plus the shifter
+    delay after it, so drdy trails its hold by 3 Tc (one period) minus that delay. Aiming at
+    drdy minus 0.75 period leaves the true hold 0.25 period minus the delay away, which stays
+    well inside half a period for any delay from 0.1 to 0.9 ns."""
+    holds = np.asarray(holds, dtype=float)
+    owners = np.full(len(drdy_rises), -1)
+    if holds.size == 0:
+        return owners
+    for index, rise in enumerate(drdy_rises):
+        target = rise - DRDY_TO_HOLD * period
+        nearest = int(np.argmin(np.abs(holds - target)))
+        if abs(holds[nearest] - target) < 0.5 * period:
+            owners[index] = nearest
+    taken = owners[owners >= 0]
+    if np.unique(taken).size != taken.size:
+        raise WaveformError("two drdy pulses belong to one hold instant")
+    return owners
+
+
+def figure_line(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {value}"
+
+    # Round before printing so that a residue of 1e-16 reads as 0 and never as a number
+    # without its unit's prefix, and add 0.0 to turn -0.0 into 0.0.
+    return f"{name} = {round(value, 4) + 0.0:.4f}"
