@@ -63,14 +63,16 @@ set wr_singlescale
 set wr_vecnames
 save vin xdut.vh xdut.sample_a xdut.cstrobe_a xdut.fstrobe_a xdut.connect_a
 + xdut.fin1 xdut.fin2 xdut.fin3
-+ PREAMP_SAVES
++ xdut.xfine1.pre_p xdut.xfine1.pre_n xdut.xfine2.pre_p xdut.xfine2.pre_n xdut.xfine3.pre_p xdut.xfine3.pre_n
++ xdut.xcoarse0.pre_p xdut.xcoarse0.pre_n xdut.xcoarse1.pre_p xdut.xcoarse1.pre_n xdut.xcoarse2.pre_p xdut.xcoarse2.pre_n
 + gop gon dout3 dout2 dout1 dout0 drdy
 + xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8
 + xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
-tran 10p 250n
+tran 50p 250n
 wrdata taps.dat v(vin) v(xdut.vh) v(xdut.sample_a) v(xdut.cstrobe_a) v(xdut.fstrobe_a)
 + v(xdut.connect_a) v(xdut.fin1) v(xdut.fin2) v(xdut.fin3)
-+ PREAMP_DIFFS
++ v(xdut.xfine1.pre_p)-v(xdut.xfine1.pre_n) v(xdut.xfine2.pre_p)-v(xdut.xfine2.pre_n) v(xdut.xfine3.pre_p)-v(xdut.xfine3.pre_n)
++ v(xdut.xcoarse0.pre_p)-v(xdut.xcoarse0.pre_n) v(xdut.xcoarse1.pre_p)-v(xdut.xcoarse1.pre_n) v(xdut.xcoarse2.pre_p)-v(xdut.xcoarse2.pre_n)
 + v(gop)-v(gon) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
 + v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8)
 + v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)

@@ -25,10 +25,10 @@ xfine2 vh fin2 fstrobe_a fstrobe_ab connect_ab connect_a vbp f1 f1b avdd vss zeb
 xfine3 vh fin3 fstrobe_a fstrobe_ab connect_ab connect_a vbp f2 f2b avdd vss zebsel_comparator
 
 * phase up-shifters
-xinv_sample sample_db sample_d dvdd vss sg13g2_inv_1
-xinv_cstrobe cstrobe_db cstrobe_d dvdd vss sg13g2_inv_1
-xinv_fstrobe fstrobe_db fstrobe_d dvdd vss sg13g2_inv_1
-xinv_connect connect_db connect_d dvdd vss sg13g2_inv_1
+xinv_sample sample_db sample_d dvdd vss sg13g2_inv_16
+xinv_cstrobe cstrobe_db cstrobe_d dvdd vss sg13g2_inv_16
+xinv_fstrobe fstrobe_db fstrobe_d dvdd vss sg13g2_inv_16
+xinv_connect connect_db connect_d dvdd vss sg13g2_inv_16
 xup_sample sample_d sample_db sample_a sample_ab avdd vss zebsel_upshift
 xup_cstrobe cstrobe_d cstrobe_db cstrobe_a cstrobe_ab avdd vss zebsel_upshift
 xup_fstrobe fstrobe_d fstrobe_db fstrobe_a fstrobe_ab avdd vss zebsel_upshift

@@ -1,0 +1,350 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {zebsel StrongARM latch} -400 -500 0 0 0.5 0.5 {}
+C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=inp sim_pinnumber=1}
+C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=inn sim_pinnumber=2}
+C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=strobe sim_pinnumber=3}
+C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=strobeb sim_pinnumber=4}
+C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=outp sim_pinnumber=5}
+C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=outn sim_pinnumber=6}
+C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=avdd sim_pinnumber=7}
+C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=avss sim_pinnumber=8}
+T {strobe is not used inside the cell.
+The tail and the reset devices both take strobeb.} -400 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MP0
+l=0.5u
+w=12u
+ng=2
+m=1
+as=3.48e-12
+ad=3.48e-12
+ps=2.458e-05
+pd=2.458e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l1 lab=tail}
+C {devices/lab_pin.sym} 380 -300 2 0 {name=l2 lab=strobeb}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l3 lab=avdd}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l4 lab=avdd}
+T {clocked tail, full-rail
+gate, sized for a decision
+within the strobe at ss_hot} 470 -325 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MP1
+l=1u
+w=12u
+ng=1
+m=1
+as=3.48e-12
+ad=3.48e-12
+ps=2.458e-05
+pd=2.458e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -70 0 0 {name=l5 lab=dp}
+C {devices/lab_pin.sym} 180 -100 2 0 {name=l6 lab=inp}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l8 lab=avdd}
+T {long channel, because width
+and length mismatch dominate
+at this overdrive} 270 -125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MP2
+l=1u
+w=12u
+ng=1
+m=1
+as=3.48e-12
+ad=3.48e-12
+ps=2.458e-05
+pd=2.458e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l9 lab=dn}
+C {devices/lab_pin.sym} 580 -100 2 0 {name=l10 lab=inn}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 620 -100 0 0 {name=l12 lab=avdd}
+T {matched to MP1} 670 -125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MP3
+l=0.5u
+w=8u
+ng=1
+m=1
+as=2.32e-12
+ad=2.32e-12
+ps=1.658e-05
+pd=1.658e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 130 0 0 {name=l13 lab=latn}
+C {devices/lab_pin.sym} 180 100 2 0 {name=l14 lab=latp}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l15 lab=dp}
+C {devices/lab_pin.sym} 220 100 0 0 {name=l16 lab=avdd}
+T {cross-coupled PMOS,
+regeneration speed} 270 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=MP4
+l=0.5u
+w=8u
+ng=1
+m=1
+as=2.32e-12
+ad=2.32e-12
+ps=1.658e-05
+pd=1.658e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l17 lab=latp}
+C {devices/lab_pin.sym} 580 100 2 0 {name=l18 lab=latn}
+C {devices/lab_pin.sym} 620 70 0 0 {name=l19 lab=dn}
+C {devices/lab_pin.sym} 620 100 0 0 {name=l20 lab=avdd}
+T {matched to MP3} 670 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN1
+l=0.6u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 270 0 0 {name=l21 lab=latn}
+C {devices/lab_pin.sym} 180 300 2 0 {name=l22 lab=latp}
+C {devices/lab_pin.sym} 220 330 0 0 {name=l23 lab=avss}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l24 lab=avss}
+T {cross-coupled NMOS, full-
+rail drain} 270 275 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MN2
+l=0.6u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l25 lab=latp}
+C {devices/lab_pin.sym} 580 300 2 0 {name=l26 lab=latn}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l27 lab=avss}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l28 lab=avss}
+T {matched to MN1} 670 275 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=MN3
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1120 -130 0 0 {name=l29 lab=dp}
+C {devices/lab_pin.sym} 1080 -100 2 0 {name=l30 lab=strobeb}
+C {devices/lab_pin.sym} 1120 -70 0 0 {name=l31 lab=avss}
+C {devices/lab_pin.sym} 1120 -100 0 0 {name=l32 lab=avss}
+T {reset low, minimum load} 1170 -125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=MN4
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1420 -130 0 0 {name=l33 lab=dn}
+C {devices/lab_pin.sym} 1380 -100 2 0 {name=l34 lab=strobeb}
+C {devices/lab_pin.sym} 1420 -70 0 0 {name=l35 lab=avss}
+C {devices/lab_pin.sym} 1420 -100 0 0 {name=l36 lab=avss}
+T {reset low, minimum load} 1470 -125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -100 0 0 {name=MN5
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1720 -130 0 0 {name=l37 lab=latp}
+C {devices/lab_pin.sym} 1680 -100 2 0 {name=l38 lab=strobeb}
+C {devices/lab_pin.sym} 1720 -70 0 0 {name=l39 lab=avss}
+C {devices/lab_pin.sym} 1720 -100 0 0 {name=l40 lab=avss}
+T {reset low, minimum load} 1770 -125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -100 0 0 {name=MN6
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2020 -130 0 0 {name=l41 lab=latn}
+C {devices/lab_pin.sym} 1980 -100 2 0 {name=l42 lab=strobeb}
+C {devices/lab_pin.sym} 2020 -70 0 0 {name=l43 lab=avss}
+C {devices/lab_pin.sym} 2020 -100 0 0 {name=l44 lab=avss}
+T {reset low, minimum load} 2070 -125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=MP5
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1120 330 0 0 {name=l45 lab=bufp}
+C {devices/lab_pin.sym} 1080 300 2 0 {name=l46 lab=latp}
+C {devices/lab_pin.sym} 1120 270 0 0 {name=l47 lab=avdd}
+C {devices/lab_pin.sym} 1120 300 0 0 {name=l48 lab=avdd}
+T {gives both latch nodes the
+same load whatever the SR
+latch holds} 1170 275 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MN7
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1120 470 0 0 {name=l49 lab=bufp}
+C {devices/lab_pin.sym} 1080 500 2 0 {name=l50 lab=latp}
+C {devices/lab_pin.sym} 1120 530 0 0 {name=l51 lab=avss}
+C {devices/lab_pin.sym} 1120 500 0 0 {name=l52 lab=avss}
+T {minimum load on the latch
+node} 1170 475 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MP6
+l=0.5u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1420 330 0 0 {name=l53 lab=outp}
+C {devices/lab_pin.sym} 1380 300 2 0 {name=l54 lab=bufp}
+C {devices/lab_pin.sym} 1420 270 0 0 {name=l55 lab=avdd}
+C {devices/lab_pin.sym} 1420 300 0 0 {name=l56 lab=avdd}
+T {drives the wire and the SR
+latch} 1470 275 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=MN8
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=l57 lab=outp}
+C {devices/lab_pin.sym} 1380 500 2 0 {name=l58 lab=bufp}
+C {devices/lab_pin.sym} 1420 530 0 0 {name=l59 lab=avss}
+C {devices/lab_pin.sym} 1420 500 0 0 {name=l60 lab=avss}
+T {holds outp low in reset} 1470 475 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 300 0 0 {name=MP7
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1720 330 0 0 {name=l61 lab=bufn}
+C {devices/lab_pin.sym} 1680 300 2 0 {name=l62 lab=latn}
+C {devices/lab_pin.sym} 1720 270 0 0 {name=l63 lab=avdd}
+C {devices/lab_pin.sym} 1720 300 0 0 {name=l64 lab=avdd}
+T {matched to MP5} 1770 275 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 500 0 0 {name=MN9
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1720 470 0 0 {name=l65 lab=bufn}
+C {devices/lab_pin.sym} 1680 500 2 0 {name=l66 lab=latn}
+C {devices/lab_pin.sym} 1720 530 0 0 {name=l67 lab=avss}
+C {devices/lab_pin.sym} 1720 500 0 0 {name=l68 lab=avss}
+T {matched to MN7} 1770 475 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MP8
+l=0.5u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2020 330 0 0 {name=l69 lab=outn}
+C {devices/lab_pin.sym} 1980 300 2 0 {name=l70 lab=bufn}
+C {devices/lab_pin.sym} 2020 270 0 0 {name=l71 lab=avdd}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=l72 lab=avdd}
+T {matched to MP6} 2070 275 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=MN10
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2020 470 0 0 {name=l73 lab=outn}
+C {devices/lab_pin.sym} 1980 500 2 0 {name=l74 lab=bufn}
+C {devices/lab_pin.sym} 2020 530 0 0 {name=l75 lab=avss}
+C {devices/lab_pin.sym} 2020 500 0 0 {name=l76 lab=avss}
+T {matched to MN8} 2070 475 0 0 0.25 0.25 {}
