@@ -44,9 +44,9 @@ cdr drdy 0 10f
 
 .control
 set num_threads=1
-save avdd dvdd vin xdut.sample_d xdut.sample_a dout3 dout2 dout1 dout0 drdy
+save avdd dvdd vin_s xdut.sample_d xdut.sample_a dout3 dout2 dout1 dout0 drdy
 + vavdd#branch vdvdd#branch vbiasfeed#branch vrefp#branch
-tran 20p 260n
+tran 50p 260n
 
 * supplies as vectors for the control block
 let vdd_v = v(avdd)[0]
@@ -77,12 +77,12 @@ meas tran tdrdy when v(drdy)=$&half_d rise=1
 let tread = tdrdy + 2e-9
 let tsearch = tdrdy - 12.5e-9
 meas tran thold when v(xdut.sample_a)=$&half_a fall=1 td=$&tsearch
-meas tran vheld find v(vin) at=$&thold
+meas tran vheld find v(vin_s) at=$&thold
 meas tran b3 find v(dout3) at=$&tread
 meas tran b2 find v(dout2) at=$&tread
 meas tran b1 find v(dout1) at=$&tread
 meas tran b0 find v(dout0) at=$&tread
-let code = 8*(b3 > half_d) + 4*(b2 > half_d) + 2*(b1 > half_d) + (b0 > half_d)
+let code = 8*(b3 gt half_d) + 4*(b2 gt half_d) + 2*(b1 gt half_d) + (b0 gt half_d)
 let expected = floor((vheld - 0.2)/0.05)
 let first_drdy_ns = 1e9*tdrdy
 let first_code_error = abs(code - expected)

@@ -46,8 +46,11 @@ cdr drdy 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vin xdut.sample_a dout3 dout2 dout1 dout0 drdy
-tran 20p 1.38u
-wrdata ramp.dat v(vin) v(xdut.sample_a) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
+
+* Record the source voltage as the input. The switches' charge moves the pin
+* itself by about 20 mV at each hold.
+save vin_s xdut.sample_a dout3 dout2 dout1 dout0 drdy
+tran 50p 1.38u
+wrdata ramp.dat v(vin_s) v(xdut.sample_a) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
 .endc
 .end

@@ -61,7 +61,10 @@ xgload gop gon 0 avdd gsp gsn avdd 0 zebsel_strongarm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vin xdut.vh xdut.sample_a xdut.cstrobe_a xdut.fstrobe_a xdut.connect_a
+
+* Record the source voltage as the input. The switches' charge moves the pin
+* itself by about 20 mV at each hold.
+save vin_s xdut.vh xdut.sample_a xdut.cstrobe_a xdut.fstrobe_a xdut.connect_a
 + xdut.fin1 xdut.fin2 xdut.fin3
 + xdut.xfine1.pre_p xdut.xfine1.pre_n xdut.xfine2.pre_p xdut.xfine2.pre_n xdut.xfine3.pre_p xdut.xfine3.pre_n
 + xdut.xcoarse0.pre_p xdut.xcoarse0.pre_n xdut.xcoarse1.pre_p xdut.xcoarse1.pre_n xdut.xcoarse2.pre_p xdut.xcoarse2.pre_n
@@ -69,7 +72,7 @@ save vin xdut.vh xdut.sample_a xdut.cstrobe_a xdut.fstrobe_a xdut.connect_a
 + xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8
 + xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
 tran 50p 250n
-wrdata taps.dat v(vin) v(xdut.vh) v(xdut.sample_a) v(xdut.cstrobe_a) v(xdut.fstrobe_a)
+wrdata taps.dat v(vin_s) v(xdut.vh) v(xdut.sample_a) v(xdut.cstrobe_a) v(xdut.fstrobe_a)
 + v(xdut.connect_a) v(xdut.fin1) v(xdut.fin2) v(xdut.fin3)
 + v(xdut.xfine1.pre_p)-v(xdut.xfine1.pre_n) v(xdut.xfine2.pre_p)-v(xdut.xfine2.pre_n) v(xdut.xfine3.pre_p)-v(xdut.xfine3.pre_n)
 + v(xdut.xcoarse0.pre_p)-v(xdut.xcoarse0.pre_n) v(xdut.xcoarse1.pre_p)-v(xdut.xcoarse1.pre_n) v(xdut.xcoarse2.pre_p)-v(xdut.xcoarse2.pre_n)

@@ -26,6 +26,10 @@ from meas.waveform import (  # noqa: E402
 
 TAPS = 15
 LSB_V = 0.05
+
+# vh is read this long after the hold instant, once the switch and its dummy have both
+# moved, as the start of its change up to the fine strobe
+HOLD_SETTLE = 0.5e-9
 COLUMNS = (
     "time", "vin", "vh", "sample", "cstrobe", "fstrobe", "connect",
     "fin1", "fin2", "fin3", "pf1", "pf2", "pf3", "pc1", "pc2", "pc3", "gain_out",
@@ -105,10 +109,11 @@ def find_conversions(record, avdd):
             )
         found.append((float(hold), *instants))
 
-    # describe each conversion by its held input
+    # Describe each conversion by the input at its hold instant, as the ramp does.
+    # vh itself is still in the switch's charge transient at that instant.
     conversions = []
     for hold, coarse, fine, end in found:
-        held = float(value_at(record["time"], record["vh"], hold)[0])
+        held = float(value_at(record["time"], record["vin"], hold)[0])
         quarter = int(ideal_codes([held])[0]) // 4
         previous = conversions[-1].quarter if conversions else None
         conversions.append(Conversion(hold, coarse, fine, end, held, quarter, previous))
@@ -167,7 +172,7 @@ def vh_changes(record, conversions):
     for conversion in conversions:
         if conversion.previous is None:
             continue
-        change = at(record, "vh", conversion.fine) - at(record, "vh", conversion.hold)
+        change = at(record, "vh", conversion.fine) - at(record, "vh", conversion.hold + HOLD_SETTLE)
         sums.setdefault((conversion.previous, conversion.quarter), []).append(change)
     return {pair: float(np.mean(values)) for pair, values in sorted(sums.items())}
 

@@ -21,6 +21,8 @@ DVDD = 1.2
 GAIN = 5.0
 GAIN_INPUT = 0.01
 PEDESTAL = -0.0012
+# vh stays at its held value this long after the hold, as the bench's switch transient ends
+HOLD_SETTLE = 0.5e-9
 SEQUENCE = [0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0]
 NAMES = (
     "time v(vin) v(xdut.vh) v(xdut.sample) v(xdut.cstrobe) v(xdut.fstrobe) v(xdut.connect) "
@@ -91,7 +93,8 @@ class Taps:
             change = 1e-3 * self.changes[n]
             track, hold = tracks[n], self.holds[n]
             settled = track + 1e-9
-            vh += [(track, vh[-1][1]), (settled, held), (hold, held), (self.coarse[n], held + 0.4 * change),
+            vh += [(track, vh[-1][1]), (settled, held), (hold, held), (hold + HOLD_SETTLE, held),
+                   (self.coarse[n], held + 0.4 * change),
                    (self.fine[n], held + change), (self.ends[n], held + 1.3 * change)]
             for k in range(1, 16):
                 level = tap_level(k)
@@ -211,7 +214,7 @@ def test_known_figures(tmp_path):
     assert len(rows) == len(SEQUENCE)
     assert [row[1] for row in rows] == SEQUENCE
     assert [row[0] for row in rows] == ["-"] + [str(s) for s in SEQUENCE[:-1]]
-    assert np.allclose([row[2] for row in rows], taps.held, atol=1e-6)
+    assert np.allclose([row[2] for row in rows], taps.inputs, atol=1e-6)
     assert [row[3] for row in rows] == taps.ideal
     assert [row[4] for row in rows] == [str(code) for code in taps.codes]
     assert rows[8][3] == 4 and rows[8][4] == "5"
