@@ -46,79 +46,80 @@ cdr drdy 0 10f
 .control
 set num_threads=1
 save dvdd xdut.sample_d xdut.c0_d xdut.c1_d xdut.c2_d xdut.f0_d xdut.f1_d xdut.f2_d
-tran 50p 185n
+tran 50p 200n
 let half_d = v(dvdd)[0]/2
 let errors = 0
 
-* read each logic input at the end of its conversion
+* Read each logic input just before the register edge that loads it, which is the
+* end of the next conversion's sample phase.
 * conversion 1, tap 4 -25 mV, c0
-meas tran edge1 when v(xdut.sample_d)=$&half_d rise=2
+meas tran edge1 when v(xdut.sample_d)=$&half_d fall=3
 let at1 = edge1 - 0.2e-9
 meas tran level1 find v(xdut.c0_d) at=$&at1
 let errors = errors + (level1 gt half_d)
 
 * conversion 2, tap 4 +25 mV, c0
-meas tran edge2 when v(xdut.sample_d)=$&half_d rise=3
+meas tran edge2 when v(xdut.sample_d)=$&half_d fall=4
 let at2 = edge2 - 0.2e-9
 meas tran level2 find v(xdut.c0_d) at=$&at2
 let errors = errors + (level2 lt half_d)
 
 * conversion 3, tap 8 -25 mV, c1
-meas tran edge3 when v(xdut.sample_d)=$&half_d rise=4
+meas tran edge3 when v(xdut.sample_d)=$&half_d fall=5
 let at3 = edge3 - 0.2e-9
 meas tran level3 find v(xdut.c1_d) at=$&at3
 let errors = errors + (level3 gt half_d)
 
 * conversion 4, tap 8 +25 mV, c1
-meas tran edge4 when v(xdut.sample_d)=$&half_d rise=5
+meas tran edge4 when v(xdut.sample_d)=$&half_d fall=6
 let at4 = edge4 - 0.2e-9
 meas tran level4 find v(xdut.c1_d) at=$&at4
 let errors = errors + (level4 lt half_d)
 
 * conversion 5, tap 12 -25 mV, c2
-meas tran edge5 when v(xdut.sample_d)=$&half_d rise=6
+meas tran edge5 when v(xdut.sample_d)=$&half_d fall=7
 let at5 = edge5 - 0.2e-9
 meas tran level5 find v(xdut.c2_d) at=$&at5
 let errors = errors + (level5 gt half_d)
 
 * conversion 6, tap 12 +25 mV, c2
-meas tran edge6 when v(xdut.sample_d)=$&half_d rise=7
+meas tran edge6 when v(xdut.sample_d)=$&half_d fall=8
 let at6 = edge6 - 0.2e-9
 meas tran level6 find v(xdut.c2_d) at=$&at6
 let errors = errors + (level6 lt half_d)
 
 * conversion 7, tap 5 -25 mV, f0
-meas tran edge7 when v(xdut.sample_d)=$&half_d rise=8
+meas tran edge7 when v(xdut.sample_d)=$&half_d fall=9
 let at7 = edge7 - 0.2e-9
 meas tran level7 find v(xdut.f0_d) at=$&at7
 let errors = errors + (level7 gt half_d)
 
 * conversion 8, tap 5 +25 mV, f0
-meas tran edge8 when v(xdut.sample_d)=$&half_d rise=9
+meas tran edge8 when v(xdut.sample_d)=$&half_d fall=10
 let at8 = edge8 - 0.2e-9
 meas tran level8 find v(xdut.f0_d) at=$&at8
 let errors = errors + (level8 lt half_d)
 
 * conversion 9, tap 6 -25 mV, f1
-meas tran edge9 when v(xdut.sample_d)=$&half_d rise=10
+meas tran edge9 when v(xdut.sample_d)=$&half_d fall=11
 let at9 = edge9 - 0.2e-9
 meas tran level9 find v(xdut.f1_d) at=$&at9
 let errors = errors + (level9 gt half_d)
 
 * conversion 10, tap 6 +25 mV, f1
-meas tran edge10 when v(xdut.sample_d)=$&half_d rise=11
+meas tran edge10 when v(xdut.sample_d)=$&half_d fall=12
 let at10 = edge10 - 0.2e-9
 meas tran level10 find v(xdut.f1_d) at=$&at10
 let errors = errors + (level10 lt half_d)
 
 * conversion 11, tap 7 -25 mV, f2
-meas tran edge11 when v(xdut.sample_d)=$&half_d rise=12
+meas tran edge11 when v(xdut.sample_d)=$&half_d fall=13
 let at11 = edge11 - 0.2e-9
 meas tran level11 find v(xdut.f2_d) at=$&at11
 let errors = errors + (level11 gt half_d)
 
 * conversion 12, tap 7 +25 mV, f2
-meas tran edge12 when v(xdut.sample_d)=$&half_d rise=13
+meas tran edge12 when v(xdut.sample_d)=$&half_d fall=14
 let at12 = edge12 - 0.2e-9
 meas tran level12 find v(xdut.f2_d) at=$&at12
 let errors = errors + (level12 lt half_d)
