@@ -11,7 +11,6 @@ C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=out}
 C {devices/opin.sym} -400 -310 0 0 {name=p4 lab=outb}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=avdd}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=avss}
-T {MS1 and MS2 take their sources from the DVDD inputs, so in and inb carry part of the latch charge and need stdcell drive of inv_16 strength.} -400 -180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MN1 w=5.7e-05 l=6e-07 ng=7 m=1 model=sg13_hv_nmos spiceprefix=X as=1.653e-11 ad=1.653e-11 ps=0.00011458 pd=0.00011458
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l1 lab=latchb}
@@ -40,20 +39,6 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=latchb}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l15 lab=avdd}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=avdd}
 T {same as MP1} 990 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MS1 w=3e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=8.7e-13 ad=8.7e-13 ps=6.58e-06 pd=6.58e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l17 lab=latchb}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l18 lab=latch}
-C {devices/lab_pin.sym} 20 530 0 1 {name=l19 lab=inb}
-C {devices/lab_pin.sym} 20 500 0 1 {name=l20 lab=avss}
-T {3 um lifts the rising node to the input level at once, which weakens the PMOS that the pull-down fights} 90 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 500 0 0 {name=MS2 w=3e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=8.7e-13 ad=8.7e-13 ps=6.58e-06 pd=6.58e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 470 0 1 {name=l21 lab=latch}
-C {devices/lab_pin.sym} 880 500 0 0 {name=l22 lab=latchb}
-C {devices/lab_pin.sym} 920 530 0 1 {name=l23 lab=in}
-C {devices/lab_pin.sym} 920 500 0 1 {name=l24 lab=avss}
-T {same as MS1} 990 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MA1N w=5.5e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.595e-12 ad=1.595e-12 ps=1.158e-05 pd=1.158e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l25 lab=drive}

@@ -21,9 +21,12 @@ here are listed in the results table of the README.
        of the step at the latch, so codes after a quarter change read 4s+1.
      - high
      - Fine tap inputs preset to vin while sampling and connected at the start
-       of cycle C, 500 ohm ladder segments, gates of at most 150 ohm, preamp
-       outputs equalized until their window opens.
-     - taps bench (tap_error_mv, decision_error_mv) at every corner. The
+       of cycle C, 500 ohm ladder segments, preamp outputs equalized until
+       their window opens. The planned 150 ohm gates kicked the ladder by up to
+       0.5 V when a select switched, so the gates are 4 um (about 1.35 kohm at
+       ss_hot) and each tap carries 0.5 pF.
+     - taps bench (tap_error_mv, decision_error_mv) at every corner. At tt every
+       code is right and the tap error is 19 mV, so tap_settling is open. The
        extracted core is still to come.
    * - 2
      - Without the preset, switching the fine taps after hold kicks vh by 24 to
@@ -42,7 +45,8 @@ here are listed in the results table of the README.
      - Common mode stated as a 2.2:1 spread, a PMOS-input StrongARM for all of
        it, gain of at least 4 with equalized outputs.
      - preamp bench (gain, common mode, input capacitance, time constant) at
-       every corner, run by hand. ramp at tt.
+       every corner. The gain is 3.54 at ff_cold and the time constant 1.21 ns
+       at ss_hot, both outside the plan's budget. ramp at tt.
    * - 4
      - A 2 pF hold capacitor with six comparator inputs misses the track row.
      - high
@@ -54,8 +58,8 @@ here are listed in the results table of the README.
        3, 12 and 15 appear.
      - high
      - c and f true-high everywhere, down-shifters fed from qb.
-     - conversion_tt (all 16 codes). The per-comparator polarity bench is
-       still to come.
+     - conversion_tt (all 16 codes) and the polarity bench, which checks each
+       comparator at the logic input 25 mV below and above its tap.
    * - 6
      - rst_n released inside the recovery window can leave the one-hot
        sequencer with two tokens or none.
@@ -102,4 +106,7 @@ here are listed in the results table of the README.
      - high
      - The up-shifter is sized at that crossing, and the case is kept as a
        row of the project's own configuration.
-     - shifter bench at ss_cold with vdd 3.6 V.
+     - shifter bench at ss_cold with vdd 3.6 V, the project's row
+       upshift_delay_crossing. The shifter flips there in 0.82 ns, against the
+       plan's 0.6 ns, so the row is open. The crossing runs of the other blocks
+       are still to come.
