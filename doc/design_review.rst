@@ -107,6 +107,8 @@ here are listed in the results table of the README.
      - The up-shifter is sized at that crossing, and the case is kept as a
        row of the project's own configuration.
      - shifter bench at ss_cold with vdd 3.6 V, the project's row
-       upshift_delay_crossing. The shifter flips there in 0.82 ns, against the
-       plan's 0.6 ns, so the row is open. The crossing runs of the other blocks
-       are still to come.
+       upshift_delay_crossing. A faster shifter with input-fed assist devices
+       passed that bench but stuck the sample phase in the converter at ss_cold,
+       so it was replaced. The shifter flips at the crossing in 1.04 ns,
+       against the plan's 0.6 ns, so the row is open. The crossing runs of the
+       other blocks are still to come.

@@ -29,7 +29,37 @@ synthesised onto sg13g2_stdcell and runs from DVDD (1.08 to 1.32 V).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `signoff run signoff/zebsel.toml` on
+2026-12-25 (sign-off run 2), on the schematic with estimated wire loads. No layout is
+drawn yet, so no figure is extracted. The verdict of that run is SIGNOFF FAIL only
+because signoff/pending was not yet written; every failing row is now listed there.
+
+| row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|
+| conversion_tt, codes seen (16) | 16 | | | | met |
+| no_missing_codes, codes seen (16) | 16 | 16 | 16 | 16 | met on the schematic, extracted core to come |
+| dnl, largest abs. DNL (0.5 LSB) | 0.61 | 0.74 | 0.48 | 0.61 | open |
+| inl, largest abs. INL (0.5 LSB) | 0.37 | 0.47 | 0.28 | 0.41 | met on the schematic, extracted core to come |
+| offset_sigma, 30 samples (6 mV) | | | | 5.63 (worst) | met, 3.04 to 5.63 mV over the corners |
+| tap_settling (12.5 mV) | 20.5 | 196 | 191 | 23.9 | open |
+| track_settling (12.5 mV) | 8.5 | 6.6 | 7.1 | 10.7 | met |
+| power (4.5 mW) | 5.87 | | | | open |
+| comparator_polarity, wrong levels (0) | 1 | 1 | 0 | 1 | open |
+| upshift_delay (0.6 ns) | 0.63 | 1.03 | 0.91 | 0.42 | open |
+| upshift_delay_crossing, ss_cold at AVDD 3.6 V (0.6 ns) | | | 1.04 | | open |
+| fast_codes, 100 MS/s, stretch (16) | 16 | | | | met on the schematic |
+| fast_dnl and fast_inl, stretch (0.5 LSB) | 0.74 and 0.50 | | | | DNL missed |
+
+The model rows (sndr, model_agreement), the logic rows (logic_bench, logic_reset) and
+the flow rows are not built yet and are listed as open. The taps bench at tt reads
+every one of its 17 codes right, and the first drdy after reset carries a converted
+code (power bench at tt, first drdy at 38.7 ns).
+
+![taps transient at tt](doc/taps_transient.png)
+
+The plot shows the taps bench at tt from sign-off run 2: each fine tap input is preset
+to the input while sampling and moves to the tap that the coarse code selects once
+connect rises.
 
 ## Ports
 
@@ -63,6 +93,10 @@ The sign-off is the installed `signoff` tool, which the project needs and does n
 judges each figure against its limit. Only a run that ends in SIGNOFF PASS is signed off. A
 run that ends in SIGNOFF OPEN has failures, and each of them is listed with its reason in
 signoff/pending, which CI prints.
+
+The decks run with `rshunt` (1 Gohm on every node) so that the operating point
+converges at reltol 1e-3. One ramp costs about 20 minutes of one thread, and a whole
+sign-off run took 29 minutes on 8 cores.
 
 | folder | contents |
 |---|---|
