@@ -31,8 +31,10 @@ synthesised onto sg13g2_stdcell and runs from DVDD (1.08 to 1.32 V).
 
 Every figure below comes from one whole run of `signoff run signoff/zebsel.toml` on
 2026-12-25 (sign-off run 2), on the schematic with estimated wire loads. No layout is
-drawn yet, so no figure is extracted. The verdict of that run is SIGNOFF FAIL only
-because signoff/pending was not yet written; every failing row is now listed there.
+drawn yet, so no figure is extracted. That run ended SIGNOFF FAIL because
+signoff/pending was not yet written. The run of `.ci/run` on a clean clone that
+followed (sign-off run 3) gave the same figures and ended SIGNOFF OPEN, with every
+failing row listed in signoff/pending.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|
@@ -96,7 +98,7 @@ signoff/pending, which CI prints.
 
 The decks run with `rshunt` (1 Gohm on every node) so that the operating point
 converges at reltol 1e-3. One ramp costs about 20 minutes of one thread, and a whole
-sign-off run took 29 minutes on 8 cores.
+sign-off run took 26 to 29 minutes on 8 cores.
 
 | folder | contents |
 |---|---|
