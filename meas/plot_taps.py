@@ -16,7 +16,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas.taps_post import TapsError, at, find_conversions, load  # noqa: E402
-from meas.waveform import WaveformError  # noqa: E402
+from meas.waveform import WaveformError, positive_supply  # noqa: E402
 
 PHASES = ("sample", "cstrobe", "connect", "fstrobe")
 COLORS = ("tab:blue", "tab:orange", "tab:green")
@@ -28,13 +28,7 @@ def analog_supply(text, record):
         text = os.environ.get("SIGNOFF_VDD")
     if text is None or not text.strip():
         return float(record["sample"].max())
-    try:
-        value = float(text)
-    except ValueError:
-        raise TapsError(f"the analog supply is not a number: {text!r}") from None
-    if not value > 0:
-        raise TapsError(f"the analog supply must be positive, not {text!r}")
-    return value
+    return positive_supply(text, "the analog supply")
 
 
 def draw(record, conversions, avdd, output):

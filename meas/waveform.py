@@ -107,18 +107,23 @@ def high_pulses(time, signal, level):
     return pulses
 
 
+def positive_supply(text, what):
+    """Supply voltage given as text, which must be a positive number; what names it in errors."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise WaveformError(f"{what} is not a number: {text!r}") from None
+    if not value > 0:
+        raise WaveformError(f"{what} must be a positive supply, not {text!r}")
+    return value
+
+
 def supply(name):
     """Positive supply voltage from an environment variable such as SIGNOFF_VDD."""
     text = os.environ.get(name)
     if text is None or not text.strip():
         raise WaveformError(f"environment variable {name} is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise WaveformError(f"environment variable {name} is not a number: {text!r}") from None
-    if not value > 0:
-        raise WaveformError(f"environment variable {name} must be a positive supply, not {text!r}")
-    return value
+    return positive_supply(text, f"environment variable {name}")
 
 
 def read_codes(time, bits, drdy, dvdd):

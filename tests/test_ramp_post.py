@@ -1,9 +1,6 @@
 """zebsel ramp post-processing tests"""
 
 import csv
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +8,7 @@ import pytest
 
 from meas.linearity import codes_from_transitions, ideal_transitions
 from meas.ramp_post import pair_codes
+from postscript import figures, run_script, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "meas" / "ramp_post.py"
@@ -77,29 +75,12 @@ class Ramp:
         self.columns.append(step_signal(self.grid, drdy, 0.0))
 
     def write(self, path):
-        table = np.column_stack(self.columns)
-        with open(path, "w") as handle:
-            handle.write(HEADER + "\n")
-            for row in table:
-                handle.write(" " + " ".join(f"{value: .15e}" for value in row) + "\n")
-        return path
+        return write_table(path, HEADER, self.columns)
 
 
 def run(folder, *arguments, environment=None):
-    env = dict(os.environ, SIGNOFF_VDD=str(AVDD), SIGNOFF_DVDD=str(DVDD), SIGNOFF_DIR=str(folder))
-    env.update(environment or {})
-    env = {name: value for name, value in env.items() if value is not None}
-    command = [sys.executable, str(SCRIPT), "--conversion-period", str(PERIOD), *arguments]
-    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=30)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            values[name] = float(number)
-    return values
+    arguments = ("--conversion-period", str(PERIOD), *arguments)
+    return run_script(SCRIPT, folder, arguments, AVDD, DVDD, environment, timeout=30)
 
 
 def straddle(inputs, codes):

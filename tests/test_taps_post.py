@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from postscript import figures, run_script, write_table
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "meas" / "taps_post.py"
 PLOT = ROOT / "meas" / "plot_taps.py"
@@ -153,29 +155,11 @@ class Taps:
         self.columns = columns
 
     def write(self, path):
-        table = np.column_stack(self.columns)
-        with open(path, "w") as handle:
-            handle.write(NAMES + "\n")
-            for row in table:
-                handle.write(" " + " ".join(f"{value: .15e}" for value in row) + "\n")
-        return path
+        return write_table(path, NAMES, self.columns)
 
 
 def run(folder, *arguments, environment=None):
-    env = dict(os.environ, SIGNOFF_VDD=str(AVDD), SIGNOFF_DVDD=str(DVDD), SIGNOFF_DIR=str(folder))
-    env.update(environment or {})
-    env = {name: value for name, value in env.items() if value is not None}
-    command = [sys.executable, str(SCRIPT), *arguments]
-    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            values[name] = float(number)
-    return values
+    return run_script(SCRIPT, folder, arguments, AVDD, DVDD, environment, timeout=60)
 
 
 def table_rows(stdout):
