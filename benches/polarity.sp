@@ -8,23 +8,7 @@ zebsel comparator polarity at the logic inputs
 
 .param tclk={12.5n/3}
 
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-
-* reference and bias
-vrefp vrefp_s 0 1.0
-rrefp vrefp_s vrefp 50
-vrefn vrefn_s 0 0.2
-rrefn vrefn_s vrefn 50
-iibias avdd ibias 10u
-ribias avdd ibias 10meg
-
-* clock and reset, 100 ps edges through 50 ohm
-vclk clk_s 0 pulse(0 {dvdd} 1n 100p 100p {tclk/2-100p} {tclk})
-rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 10n 0 10.1n {dvdd})
-rrst rst_s rst_n 50
+.param trelease=10n
 
 * Step the input 100 ps after each sample phase begins: 25 mV below and above
 * taps 4, 8 and 12 (coarse) and taps 5, 6 and 7 (fine, quarter 1).
@@ -32,16 +16,8 @@ vin vin_s 0 pwl(0.000n 0.375 30.267n 0.375 30.367n 0.375 42.767n 0.375 42.867n 0
 + 55.367n 0.575 67.767n 0.575 67.867n 0.625 80.267n 0.625 80.367n 0.775 92.767n 0.775 92.867n 0.825
 + 105.267n 0.825 105.367n 0.425 117.767n 0.425 117.867n 0.475 130.267n 0.475 130.367n 0.475
 + 142.767n 0.475 142.867n 0.525 155.267n 0.525 155.367n 0.525 167.767n 0.525 167.867n 0.575)
-rin vin_s vin 50
 
-xdut vin vrefp vrefn ibias clk rst_n dout3 dout2 dout1 dout0 drdy avdd dvdd 0 zebsel
-
-* output loads
-cd3 dout3 0 10f
-cd2 dout2 0 10f
-cd1 dout1 0 10f
-cd0 dout0 0 10f
-cdr drdy 0 10f
+.include $ROOT/benches/converter.inc
 
 .control
 set num_threads=1

@@ -11,36 +11,12 @@ zebsel ramp, 128 conversions at 100 MS/s with a 300 MHz clock
 .param tstart=40n
 .param tramp={128*period}
 
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-
-* reference and bias
-vrefp vrefp_s 0 1.0
-rrefp vrefp_s vrefp 50
-vrefn vrefn_s 0 0.2
-rrefn vrefn_s vrefn 50
-iibias avdd ibias 10u
-ribias avdd ibias 10meg
-
-* clock and reset, 100 ps edges through 50 ohm
-vclk clk_s 0 pulse(0 {dvdd} 1n 100p 100p {tclk/2-100p} {tclk})
-rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 10n 0 10.1n {dvdd})
-rrst rst_s rst_n 50
+.param trelease=10n
 
 * input ramp, 0.175 to 1.025 V over 128 conversions
 vin vin_s 0 pwl(0 0.175 {tstart} 0.175 {tstart+tramp} 1.025)
-rin vin_s vin 50
 
-xdut vin vrefp vrefn ibias clk rst_n dout3 dout2 dout1 dout0 drdy avdd dvdd 0 zebsel
-
-* output loads
-cd3 dout3 0 10f
-cd2 dout2 0 10f
-cd1 dout1 0 10f
-cd0 dout0 0 10f
-cdr drdy 0 10f
+.include $ROOT/benches/converter.inc
 
 .control
 set num_threads=1

@@ -8,23 +8,7 @@ zebsel fine tap selection over every pair of quarters
 
 .param tclk={12.5n/3}
 
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-
-* reference and bias
-vrefp vrefp_s 0 1.0
-rrefp vrefp_s vrefp 50
-vrefn vrefn_s 0 0.2
-rrefn vrefn_s vrefn 50
-iibias avdd ibias 10u
-ribias avdd ibias 10meg
-
-* clock and reset, 100 ps edges through 50 ohm
-vclk clk_s 0 pulse(0 {dvdd} 1n 100p 100p {tclk/2-100p} {tclk})
-rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 10n 0 10.1n {dvdd})
-rrst rst_s rst_n 50
+.param trelease=10n
 
 * Step the input 100 ps after each sample phase begins. The quarters run
 * 0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0, so every pair of previous and current
@@ -35,16 +19,8 @@ vin vin_s 0 pwl(0.000n 0.203 30.267n 0.203 30.367n 0.203 42.767n 0.203 42.867n 0
 + 130.267n 0.403 130.367n 0.603 142.767n 0.603 142.867n 0.403 155.267n 0.403 155.367n 0.803
 + 167.767n 0.803 167.867n 0.603 180.267n 0.603 180.367n 0.603 192.767n 0.603 192.867n 0.803
 + 205.267n 0.803 205.367n 0.803 217.767n 0.803 217.867n 0.203)
-rin vin_s vin 50
 
-xdut vin vrefp vrefn ibias clk rst_n dout3 dout2 dout1 dout0 drdy avdd dvdd 0 zebsel
-
-* output loads
-cd3 dout3 0 10f
-cd2 dout2 0 10f
-cd1 dout1 0 10f
-cd0 dout0 0 10f
-cdr drdy 0 10f
+.include $ROOT/benches/converter.inc
 
 * spare preamp with a static 10 mV input for the gain that refers outputs to the input
 vgp gp_s 0 0.605
