@@ -5,8 +5,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-CELLS := zebsel_track zebsel_ladder zebsel_preamp zebsel_strongarm zebsel_srlatch \
-         zebsel_tgate zebsel_preset zebsel_upshift zebsel_downshift zebsel_bias
+CELLS := zebsel_track zebsel_ladder zebsel_preamp zebsel_strongarm zebsel_srlatch zebsel_select \
+         zebsel_tgate zebsel_preset zebsel_upshift zebsel_strobeshift zebsel_downshift zebsel_bias
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)

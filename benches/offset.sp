@@ -19,23 +19,21 @@ vinp inp_src 0 {0.6 + vdiff}
 rinp inp_src inp 50
 
 * coarse comparator phases at 80 MS/s
-* eq is high until 4.17 ns and strobe is high from 6.25 ns to 8.33 ns.
+* eq is high until 4.17 ns and strobeb is low from 6.25 ns to 8.33 ns.
 veq eq_src 0 pwl(0 {vdd} 4.12n {vdd} 4.22n 0)
 req eq_src eq 50
 veqb eqb_src 0 pwl(0 0 4.12n 0 4.22n {vdd})
 reqb eqb_src eqb 50
-vstrobe strobe_src 0 pwl(0 0 6.2n 0 6.3n {vdd} 8.28n {vdd} 8.38n 0)
-rstrobe strobe_src strobe 50
 vstrobeb strobeb_src 0 pwl(0 {vdd} 6.2n {vdd} 6.3n 0 8.28n 0 8.38n {vdd})
 rstrobeb strobeb_src strobeb 50
 
-xdut inp inn strobe strobeb eq eqb vbp q qb avdd avss zebsel_comparator
+xdut inp inn strobeb eq eqb vbp qb set reset avdd avss zebsel_comparator
 
 .csparam threshold = {vdd / 2}
 
 .control
 set num_threads=1
-save v(q)
+save v(qb)
 
 * bisect over +-40 mV in ten halvings, one strobe per trial
 let low = -40m
@@ -48,22 +46,22 @@ while step < 10
   reset
   tran 10p 10.5n
 
-  * read q 2 ns after the strobe falls, when the SR latch has settled
+  * read qb 2 ns after the strobe falls, when the SR latch has settled
   let decision = -1000
-  meas tran decision find v(q) at=10.4n
-  set q_level = "$&decision"
+  meas tran decision find v(qb) at=10.4n
+  set qb_level = "$&decision"
   setplot const
-  if $q_level < -100
+  if $qb_level < -100
     echo "error: decision not measured at step $&step"
     let failed = 1
     break
   end
-  if $q_level > threshold
+  if $qb_level < threshold
     let high = middle
   else
     let low = middle
   end
-  echo "step $&step: vdiff = $&middle V, q = $q_level V"
+  echo "step $&step: vdiff = $&middle V, qb = $qb_level V"
   destroy all
   let step = step + 1
 end

@@ -7,18 +7,22 @@ zebsel fine tap selection over every pair of quarters
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk={12.5n/3}
-
 .param trelease=10n
 
-* Step the input 100 ps after each sample phase begins. The quarters run
-* 0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0, so every pair of previous and current
-* quarter occurs, each input 3 mV above its coarse tap.
+* Step the input 100 ps after each sample phase begins. The first 17 inputs lie
+* 3 mV above a coarse tap, and their quarters run 0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0,
+* so every pair of previous and current quarter occurs. The last 8 lie 20 mV
+* inside the top or the bottom of a quarter, where three gates lift three
+* adjacent taps together, and each of them changes quarter.
 vin vin_s 0 pwl(0.000n 0.203 30.267n 0.203 30.367n 0.203 42.767n 0.203 42.867n 0.403
 + 55.267n 0.403 55.367n 0.203 67.767n 0.203 67.867n 0.603 80.267n 0.603 80.367n 0.203
 + 92.767n 0.203 92.867n 0.803 105.267n 0.803 105.367n 0.403 117.767n 0.403 117.867n 0.403
 + 130.267n 0.403 130.367n 0.603 142.767n 0.603 142.867n 0.403 155.267n 0.403 155.367n 0.803
 + 167.767n 0.803 167.867n 0.603 180.267n 0.603 180.367n 0.603 192.767n 0.603 192.867n 0.803
-+ 205.267n 0.803 205.367n 0.803 217.767n 0.803 217.867n 0.203)
++ 205.267n 0.803 205.367n 0.803 217.767n 0.803 217.867n 0.203 230.267n 0.203 230.367n 0.380
++ 242.767n 0.380 242.867n 0.820 255.267n 0.820 255.367n 0.580 267.767n 0.580 267.867n 0.620
++ 280.267n 0.620 280.367n 0.980 292.767n 0.980 292.867n 0.220 305.267n 0.220 305.367n 0.780
++ 317.767n 0.780 317.867n 0.420)
 
 .include $ROOT/benches/converter.inc
 
@@ -40,20 +44,22 @@ set wr_vecnames
 
 * Record the source voltage as the input. The switches' charge moves the pin
 * itself by about 20 mV at each hold.
-save vin_s xdut.vh xdut.sample_a xdut.cstrobe_a xdut.fstrobe_a xdut.connect_a
+save vin_s xdut.vh xdut.sample_a xdut.cstrobe_ab xdut.fstrobe_ab xdut.connect
 + xdut.fin1 xdut.fin2 xdut.fin3
 + xdut.xfine1.pre_p xdut.xfine1.pre_n xdut.xfine2.pre_p xdut.xfine2.pre_n xdut.xfine3.pre_p xdut.xfine3.pre_n
 + xdut.xcoarse0.pre_p xdut.xcoarse0.pre_n xdut.xcoarse1.pre_p xdut.xcoarse1.pre_n xdut.xcoarse2.pre_p xdut.xcoarse2.pre_n
 + gop gon dout3 dout2 dout1 dout0 drdy
 + xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8
 + xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
-tran 50p 250n
-wrdata taps.dat v(vin_s) v(xdut.vh) v(xdut.sample_a) v(xdut.cstrobe_a) v(xdut.fstrobe_a)
-+ v(xdut.connect_a) v(xdut.fin1) v(xdut.fin2) v(xdut.fin3)
++ xdut.c0b xdut.c1b xdut.c2b
+tran 50p 350n
+wrdata taps.dat v(vin_s) v(xdut.vh) v(xdut.sample_a) v(xdut.cstrobe_ab) v(xdut.fstrobe_ab)
++ v(xdut.connect) v(xdut.fin1) v(xdut.fin2) v(xdut.fin3)
 + v(xdut.xfine1.pre_p)-v(xdut.xfine1.pre_n) v(xdut.xfine2.pre_p)-v(xdut.xfine2.pre_n) v(xdut.xfine3.pre_p)-v(xdut.xfine3.pre_n)
 + v(xdut.xcoarse0.pre_p)-v(xdut.xcoarse0.pre_n) v(xdut.xcoarse1.pre_p)-v(xdut.xcoarse1.pre_n) v(xdut.xcoarse2.pre_p)-v(xdut.xcoarse2.pre_n)
 + v(gop)-v(gon) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
 + v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8)
 + v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
++ v(xdut.c0b) v(xdut.c1b) v(xdut.c2b)
 .endc
 .end

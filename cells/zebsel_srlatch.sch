@@ -7,10 +7,9 @@ E {}
 T {zebsel SR latch} -400 -500 0 0 0.5 0.5 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=s sim_pinnumber=1}
 C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=r sim_pinnumber=2}
-C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=q sim_pinnumber=3}
-C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=qb sim_pinnumber=4}
-C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=avdd sim_pinnumber=5}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=avss sim_pinnumber=6}
+C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=qb sim_pinnumber=3}
+C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=avdd sim_pinnumber=4}
+C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=avss sim_pinnumber=5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MP1
 l=0.5u
 w=4u
@@ -148,49 +147,15 @@ C {devices/lab_pin.sym} 1080 150 2 0 {name=l30 lab=ql}
 C {devices/lab_pin.sym} 1120 180 0 0 {name=l31 lab=avss}
 C {devices/lab_pin.sym} 1120 150 0 0 {name=l32 lab=avss}
 T {feedback pull-down} 1170 125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MP5
-l=0.5u
-w=12u
-ng=1
-m=1
-as=3.480e-12
-ad=3.480e-12
-ps=2.4580e-05
-pd=2.4580e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 -330 0 0 {name=lb50 lab=avdd}
-C {devices/lab_pin.sym} 1380 -300 2 0 {name=lb51 lab=qbl}
-C {devices/lab_pin.sym} 1420 -270 0 0 {name=lb52 lab=q}
-C {devices/lab_pin.sym} 1420 -300 0 0 {name=lb53 lab=avdd}
-T {output driver for six select gates and 30 fF of wire} 1470 -325 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=MN5
-l=0.6u
-w=6u
-ng=1
-m=1
-as=1.740e-12
-ad=1.740e-12
-ps=1.2580e-05
-pd=1.2580e-05
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 -130 0 0 {name=lb60 lab=q}
-C {devices/lab_pin.sym} 1380 -100 2 0 {name=lb61 lab=qbl}
-C {devices/lab_pin.sym} 1420 -70 0 0 {name=lb62 lab=avss}
-C {devices/lab_pin.sym} 1420 -100 0 0 {name=lb63 lab=avss}
-T {half the PMOS width} 1470 -125 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=MP6
 l=0.5u
-w=12u
+w=4u
 ng=1
 m=1
-as=3.480e-12
-ad=3.480e-12
-ps=2.4580e-05
-pd=2.4580e-05
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -198,16 +163,16 @@ C {devices/lab_pin.sym} 1720 -330 0 0 {name=lb70 lab=avdd}
 C {devices/lab_pin.sym} 1680 -300 2 0 {name=lb71 lab=ql}
 C {devices/lab_pin.sym} 1720 -270 0 0 {name=lb72 lab=qb}
 C {devices/lab_pin.sym} 1720 -300 0 0 {name=lb73 lab=avdd}
-T {matched to MP5} 1770 -325 0 0 0.25 0.25 {}
+T {only output: the down-shifter, and for a coarse comparator the select decode, read this one node} 1770 -325 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -100 0 0 {name=MN6
 l=0.6u
-w=6u
+w=2u
 ng=1
 m=1
-as=1.740e-12
-ad=1.740e-12
-ps=1.2580e-05
-pd=1.2580e-05
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -215,4 +180,4 @@ C {devices/lab_pin.sym} 1720 -130 0 0 {name=lb80 lab=qb}
 C {devices/lab_pin.sym} 1680 -100 2 0 {name=lb81 lab=ql}
 C {devices/lab_pin.sym} 1720 -70 0 0 {name=lb82 lab=avss}
 C {devices/lab_pin.sym} 1720 -100 0 0 {name=lb83 lab=avss}
-T {matched to MN5} 1770 -125 0 0 0.25 0.25 {}
+T {half the PMOS width} 1770 -125 0 0 0.25 0.25 {}

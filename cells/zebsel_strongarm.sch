@@ -257,12 +257,11 @@ pd=8.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 330 0 0 {name=l53 lab=outp}
+C {devices/lab_pin.sym} 1420 330 0 0 {name=l53 lab=onp}
 C {devices/lab_pin.sym} 1380 300 2 0 {name=l54 lab=bufp}
 C {devices/lab_pin.sym} 1420 270 0 0 {name=l55 lab=avdd}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l56 lab=avdd}
-T {drives the wire and the SR
-latch} 1470 275 0 0 0.25 0.25 {}
+T {NOR output, so outp rises only once latp is high and latn low} 1470 275 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=MN8
 l=0.6u
 w=2u
@@ -326,7 +325,7 @@ pd=8.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 330 0 0 {name=l69 lab=outn}
+C {devices/lab_pin.sym} 2020 330 0 0 {name=l69 lab=onn}
 C {devices/lab_pin.sym} 1980 300 2 0 {name=l70 lab=bufn}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l71 lab=avdd}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l72 lab=avdd}
@@ -348,3 +347,71 @@ C {devices/lab_pin.sym} 1980 500 2 0 {name=l74 lab=bufn}
 C {devices/lab_pin.sym} 2020 530 0 0 {name=l75 lab=avss}
 C {devices/lab_pin.sym} 2020 500 0 0 {name=l76 lab=avss}
 T {matched to MN8} 2070 475 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MP9
+l=0.5u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1420 130 0 0 {name=lx1a lab=outp}
+C {devices/lab_pin.sym} 1380 100 2 0 {name=lx1b lab=latn}
+C {devices/lab_pin.sym} 1420 70 0 0 {name=lx1c lab=onp}
+C {devices/lab_pin.sym} 1420 100 0 0 {name=lx1d lab=avdd}
+T {series with MP6; outp and outn are never high together, so the SR latch is never set and reset at once} 1470 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 700 0 0 {name=MN11
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1420 670 0 0 {name=lx2a lab=outp}
+C {devices/lab_pin.sym} 1380 700 2 0 {name=lx2b lab=latn}
+C {devices/lab_pin.sym} 1420 730 0 0 {name=lx2c lab=avss}
+C {devices/lab_pin.sym} 1420 700 0 0 {name=lx2d lab=avss}
+T {pulls outp low once latn rises} 1470 675 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 100 0 0 {name=MP10
+l=0.5u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2020 130 0 0 {name=lx3a lab=outn}
+C {devices/lab_pin.sym} 1980 100 2 0 {name=lx3b lab=latp}
+C {devices/lab_pin.sym} 2020 70 0 0 {name=lx3c lab=onn}
+C {devices/lab_pin.sym} 2020 100 0 0 {name=lx3d lab=avdd}
+T {matched to MP9} 2070 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 700 0 0 {name=MN12
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2020 670 0 0 {name=lx4a lab=outn}
+C {devices/lab_pin.sym} 1980 700 2 0 {name=lx4b lab=latp}
+C {devices/lab_pin.sym} 2020 730 0 0 {name=lx4c lab=avss}
+C {devices/lab_pin.sym} 2020 700 0 0 {name=lx4d lab=avss}
+T {matched to MN11} 2070 675 0 0 0.25 0.25 {}

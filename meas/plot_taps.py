@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.taps_post import TapsError, at, find_conversions, load  # noqa: E402
 from meas.waveform import WaveformError, positive_supply  # noqa: E402
 
-PHASES = ("sample", "cstrobe", "connect", "fstrobe")
+PHASES = ("sample", "cstrobeb", "connect", "fstrobeb")
 COLORS = ("tab:blue", "tab:orange", "tab:green")
 
 

@@ -31,13 +31,18 @@ LSB_V = 0.05
 # moved, as the start of its change up to the fine strobe
 HOLD_SETTLE = 0.5e-9
 COLUMNS = (
-    "time", "vin", "vh", "sample", "cstrobe", "fstrobe", "connect",
+    "time", "vin", "vh", "sample", "cstrobeb", "fstrobeb", "connect",
     "fin1", "fin2", "fin3", "pf1", "pf2", "pf3", "pc1", "pc2", "pc3", "gain_out",
     "dout3", "dout2", "dout1", "dout0", "drdy",
     *(f"t{k}" for k in range(1, TAPS + 1)),
+    "c0b", "c1b", "c2b",
 )
 COARSE_TAPS = (4, 8, 12)
-MIN_CONVERSIONS = 17
+MIN_CONVERSIONS = 25
+
+# inputs this close above a coarse tap are the ones whose vh change is compared
+# between previous quarters, because that change depends on the place in the quarter
+NEAR_COARSE_TAP = 0.01
 
 
 class TapsError(Exception):
@@ -52,6 +57,7 @@ class Conversion:
     end: float
     held: float
     quarter: int
+    selected: int
     previous: int | None = None
     code: int | None = None
 
@@ -59,8 +65,12 @@ class Conversion:
     def ideal(self):
         return int(ideal_codes([self.held])[0])
 
+    @property
+    def near_coarse_tap(self):
+        return self.held - (0.2 + 4 * LSB_V * self.quarter) < NEAR_COARSE_TAP
+
     def selected_tap(self, fine):
-        return 4 * self.quarter + fine
+        return 4 * self.selected + fine
 
 
 def load(path):
@@ -82,8 +92,8 @@ def find_conversions(record, avdd):
     level = 0.5 * avdd
     holds = edges(record, "sample", level, "fall", "SIGNOFF_VDD")
     events = (
-        edges(record, "cstrobe", level, "rise", "SIGNOFF_VDD"),
-        edges(record, "fstrobe", level, "rise", "SIGNOFF_VDD"),
+        edges(record, "cstrobeb", level, "fall", "SIGNOFF_VDD"),
+        edges(record, "fstrobeb", level, "fall", "SIGNOFF_VDD"),
         edges(record, "connect", level, "fall", "SIGNOFF_VDD"),
     )
 
@@ -104,7 +114,7 @@ def find_conversions(record, avdd):
         limit = holds[index + 1] if index + 1 < holds.size else np.inf
         if not instants[0] < instants[1] < instants[2] < limit:
             raise TapsError(
-                f"the conversion held at {hold * 1e9:.3f} ns does not see cstrobe rise, fstrobe rise "
+                f"the conversion held at {hold * 1e9:.3f} ns does not see cstrobeb fall, fstrobeb fall "
                 f"and connect fall in that order before the next hold"
             )
         found.append((float(hold), *instants))
@@ -115,9 +125,18 @@ def find_conversions(record, avdd):
     for hold, coarse, fine, end in found:
         held = float(value_at(record["time"], record["vin"], hold)[0])
         quarter = int(ideal_codes([held])[0]) // 4
+        selected = latched_quarter(record, fine, avdd)
         previous = conversions[-1].quarter if conversions else None
-        conversions.append(Conversion(hold, coarse, fine, end, held, quarter, previous))
+        conversions.append(Conversion(hold, coarse, fine, end, held, quarter, selected, previous))
     return conversions, holds.size - len(found)
+
+
+def latched_quarter(record, instant, avdd):
+    """Quarter that the coarse latches select at an instant, from their qb outputs (low is c = 1)."""
+    c0, c1, c2 = (at(record, f"c{k}b", instant) < 0.5 * avdd for k in range(3))
+    if c1:
+        return 3 if c2 else 2
+    return 1 if c0 else 0
 
 
 def at(record, name, instant):
@@ -170,7 +189,7 @@ def vh_changes(record, conversions):
     """Mean change of vh from hold to fine strobe for each pair of previous and current quarter."""
     sums = {}
     for conversion in conversions:
-        if conversion.previous is None:
+        if conversion.previous is None or not conversion.near_coarse_tap:
             continue
         change = at(record, "vh", conversion.fine) - at(record, "vh", conversion.hold + HOLD_SETTLE)
         sums.setdefault((conversion.previous, conversion.quarter), []).append(change)
@@ -206,13 +225,13 @@ def worst(errors):
 
 
 def conversion_lines(conversions):
-    lines = ["conversion  quarters  held_v     ideal  read"]
+    lines = ["conversion  quarters  held_v     selected  ideal  read"]
     for number, conversion in enumerate(conversions, 1):
         previous = "-" if conversion.previous is None else str(conversion.previous)
         read = "-" if conversion.code is None else str(conversion.code)
         lines.append(
             f"{number:>10}  {previous} to {conversion.quarter}    {conversion.held:.6f}  "
-            f"{conversion.ideal:>5}  {read:>4}"
+            f"{conversion.selected:>8}  {conversion.ideal:>5}  {read:>4}"
         )
     return lines
 
@@ -245,10 +264,12 @@ def report(record, conversions, gain):
     width = spread(changes)
     read = [conversion for conversion in conversions if conversion.code is not None]
     right = sum(1 for conversion in read if conversion.code == conversion.ideal)
+    flips = sum(1 for conversion in conversions if conversion.selected != conversion.quarter)
 
     # list the figures, naming those that cannot be computed
     figures = [
         ("tap_error_mv", 1e3 * float(np.max(np.abs(taps))), ""),
+        ("coarse_flips", flips, ""),
         ("decision_error_mv", 1e3 * float(np.max(np.abs(decisions))), ""),
         ("decision_error_near_mv", near_error, "no comparator lies within one LSB of its tap"),
         ("preamp_gain", gain, ""),

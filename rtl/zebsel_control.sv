@@ -12,7 +12,6 @@ module zebsel_control (
     output logic       sample,
     output logic       cstrobe,
     output logic       fstrobe,
-    output logic       connect,
     output logic [3:0] dout,
     output logic       drdy
 );
@@ -67,7 +66,6 @@ module zebsel_control (
     assign sample  = phase_a;
     assign cstrobe = phase_b & late_b;
     assign fstrobe = phase_c & late_c;
-    assign connect = phase_c;
 
     // decode comparators
     assign code = {c1, c1 ? c2 : c0, f1, f1 ? f2 : f0};

@@ -10,29 +10,31 @@ xbias ibias vbp avdd vss zebsel_bias
 xtrack vin vh sample_a sample_ab avdd vss zebsel_track
 
 * coarse comparators on taps 4, 8 and 12, equalized while sampling
-xcoarse0 vh t4 cstrobe_a cstrobe_ab sample_a sample_ab vbp c0 c0b avdd vss zebsel_comparator
-xcoarse1 vh t8 cstrobe_a cstrobe_ab sample_a sample_ab vbp c1 c1b avdd vss zebsel_comparator
-xcoarse2 vh t12 cstrobe_a cstrobe_ab sample_a sample_ab vbp c2 c2b avdd vss zebsel_comparator
+xcoarse0 vh t4 cstrobe_ab sample_a sample_ab vbp c0b s0 r0 avdd vss zebsel_comparator
+xcoarse1 vh t8 cstrobe_ab sample_a sample_ab vbp c1b s1 r1 avdd vss zebsel_comparator
+xcoarse2 vh t12 cstrobe_ab sample_a sample_ab vbp c2b s2 r2 avdd vss zebsel_comparator
+
+* done detector, self-timed connect and one-hot quarter selects
+xselect s0 r0 s1 r1 s2 r2 c0b c1b c2b sample_a connect connectb
++ sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b avdd vss zebsel_select
 
 * fine tap selection, preset to vin while sampling
-xmux1 t1 t5 t9 t13 c0 c0b c1 c1b c2 c2b connect_a connect_ab sample_a sample_ab vin fin1 avdd vss zebsel_mux4
-xmux2 t2 t6 t10 t14 c0 c0b c1 c1b c2 c2b connect_a connect_ab sample_a sample_ab vin fin2 avdd vss zebsel_mux4
-xmux3 t3 t7 t11 t15 c0 c0b c1 c1b c2 c2b connect_a connect_ab sample_a sample_ab vin fin3 avdd vss zebsel_mux4
+xmux1 t1 t5 t9 t13 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_ab vin fin1 avdd vss zebsel_mux4
+xmux2 t2 t6 t10 t14 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_ab vin fin2 avdd vss zebsel_mux4
+xmux3 t3 t7 t11 t15 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_ab vin fin3 avdd vss zebsel_mux4
 
 * fine comparators, equalized until connect rises
-xfine1 vh fin1 fstrobe_a fstrobe_ab connect_ab connect_a vbp f0 f0b avdd vss zebsel_comparator
-xfine2 vh fin2 fstrobe_a fstrobe_ab connect_ab connect_a vbp f1 f1b avdd vss zebsel_comparator
-xfine3 vh fin3 fstrobe_a fstrobe_ab connect_ab connect_a vbp f2 f2b avdd vss zebsel_comparator
+xfine1 vh fin1 fstrobe_ab connectb connect vbp f0b fs0 fr0 avdd vss zebsel_comparator
+xfine2 vh fin2 fstrobe_ab connectb connect vbp f1b fs1 fr1 avdd vss zebsel_comparator
+xfine3 vh fin3 fstrobe_ab connectb connect vbp f2b fs2 fr2 avdd vss zebsel_comparator
 
 * phase up-shifters
 xinv_sample sample_db sample_d dvdd vss sg13g2_inv_16
 xinv_cstrobe cstrobe_db cstrobe_d dvdd vss sg13g2_inv_16
 xinv_fstrobe fstrobe_db fstrobe_d dvdd vss sg13g2_inv_16
-xinv_connect connect_db connect_d dvdd vss sg13g2_inv_16
 xup_sample sample_d sample_db sample_a sample_ab avdd vss zebsel_upshift
-xup_cstrobe cstrobe_d cstrobe_db cstrobe_a cstrobe_ab avdd vss zebsel_upshift
-xup_fstrobe fstrobe_d fstrobe_db fstrobe_a fstrobe_ab avdd vss zebsel_upshift
-xup_connect connect_d connect_db connect_a connect_ab avdd vss zebsel_upshift
+xup_cstrobe cstrobe_d cstrobe_db cstrobe_ab avdd vss zebsel_strobeshift
+xup_fstrobe fstrobe_d fstrobe_db fstrobe_ab avdd vss zebsel_strobeshift
 
 * decision down-shifters
 * Each takes qb, so the inverting stage hands the logic true-high c and f.
@@ -50,21 +52,17 @@ xbuf_f1 f1_d f1_s dvdd vss sg13g2_buf_1
 xbuf_f2 f2_d f2_s dvdd vss sg13g2_buf_1
 
 * control logic
-xcontrol clk rst_n c0_d c1_d c2_d f0_d f1_d f2_d sample_d cstrobe_d fstrobe_d connect_d
+xcontrol clk rst_n c0_d c1_d c2_d f0_d f1_d f2_d sample_d cstrobe_d fstrobe_d
 + dout3 dout2 dout1 dout0 drdy dvdd vss zebsel_control
 
 * wire loads, 300 um: held input and phases
 xw_vh vh vss cparasitic c=60f
 xw_sa sample_a vss cparasitic c=60f
 xw_sab sample_ab vss cparasitic c=60f
-xw_ca cstrobe_a vss cparasitic c=60f
 xw_cab cstrobe_ab vss cparasitic c=60f
-xw_fa fstrobe_a vss cparasitic c=60f
 xw_fab fstrobe_ab vss cparasitic c=60f
-xw_na connect_a vss cparasitic c=60f
-xw_nab connect_ab vss cparasitic c=60f
 
-* wire loads, 150 um: taps and selects
+* wire loads, 150 um: taps, selects and connect
 xw_t1 t1 vss cparasitic c=30f
 xw_t2 t2 vss cparasitic c=30f
 xw_t3 t3 vss cparasitic c=30f
@@ -80,12 +78,16 @@ xw_t12 t12 vss cparasitic c=30f
 xw_t13 t13 vss cparasitic c=30f
 xw_t14 t14 vss cparasitic c=30f
 xw_t15 t15 vss cparasitic c=30f
-xw_c0 c0 vss cparasitic c=30f
-xw_c0b c0b vss cparasitic c=30f
-xw_c1 c1 vss cparasitic c=30f
-xw_c1b c1b vss cparasitic c=30f
-xw_c2 c2 vss cparasitic c=30f
-xw_c2b c2b vss cparasitic c=30f
+xw_sel0 sel0 vss cparasitic c=30f
+xw_sel0b sel0b vss cparasitic c=30f
+xw_sel1 sel1 vss cparasitic c=30f
+xw_sel1b sel1b vss cparasitic c=30f
+xw_sel2 sel2 vss cparasitic c=30f
+xw_sel2b sel2b vss cparasitic c=30f
+xw_sel3 sel3 vss cparasitic c=30f
+xw_sel3b sel3b vss cparasitic c=30f
+xw_na connect vss cparasitic c=30f
+xw_nab connectb vss cparasitic c=30f
 
 * wire loads, 50 um: other nets between blocks
 xw_vin vin vss cparasitic c=10f
@@ -93,6 +95,15 @@ xw_vbp vbp vss cparasitic c=10f
 xw_fin1 fin1 vss cparasitic c=10f
 xw_fin2 fin2 vss cparasitic c=10f
 xw_fin3 fin3 vss cparasitic c=10f
+xw_c0b c0b vss cparasitic c=10f
+xw_c1b c1b vss cparasitic c=10f
+xw_c2b c2b vss cparasitic c=10f
+xw_s0 s0 vss cparasitic c=10f
+xw_r0 r0 vss cparasitic c=10f
+xw_s1 s1 vss cparasitic c=10f
+xw_r1 r1 vss cparasitic c=10f
+xw_s2 s2 vss cparasitic c=10f
+xw_r2 r2 vss cparasitic c=10f
 xw_f0b f0b vss cparasitic c=10f
 xw_f1b f1b vss cparasitic c=10f
 xw_f2b f2b vss cparasitic c=10f
@@ -105,5 +116,4 @@ xw_f2d f2_d vss cparasitic c=10f
 xw_sd sample_d vss cparasitic c=10f
 xw_cd cstrobe_d vss cparasitic c=10f
 xw_fd fstrobe_d vss cparasitic c=10f
-xw_nd connect_d vss cparasitic c=10f
 .ends zebsel

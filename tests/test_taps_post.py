@@ -25,11 +25,16 @@ GAIN_INPUT = 0.01
 PEDESTAL = -0.0012
 # vh stays at its held value this long after the hold, as the bench's switch transient ends
 HOLD_SETTLE = 0.5e-9
-SEQUENCE = [0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0]
+# 17 inputs 3 mV above a coarse tap, then 8 inputs 20 mV inside the top or bottom of a quarter
+PAIRS = [0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0]
+INSIDE = [0, 3, 1, 2, 3, 0, 2, 1]
+SEQUENCE = PAIRS + INSIDE
+OFFSETS = [0.003] * len(PAIRS) + [0.18, 0.02] * (len(INSIDE) // 2)
 NAMES = (
-    "time v(vin) v(xdut.vh) v(xdut.sample) v(xdut.cstrobe) v(xdut.fstrobe) v(xdut.connect) "
+    "time v(vin) v(xdut.vh) v(xdut.sample) v(xdut.cstrobe_ab) v(xdut.fstrobe_ab) v(xdut.connect) "
     "v(xdut.fin1) v(xdut.fin2) v(xdut.fin3) pf1 pf2 pf3 pc1 pc2 pc3 gain_out "
     "v(dout3) v(dout2) v(dout1) v(dout0) v(drdy) " + " ".join(f"v(xdut.t{k})" for k in range(1, 16))
+    + " v(xdut.c0b) v(xdut.c1b) v(xdut.c2b)"
 )
 
 # tap disturbance at the coarse strobe, the fine strobe and the end of C
@@ -55,13 +60,18 @@ class Taps:
 
     tap_errors and decisions map (conversion, comparator) to an error, comparators 1..3 being
     fine for tap_errors and 0..5 (coarse 1..3, fine 1..3) for decisions. changes holds the
-    change of vh from hold to fine strobe for every conversion."""
+    change of vh from hold to fine strobe for every conversion. flips maps a conversion to the
+    quarter that its coarse latches select instead of its own."""
 
-    def __init__(self, quarters=SEQUENCE, above=0.003, tap_errors=None, decisions=None, changes=None,
-                 wrong=None, cut=True):
+    def __init__(self, quarters=SEQUENCE, offsets=OFFSETS, tap_errors=None, decisions=None, changes=None,
+                 wrong=None, flips=None, cut=True):
         count = len(quarters)
         self.quarters = list(quarters)
-        self.inputs = [0.2 + 0.2 * s + above for s in quarters]
+        self.offsets = list(offsets)[:count]
+        self.inputs = [0.2 + 0.2 * s + above for s, above in zip(quarters, self.offsets)]
+        self.selected = list(quarters)
+        for n, s in (flips or {}).items():
+            self.selected[n] = s
         self.held = [x + PEDESTAL for x in self.inputs]
         self.changes = changes if changes is not None else [0.5 + 0.3 * s for s in quarters]
         tap_errors = tap_errors or {}
@@ -91,7 +101,7 @@ class Taps:
         taps = {k: [(0.0, tap_level(k))] for k in range(1, 16)}
         coarse = {k: [(0.0, 0.0)] for k in (1, 2, 3)}
         fine = {j: [(0.0, 0.0)] for j in (1, 2, 3)}
-        for n, (s, x, held) in enumerate(zip(quarters, self.inputs, self.held)):
+        for n, (s, x, held) in enumerate(zip(self.selected, self.inputs, self.held)):
             change = 1e-3 * self.changes[n]
             track, hold = tracks[n], self.holds[n]
             settled = track + 1e-9
@@ -115,7 +125,7 @@ class Taps:
                               (self.coarse[n], GAIN * difference), (self.coarse[n] + 0.5 * TC, 1.2 * GAIN * difference)]
 
         # set the codes, one of them wrong where asked
-        self.ideal = [4 * s for s in quarters]
+        self.ideal = [4 * s + int((above - 0.0012) / 0.05) for s, above in zip(quarters, self.offsets)]
         self.codes = list(self.ideal)
         for n, code in (wrong or {}).items():
             self.codes[n] = code
@@ -140,10 +150,11 @@ class Taps:
         sample = [(t, 0.0) for t in holds] + [(t, AVDD) for t in self.ends[:len(holds)]]
         vin = [(t, x) for t, x in zip(tracks, self.inputs)]
         columns = [g, edge_signal(g, vin, self.inputs[0]), piecewise(vh), edge_signal(g, sample, AVDD)]
-        for rises, falls in ((self.coarse, self.coarse + 0.5 * TC), (self.fine, self.ends),
-                             (self.connects, self.ends)):
-            phase = [(t, AVDD) for t in rises[:count]] + [(t, 0.0) for t in falls[:count]]
-            columns.append(edge_signal(g, phase, 0.0))
+        for falls, rises in ((self.coarse, self.coarse + 0.5 * TC), (self.fine, self.ends)):
+            phase = [(t, 0.0) for t in falls[:count]] + [(t, AVDD) for t in rises[:count]]
+            columns.append(edge_signal(g, phase, AVDD))
+        connect = [(t, AVDD) for t in self.connects[:count]] + [(t, 0.0) for t in self.ends[:count]]
+        columns.append(edge_signal(g, connect, 0.0))
         columns += [piecewise(fins[j]) for j in (1, 2, 3)]
         columns += [piecewise(fine[j]) for j in (1, 2, 3)]
         columns += [piecewise(coarse[k]) for k in (1, 2, 3)]
@@ -152,6 +163,12 @@ class Taps:
             columns.append(edge_signal(g, [(t, DVDD * ((c >> bit) & 1)) for t, c in zip(loads, self.codes)], 0.0))
         columns.append(edge_signal(g, [(t, DVDD) for t in loads] + [(t + TC, 0.0) for t in loads], 0.0))
         columns += [piecewise(taps[k]) for k in range(1, 16)]
+
+        # latch each coarse decision shortly after its strobe, qb low for c = 1
+        for k in range(3):
+            levels = [(t + 0.2e-9, 0.0 if s > k else AVDD)
+                      for t, s in zip(self.coarse[:count], self.selected)]
+            columns.append(edge_signal(g, levels, AVDD))
         self.columns = columns
 
     def write(self, path):
@@ -163,12 +180,12 @@ def run(folder, *arguments, environment=None):
 
 
 def table_rows(stdout):
-    """(previous, current, held, ideal, read) of each printed conversion line."""
+    """(previous, current, held, ideal, read, selected) of each printed conversion line."""
     rows = []
     for line in stdout.splitlines():
         tokens = line.split()
-        if len(tokens) == 7 and tokens[0].isdigit() and tokens[2] == "to":
-            rows.append((tokens[1], int(tokens[3]), float(tokens[4]), int(tokens[5]), tokens[6]))
+        if len(tokens) == 8 and tokens[0].isdigit() and tokens[2] == "to":
+            rows.append((tokens[1], int(tokens[3]), float(tokens[4]), int(tokens[6]), tokens[7], int(tokens[5])))
     return rows
 
 
@@ -189,7 +206,8 @@ def test_known_figures(tmp_path):
     assert values["conversions"] == len(SEQUENCE)
     assert values["codes_right"] == len(SEQUENCE) - 1
     assert values["codes_wrong"] == 1
-    assert "17 complete conversions, 1 cut off" in stdout
+    assert "25 complete conversions, 1 cut off" in stdout
+    assert values["coarse_flips"] == 0
     assert "largest tap error at conversion 6, fine comparator 2 (tap 2)" in stdout
     assert "largest decision error at conversion 10, fine comparator 2" in stdout
 
@@ -202,15 +220,17 @@ def test_known_figures(tmp_path):
     assert [row[3] for row in rows] == taps.ideal
     assert [row[4] for row in rows] == [str(code) for code in taps.codes]
     assert rows[8][3] == 4 and rows[8][4] == "5"
+    assert rows[17][3] == 3 and rows[18][3] == 12
 
 
 def test_vh_change_per_pair(tmp_path):
-    print("vh change of every pair against the drawn changes")
+    print("vh change of every pair against the drawn changes, inputs inside a quarter left out")
     changes = [0.5 + 0.3 * c + 0.1 * p for p, c in zip([0] + SEQUENCE[:-1], SEQUENCE)]
+    changes[len(PAIRS):] = [9.0] * len(INSIDE)
     values, _ = checked_run(tmp_path, Taps(changes=changes))
     pairs = {f"vh_change_mv_q{p}{c}" for p in range(4) for c in range(4)}
     assert pairs == {name for name in values if name.startswith("vh_change_mv_q")}
-    for p, c in zip(SEQUENCE[:-1], SEQUENCE[1:]):
+    for p, c in zip(PAIRS[:-1], PAIRS[1:]):
         assert values[f"vh_change_mv_q{p}{c}"] == pytest.approx(0.5 + 0.3 * c + 0.1 * p, abs=2e-4)
     assert values["vh_change_mv"] == pytest.approx(1.7, abs=2e-4)
     assert values["vh_change_spread_mv"] == pytest.approx(0.3, abs=2e-4)
@@ -241,7 +261,8 @@ def test_vh_change_is_a_mean_over_repeated_pairs(tmp_path):
     changes[5], changes[10] = 1.0, 2.0
     changes[1], changes[7] = -0.4, -1.0
     changes[12] = 0.9
-    values, stdout = checked_run(tmp_path, Taps(quarters, above=0.021, changes=changes))
+    values, stdout = checked_run(tmp_path, Taps(quarters, [0.006] * len(quarters), changes=changes),
+                                 "--min-conversions", "18")
     present = {f"vh_change_mv_q{p}{c}" for p, c in zip(quarters[:-1], quarters[1:])}
     assert present == {name for name in values if name.startswith("vh_change_mv_q")}
     assert values["vh_change_mv_q02"] == pytest.approx(1.5, abs=2e-4)
@@ -251,6 +272,24 @@ def test_vh_change_is_a_mean_over_repeated_pairs(tmp_path):
     assert values["vh_change_spread_mv"] == pytest.approx(1.5, abs=2e-4)
     assert [row[1] for row in table_rows(stdout)] == quarters
     assert values["codes_wrong"] == 0
+
+
+@pytest.mark.parametrize("flipped", [1, 3])
+def test_fine_inputs_are_judged_against_the_selected_quarter(tmp_path, flipped):
+    print(f"conversion 12 in quarter 3 selects quarter {flipped}, with a 2.3 mV tap error there")
+    taps = Taps(flips={11: flipped}, tap_errors={(11, 2): 2.3})
+    values, stdout = checked_run(tmp_path, taps)
+    assert values["tap_error_mv"] == pytest.approx(2.3, abs=2e-4)
+    assert values["coarse_flips"] == (1 if flipped != 3 else 0)
+    assert table_rows(stdout)[11][5] == flipped
+    assert f"fine comparator 2 (tap {4 * flipped + 2})" in stdout
+
+
+def test_two_coarse_flips(tmp_path):
+    print("conversions 5 and 20 select a neighbouring quarter")
+    values, _ = checked_run(tmp_path, Taps(flips={4: 1, 19: 2}))
+    assert values["coarse_flips"] == 2
+    assert values["tap_error_mv"] < 1.0
 
 
 @pytest.mark.parametrize("first, second", [(+3.1, -4.4), (-4.4, +3.1), (+4.4, -3.1), (-3.1, +4.4)])
@@ -324,15 +363,15 @@ def flat(column, value):
 @pytest.mark.parametrize(
     "name, edit, message",
     [
-        ("header with 36 names", lambda lines: [lines[0].rsplit(" ", 1)[0]] + lines[1:], "36 vectors, 37 expected"),
+        ("header with 39 names", lambda lines: [lines[0].rsplit(" ", 1)[0]] + lines[1:], "39 vectors, 40 expected"),
         ("row with a column missing", lambda lines: lines[:40] + [lines[40].rsplit(" ", 1)[0]] + lines[41:],
-         "line 41 has 36 columns"),
+         "line 41 has 39 columns"),
         ("non-numeric token", lambda lines: lines[:9] + [lines[9].replace(lines[9].split()[5], "nan?", 1)] + lines[10:],
          "not a number: 'nan?'"),
         ("no header", lambda lines: lines[1:], "not the vector names"),
         ("header only", lambda lines: lines[:1], "no rows"),
         ("sample never falls", flat(3, AVDD), "sample never falls through 1.65 V"),
-        ("coarse strobe never rises", flat(4, 0.0), "cstrobe never rises through 1.65 V"),
+        ("coarse strobe never falls", flat(4, AVDD), "cstrobeb never falls through 1.65 V"),
         ("connect never falls", flat(6, 0.0), "connect never falls"),
         ("drdy never pulses", flat(21, 0.0), "drdy has no complete high pulse through 0.6 V"),
         ("inverted spare preamp", flat(16, -0.05), "the spare preamp does not amplify"),
@@ -359,7 +398,7 @@ def test_too_few_conversions_fail(tmp_path):
     Taps(SEQUENCE[:16]).write(tmp_path / "taps.dat")
     result = run(tmp_path)
     assert result.returncode != 0
-    assert "16 complete conversions, at least 17 are needed" in result.stderr
+    assert "16 complete conversions, at least 25 are needed" in result.stderr
     assert run(tmp_path, "--min-conversions", "16").returncode == 0
 
 
@@ -374,14 +413,14 @@ def test_missing_phase_edge_fails(tmp_path):
         for line, drop in zip(lines[1:], inside):
             tokens = line.split()
             if drop:
-                tokens[5] = "0.0"
+                tokens[5] = f"{AVDD:.6e}"
             edited.append(" " + " ".join(tokens))
         return edited
 
     rewrite(path, edit)
     result = run(tmp_path)
     assert result.returncode != 0
-    assert "does not see cstrobe rise, fstrobe rise and connect fall in that order" in result.stderr
+    assert "does not see cstrobeb fall, fstrobeb fall and connect fall in that order" in result.stderr
 
 
 @pytest.mark.parametrize(
