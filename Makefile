@@ -10,10 +10,13 @@ CELLS := zebsel_track zebsel_ladder zebsel_preamp zebsel_strongarm zebsel_srlatc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN_CELLS := zebsel_preamp zebsel_strongarm zebsel_track zebsel_upshift \
+               zebsel_bias zebsel_downshift zebsel_preset zebsel_tgate
+XSCHEM_SHARE := $(abspath $(dir $(shell command -v xschem))../share/xschem)
 LOGIC_NETLIST := build/logic/zebsel_control.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells logic ramp test pytest signoff clean
+.PHONY: all cells logic ramp test pytest signoff check-schematics clean
 
 all: ramp
 
@@ -29,6 +32,13 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# compare drawn cells with their reference netlists and check their wiring
+# run with CHECK_FLAGS=--update to rewrite the references after an intended change
+check-schematics: $(DRAWN_CELLS:%=build/xschem/%.spice)
+	python3 cells/check_schematics.py --netlists build/xschem \
+	  --library $(PDK_ROOT)/$(PDK)/libs.tech/xschem \
+	  --library $(XSCHEM_SHARE)/xschem_library $(CHECK_FLAGS) $(DRAWN_CELLS)
 
 # synthesise the control logic to kit cells
 $(LOGIC_NETLIST): rtl/zebsel_control.sv logic/synth.sh $(wildcard logic/*.py logic/*.ys)
