@@ -4,18 +4,105 @@ K {}
 V {}
 S {}
 E {}
-T {zebsel StrongARM latch} -400 -500 0 0 0.5 0.5 {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=inp sim_pinnumber=1}
-C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=inn sim_pinnumber=2}
-C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=strobe sim_pinnumber=3}
-C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=strobeb sim_pinnumber=4}
-C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=outp sim_pinnumber=5}
-C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=outn sim_pinnumber=6}
-C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=avdd sim_pinnumber=7}
-C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=avss sim_pinnumber=8}
+T {zebsel StrongARM latch} -100 -540 0 0 0.5 0.5 {}
+N -100 -420 2460 -420 {lab=avdd}
+N -100 260 2460 260 {lab=avss}
+N 600 -420 600 -380 {lab=avdd}
+N 600 -350 650 -350 {lab=avdd}
+N 650 -350 650 -420 {lab=avdd}
+N -100 -350 560 -350 {lab=strobeb}
+N 600 -320 600 -270 {lab=tail}
+N 400 -270 800 -270 {lab=tail}
+N 400 -270 400 -230 {lab=tail}
+N 800 -270 800 -230 {lab=tail}
+N -100 -200 360 -200 {lab=inp}
+N 840 -200 1000 -200 {lab=inn}
+N 400 -200 460 -200 {lab=avdd}
+N 800 -200 740 -200 {lab=avdd}
+N 400 -170 400 -70 {lab=dp}
+N 800 -170 800 -70 {lab=dn}
+N 400 -10 400 110 {lab=latn}
+N 800 -10 800 110 {lab=latp}
+N 400 -40 340 -40 {lab=avdd}
+N 800 -40 860 -40 {lab=avdd}
+N 440 -40 440 140 {lab=latp}
+N 440 20 800 20 {lab=latp}
+N 760 -40 760 140 {lab=latn}
+N 760 50 400 50 {lab=latn}
+N 400 170 400 260 {lab=avss}
+N 800 170 800 260 {lab=avss}
+N 400 140 350 140 {lab=avss}
+N 350 140 350 260 {lab=avss}
+N 800 140 850 140 {lab=avss}
+N 850 140 850 260 {lab=avss}
+N 140 -130 140 -140 {lab=dp}
+N 140 -140 400 -140 {lab=dp}
+N 140 -70 140 -50 {lab=avss}
+N 140 -50 200 -50 {lab=avss}
+N 140 -100 200 -100 {lab=avss}
+N 140 110 140 80 {lab=latn}
+N 140 80 400 80 {lab=latn}
+N 140 170 140 260 {lab=avss}
+N 140 140 200 140 {lab=avss}
+N 1060 -130 1060 -140 {lab=dn}
+N 1060 -140 800 -140 {lab=dn}
+N 1060 -70 1060 -50 {lab=avss}
+N 1060 -50 1000 -50 {lab=avss}
+N 1060 -100 1000 -100 {lab=avss}
+N 1060 110 1060 80 {lab=latp}
+N 1060 80 800 80 {lab=latp}
+N 1060 170 1060 260 {lab=avss}
+N 1060 140 1000 140 {lab=avss}
+N -100 340 -40 340 {lab=strobe}
+N 1420 -420 1420 -280 {lab=avdd}
+N 1420 -250 1460 -250 {lab=avdd}
+N 1460 -250 1460 -420 {lab=avdd}
+N 1420 60 1420 260 {lab=avss}
+N 1420 30 1460 30 {lab=avss}
+N 1460 30 1460 260 {lab=avss}
+N 1420 -220 1420 0 {lab=bufp}
+N 1380 -250 1380 30 {lab=latp}
+N 1720 -420 1720 -280 {lab=avdd}
+N 1720 -250 1760 -250 {lab=avdd}
+N 1760 -250 1760 -420 {lab=avdd}
+N 1720 60 1720 260 {lab=avss}
+N 1720 30 1760 30 {lab=avss}
+N 1760 30 1760 260 {lab=avss}
+N 1720 -220 1720 0 {lab=outp}
+N 1680 -250 1680 30 {lab=bufp}
+N 1340 -110 1380 -110 {lab=latp}
+N 1420 -110 1680 -110 {lab=bufp}
+N 1720 -110 1860 -110 {lab=outp}
+N 2120 -420 2120 -280 {lab=avdd}
+N 2120 -250 2160 -250 {lab=avdd}
+N 2160 -250 2160 -420 {lab=avdd}
+N 2120 60 2120 260 {lab=avss}
+N 2120 30 2160 30 {lab=avss}
+N 2160 30 2160 260 {lab=avss}
+N 2120 -220 2120 0 {lab=bufn}
+N 2080 -250 2080 30 {lab=latn}
+N 2420 -420 2420 -280 {lab=avdd}
+N 2420 -250 2460 -250 {lab=avdd}
+N 2460 -250 2460 -420 {lab=avdd}
+N 2420 60 2420 260 {lab=avss}
+N 2420 30 2460 30 {lab=avss}
+N 2460 30 2460 260 {lab=avss}
+N 2420 -220 2420 0 {lab=outn}
+N 2380 -250 2380 30 {lab=bufn}
+N 2040 -110 2080 -110 {lab=latn}
+N 2120 -110 2380 -110 {lab=bufn}
+N 2420 -110 2560 -110 {lab=outn}
+C {devices/ipin.sym} -100 -200 0 0 {name=p1 lab=inp sim_pinnumber=1}
+C {devices/ipin.sym} 1000 -200 2 0 {name=p2 lab=inn sim_pinnumber=2}
+C {devices/ipin.sym} -100 340 0 0 {name=p3 lab=strobe sim_pinnumber=3}
+C {devices/ipin.sym} -100 -350 0 0 {name=p4 lab=strobeb sim_pinnumber=4}
+C {devices/opin.sym} 1860 -110 0 0 {name=p5 lab=outp sim_pinnumber=5}
+C {devices/opin.sym} 2560 -110 0 0 {name=p6 lab=outn sim_pinnumber=6}
+C {devices/iopin.sym} -100 -420 2 0 {name=p7 lab=avdd sim_pinnumber=7}
+C {devices/iopin.sym} -100 260 2 0 {name=p8 lab=avss sim_pinnumber=8}
 T {strobe is not used inside the cell.
-The tail and the reset devices both take strobeb.} -400 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MP0
+The tail and the reset devices both take strobeb.} -100 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 -350 0 0 {name=MP0
 l=0.5u
 w=12u
 ng=2
@@ -27,14 +114,10 @@ pd=2.458e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 -270 0 0 {name=l1 lab=tail}
-C {devices/lab_pin.sym} 380 -300 2 0 {name=l2 lab=strobeb}
-C {devices/lab_pin.sym} 420 -330 0 0 {name=l3 lab=avdd}
-C {devices/lab_pin.sym} 420 -300 0 0 {name=l4 lab=avdd}
 T {clocked tail, full-rail
 gate, sized for a decision
-within the strobe at ss_hot} 470 -325 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MP1
+within the strobe at ss_hot} 690 -385 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -200 0 0 {name=MP1
 l=1u
 w=12u
 ng=1
@@ -46,14 +129,10 @@ pd=2.458e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l5 lab=dp}
-C {devices/lab_pin.sym} 180 -100 2 0 {name=l6 lab=inp}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l7 lab=tail}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l8 lab=avdd}
 T {long channel, because width
 and length mismatch dominate
-at this overdrive} 270 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MP2
+at this overdrive} 150 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -200 0 1 {name=MP2
 l=1u
 w=12u
 ng=1
@@ -65,12 +144,8 @@ pd=2.458e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 -70 0 0 {name=l9 lab=dn}
-C {devices/lab_pin.sym} 580 -100 2 0 {name=l10 lab=inn}
-C {devices/lab_pin.sym} 620 -130 0 0 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 620 -100 0 0 {name=l12 lab=avdd}
-T {matched to MP1} 670 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MP3
+T {matched to MP1} 870 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -40 0 1 {name=MP3
 l=0.5u
 w=8u
 ng=1
@@ -82,13 +157,9 @@ pd=1.658e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l13 lab=latn}
-C {devices/lab_pin.sym} 180 100 2 0 {name=l14 lab=latp}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l15 lab=dp}
-C {devices/lab_pin.sym} 220 100 0 0 {name=l16 lab=avdd}
 T {cross-coupled PMOS,
-regeneration speed} 270 75 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=MP4
+regeneration speed} 170 -25 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -40 0 0 {name=MP4
 l=0.5u
 w=8u
 ng=1
@@ -100,12 +171,8 @@ pd=1.658e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l17 lab=latp}
-C {devices/lab_pin.sym} 580 100 2 0 {name=l18 lab=latn}
-C {devices/lab_pin.sym} 620 70 0 0 {name=l19 lab=dn}
-C {devices/lab_pin.sym} 620 100 0 0 {name=l20 lab=avdd}
-T {matched to MP3} 670 75 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN1
+T {matched to MP3} 900 -15 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 140 0 1 {name=MN1
 l=0.6u
 w=4u
 ng=1
@@ -117,13 +184,9 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l21 lab=latn}
-C {devices/lab_pin.sym} 180 300 2 0 {name=l22 lab=latp}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l23 lab=avss}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l24 lab=avss}
 T {cross-coupled NMOS, full-
-rail drain} 270 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MN2
+rail drain} 170 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 140 0 0 {name=MN2
 l=0.6u
 w=4u
 ng=1
@@ -135,12 +198,8 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l25 lab=latp}
-C {devices/lab_pin.sym} 580 300 2 0 {name=l26 lab=latn}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l27 lab=avss}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l28 lab=avss}
-T {matched to MN1} 670 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=MN3
+T {matched to MN1} 870 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 -100 0 0 {name=MN3
 l=0.6u
 w=1u
 ng=1
@@ -152,12 +211,8 @@ pd=2.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1120 -130 0 0 {name=l29 lab=dp}
-C {devices/lab_pin.sym} 1080 -100 2 0 {name=l30 lab=strobeb}
-C {devices/lab_pin.sym} 1120 -70 0 0 {name=l31 lab=avss}
-C {devices/lab_pin.sym} 1120 -100 0 0 {name=l32 lab=avss}
-T {reset low, minimum load} 1170 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=MN4
+T {reset low, minimum load} -120 -125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -100 0 1 {name=MN4
 l=0.6u
 w=1u
 ng=1
@@ -169,12 +224,8 @@ pd=2.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 -130 0 0 {name=l33 lab=dn}
-C {devices/lab_pin.sym} 1380 -100 2 0 {name=l34 lab=strobeb}
-C {devices/lab_pin.sym} 1420 -70 0 0 {name=l35 lab=avss}
-C {devices/lab_pin.sym} 1420 -100 0 0 {name=l36 lab=avss}
-T {reset low, minimum load} 1470 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -100 0 0 {name=MN5
+T {reset low, minimum load} 1000 -178 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 140 0 1 {name=MN5
 l=0.6u
 w=1u
 ng=1
@@ -186,12 +237,8 @@ pd=2.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1720 -130 0 0 {name=l37 lab=latp}
-C {devices/lab_pin.sym} 1680 -100 2 0 {name=l38 lab=strobeb}
-C {devices/lab_pin.sym} 1720 -70 0 0 {name=l39 lab=avss}
-C {devices/lab_pin.sym} 1720 -100 0 0 {name=l40 lab=avss}
-T {reset low, minimum load} 1770 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -100 0 0 {name=MN6
+T {reset low, minimum load} 1080 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 140 0 0 {name=MN6
 l=0.6u
 w=1u
 ng=1
@@ -203,12 +250,8 @@ pd=2.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 -130 0 0 {name=l41 lab=latn}
-C {devices/lab_pin.sym} 1980 -100 2 0 {name=l42 lab=strobeb}
-C {devices/lab_pin.sym} 2020 -70 0 0 {name=l43 lab=avss}
-C {devices/lab_pin.sym} 2020 -100 0 0 {name=l44 lab=avss}
-T {reset low, minimum load} 2070 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=MP5
+T {reset low, minimum load} -120 115 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -250 0 0 {name=MP5
 l=0.5u
 w=2u
 ng=1
@@ -220,14 +263,10 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1120 330 0 0 {name=l45 lab=bufp}
-C {devices/lab_pin.sym} 1080 300 2 0 {name=l46 lab=latp}
-C {devices/lab_pin.sym} 1120 270 0 0 {name=l47 lab=avdd}
-C {devices/lab_pin.sym} 1120 300 0 0 {name=l48 lab=avdd}
 T {gives both latch nodes the
 same load whatever the SR
-latch holds} 1170 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MN7
+latch holds} 1490 -275 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 30 0 0 {name=MN7
 l=0.6u
 w=1u
 ng=1
@@ -239,13 +278,9 @@ pd=2.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1120 470 0 0 {name=l49 lab=bufp}
-C {devices/lab_pin.sym} 1080 500 2 0 {name=l50 lab=latp}
-C {devices/lab_pin.sym} 1120 530 0 0 {name=l51 lab=avss}
-C {devices/lab_pin.sym} 1120 500 0 0 {name=l52 lab=avss}
 T {minimum load on the latch
-node} 1170 475 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MP6
+node} 1490 5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -250 0 0 {name=MP6
 l=0.5u
 w=4u
 ng=1
@@ -257,13 +292,9 @@ pd=8.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 330 0 0 {name=l53 lab=outp}
-C {devices/lab_pin.sym} 1380 300 2 0 {name=l54 lab=bufp}
-C {devices/lab_pin.sym} 1420 270 0 0 {name=l55 lab=avdd}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l56 lab=avdd}
 T {drives the wire and the SR
-latch} 1470 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=MN8
+latch} 1790 -275 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 30 0 0 {name=MN8
 l=0.6u
 w=2u
 ng=1
@@ -275,12 +306,8 @@ pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 470 0 0 {name=l57 lab=outp}
-C {devices/lab_pin.sym} 1380 500 2 0 {name=l58 lab=bufp}
-C {devices/lab_pin.sym} 1420 530 0 0 {name=l59 lab=avss}
-C {devices/lab_pin.sym} 1420 500 0 0 {name=l60 lab=avss}
-T {holds outp low in reset} 1470 475 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 300 0 0 {name=MP7
+T {holds outp low in reset} 1790 5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -250 0 0 {name=MP7
 l=0.5u
 w=2u
 ng=1
@@ -292,12 +319,8 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1720 330 0 0 {name=l61 lab=bufn}
-C {devices/lab_pin.sym} 1680 300 2 0 {name=l62 lab=latn}
-C {devices/lab_pin.sym} 1720 270 0 0 {name=l63 lab=avdd}
-C {devices/lab_pin.sym} 1720 300 0 0 {name=l64 lab=avdd}
-T {matched to MP5} 1770 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 500 0 0 {name=MN9
+T {matched to MP5} 2190 -275 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 30 0 0 {name=MN9
 l=0.6u
 w=1u
 ng=1
@@ -309,12 +332,8 @@ pd=2.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1720 470 0 0 {name=l65 lab=bufn}
-C {devices/lab_pin.sym} 1680 500 2 0 {name=l66 lab=latn}
-C {devices/lab_pin.sym} 1720 530 0 0 {name=l67 lab=avss}
-C {devices/lab_pin.sym} 1720 500 0 0 {name=l68 lab=avss}
-T {matched to MN7} 1770 475 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MP8
+T {matched to MN7} 2190 5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -250 0 0 {name=MP8
 l=0.5u
 w=4u
 ng=1
@@ -326,12 +345,8 @@ pd=8.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 330 0 0 {name=l69 lab=outn}
-C {devices/lab_pin.sym} 1980 300 2 0 {name=l70 lab=bufn}
-C {devices/lab_pin.sym} 2020 270 0 0 {name=l71 lab=avdd}
-C {devices/lab_pin.sym} 2020 300 0 0 {name=l72 lab=avdd}
-T {matched to MP6} 2070 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=MN10
+T {matched to MP6} 2490 -275 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 30 0 0 {name=MN10
 l=0.6u
 w=2u
 ng=1
@@ -343,8 +358,28 @@ pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 470 0 0 {name=l73 lab=outn}
-C {devices/lab_pin.sym} 1980 500 2 0 {name=l74 lab=bufn}
-C {devices/lab_pin.sym} 2020 530 0 0 {name=l75 lab=avss}
-C {devices/lab_pin.sym} 2020 500 0 0 {name=l76 lab=avss}
-T {matched to MN8} 2070 475 0 0 0.25 0.25 {}
+T {matched to MN8} 2490 5 0 0 0.25 0.25 {}
+C {devices/lab_wire.sym} 250 -140 0 0 {name=l1 lab=dp}
+C {devices/lab_wire.sym} 950 -140 0 0 {name=l2 lab=dn}
+C {devices/lab_wire.sym} 500 -270 0 0 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 460 -200 0 1 {name=l4 lab=avdd}
+C {devices/lab_pin.sym} 740 -200 0 0 {name=l5 lab=avdd}
+C {devices/lab_pin.sym} 340 -40 0 0 {name=l6 lab=avdd}
+C {devices/lab_pin.sym} 860 -40 0 1 {name=l7 lab=avdd}
+C {devices/lab_pin.sym} 200 -100 0 1 {name=l8 lab=avss}
+C {devices/lab_pin.sym} 200 140 0 1 {name=l9 lab=avss}
+C {devices/lab_pin.sym} 1000 -100 0 0 {name=l10 lab=avss}
+C {devices/lab_pin.sym} 1000 140 0 0 {name=l11 lab=avss}
+C {devices/lab_pin.sym} 100 -100 0 0 {name=l12 lab=strobeb}
+C {devices/lab_pin.sym} 100 140 0 0 {name=l13 lab=strobeb}
+C {devices/lab_pin.sym} 1100 -100 0 1 {name=l14 lab=strobeb}
+C {devices/lab_pin.sym} 1100 140 0 1 {name=l15 lab=strobeb}
+C {devices/lab_pin.sym} 200 -50 0 1 {name=l16 lab=avss}
+C {devices/lab_pin.sym} 1000 -50 0 0 {name=l17 lab=avss}
+C {devices/noconn.sym} -40 340 0 0 {name=l18}
+C {devices/lab_wire.sym} 250 80 0 0 {name=l19 lab=latn}
+C {devices/lab_wire.sym} 950 80 0 0 {name=l20 lab=latp}
+C {devices/lab_pin.sym} 1340 -110 0 0 {name=l21 lab=latp}
+C {devices/lab_wire.sym} 1550 -110 0 0 {name=l22 lab=bufp}
+C {devices/lab_pin.sym} 2040 -110 0 0 {name=l23 lab=latn}
+C {devices/lab_wire.sym} 2250 -110 0 0 {name=l24 lab=bufn}
