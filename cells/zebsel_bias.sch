@@ -4,12 +4,35 @@ K {}
 V {}
 S {}
 E {}
-T {zebsel bias} -400 -500 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=ibias sim_pinnumber=1}
-C {devices/opin.sym} -400 -360 0 0 {name=p2 lab=vbp sim_pinnumber=2}
-C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=avdd sim_pinnumber=3}
-C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=avss sim_pinnumber=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN1
+T {zebsel bias} -100 -400 0 0 0.5 0.5 {}
+N -100 -300 900 -300 {lab=avdd}
+N 540 -300 540 -180 {lab=avdd}
+N 540 -150 580 -150 {lab=avdd}
+N 580 -150 580 -300 {lab=avdd}
+N 900 -300 900 -180 {lab=avdd}
+N 540 -120 540 120 {lab=vbp}
+N 500 -150 460 -150 {lab=vbp}
+N 460 -150 460 -60 {lab=vbp}
+N 460 -60 540 -60 {lab=vbp}
+N 540 0 1100 0 {lab=vbp}
+N 900 -120 900 0 {lab=vbp}
+N -100 80 280 80 {lab=ibias}
+N 280 80 400 80 {lab=ibias}
+N 280 80 280 120 {lab=ibias}
+N 400 80 400 150 {lab=ibias}
+N 320 150 500 150 {lab=ibias}
+N -100 300 580 300 {lab=avss}
+N 280 180 280 300 {lab=avss}
+N 280 150 240 150 {lab=avss}
+N 240 150 240 300 {lab=avss}
+N 540 180 540 300 {lab=avss}
+N 540 150 580 150 {lab=avss}
+N 580 150 580 300 {lab=avss}
+C {devices/iopin.sym} -100 80 2 0 {name=p1 lab=ibias sim_pinnumber=1}
+C {devices/opin.sym} 1100 0 0 0 {name=p2 lab=vbp sim_pinnumber=2}
+C {devices/iopin.sym} -100 -300 2 0 {name=p3 lab=avdd sim_pinnumber=3}
+C {devices/iopin.sym} -100 300 2 0 {name=p4 lab=avss sim_pinnumber=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 1 {name=MN1
 l=2u
 w=4u
 ng=1
@@ -21,13 +44,9 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l1 lab=ibias}
-C {devices/lab_pin.sym} -20 200 2 0 {name=l2 lab=ibias}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l3 lab=avss}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l4 lab=avss}
 T {diode for ibias, long for
-mirror matching} 70 175 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MN2
+mirror matching} 0 120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 150 0 0 {name=MN2
 l=2u
 w=4u
 ng=1
@@ -39,13 +58,9 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 520 170 0 0 {name=l5 lab=vbp}
-C {devices/lab_pin.sym} 480 200 2 0 {name=l6 lab=ibias}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l7 lab=avss}
-C {devices/lab_pin.sym} 520 200 0 0 {name=l8 lab=avss}
 T {1:1 copy, 10 uA into the
-PMOS diode} 570 175 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=MP1
+PMOS diode} 620 125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -150 0 0 {name=MP1
 l=2u
 w=4u
 ng=1
@@ -57,19 +72,13 @@ pd=8.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 520 -70 0 0 {name=l9 lab=vbp}
-C {devices/lab_pin.sym} 480 -100 2 0 {name=l10 lab=vbp}
-C {devices/lab_pin.sym} 520 -130 0 0 {name=l11 lab=avdd}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=l12 lab=avdd}
 T {PMOS diode, unit for the 80
-uA tails} 570 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=C1
+uA tails} 620 -175 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=C1
 model=cap_cmim
 w=3e-05
 l=3e-05
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -130 0 0 {name=l13 lab=avdd}
-C {devices/lab_pin.sym} 1000 -70 0 0 {name=l14 lab=vbp}
 T {holds vbp while six tails
-switch} 1070 -125 0 0 0.25 0.25 {}
+switch} 1000 -175 0 0 0.25 0.25 {}
