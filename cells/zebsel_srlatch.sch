@@ -41,7 +41,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l5 lab=ql}
-C {devices/lab_pin.sym} 180 -100 2 0 {name=l6 lab=qbl}
+C {devices/lab_pin.sym} 180 -100 2 0 {name=l6 lab=qb}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l7 lab=qmid}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l8 lab=avdd}
 T {full-rail gate and drain} 270 -125 0 0 0.25 0.25 {}
@@ -75,7 +75,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l13 lab=ql}
-C {devices/lab_pin.sym} 380 150 2 0 {name=l14 lab=qbl}
+C {devices/lab_pin.sym} 380 150 2 0 {name=l14 lab=qb}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l15 lab=avss}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l16 lab=avss}
 T {feedback pull-down} 470 125 0 0 0.25 0.25 {}
@@ -108,28 +108,28 @@ pd=8.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 -70 0 0 {name=l21 lab=qbl}
+C {devices/lab_pin.sym} 920 -70 0 0 {name=l21 lab=qb}
 C {devices/lab_pin.sym} 880 -100 2 0 {name=l22 lab=ql}
 C {devices/lab_pin.sym} 920 -130 0 0 {name=l23 lab=qbmid}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l24 lab=avdd}
 T {matched to MP2} 970 -125 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 150 0 0 {name=MN3
 l=0.6u
-w=2u
+w=3u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 820 120 0 0 {name=l25 lab=qbl}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l25 lab=qb}
 C {devices/lab_pin.sym} 780 150 2 0 {name=l26 lab=s}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l27 lab=avss}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l28 lab=avss}
-T {set pull-down} 870 125 0 0 0.25 0.25 {}
+T {set pull-down, 3 um because qb is the latch node itself and carries the output load} 870 125 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 150 0 0 {name=MN4
 l=0.6u
 w=2u
@@ -142,42 +142,8 @@ pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1120 120 0 0 {name=l29 lab=qbl}
+C {devices/lab_pin.sym} 1120 120 0 0 {name=l29 lab=qb}
 C {devices/lab_pin.sym} 1080 150 2 0 {name=l30 lab=ql}
 C {devices/lab_pin.sym} 1120 180 0 0 {name=l31 lab=avss}
 C {devices/lab_pin.sym} 1120 150 0 0 {name=l32 lab=avss}
 T {feedback pull-down} 1170 125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=MP6
-l=0.5u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1720 -330 0 0 {name=lb70 lab=avdd}
-C {devices/lab_pin.sym} 1680 -300 2 0 {name=lb71 lab=ql}
-C {devices/lab_pin.sym} 1720 -270 0 0 {name=lb72 lab=qb}
-C {devices/lab_pin.sym} 1720 -300 0 0 {name=lb73 lab=avdd}
-T {only output: the down-shifter, and for a coarse comparator the select decode, read this one node} 1770 -325 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -100 0 0 {name=MN6
-l=0.6u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1720 -130 0 0 {name=lb80 lab=qb}
-C {devices/lab_pin.sym} 1680 -100 2 0 {name=lb81 lab=ql}
-C {devices/lab_pin.sym} 1720 -70 0 0 {name=lb82 lab=avss}
-C {devices/lab_pin.sym} 1720 -100 0 0 {name=lb83 lab=avss}
-T {half the PMOS width} 1770 -125 0 0 0.25 0.25 {}

@@ -45,25 +45,25 @@ C {devices/lab_pin.sym} 880 1100 0 0 {name=l42 lab=latchb}
 C {devices/lab_pin.sym} 920 1130 0 1 {name=l43 lab=avss}
 C {devices/lab_pin.sym} 920 1100 0 1 {name=l44 lab=avss}
 T {small, to load latchb lightly} 990 1080 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 850 0 0 {name=MB1P w=2e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=5.8e-13 ad=5.8e-13 ps=4.58e-06 pd=4.58e-06
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 850 0 0 {name=MB1P w=4e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.16e-12 ad=1.16e-12 ps=8.58e-06 pd=8.58e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 880 0 1 {name=l45 lab=driveb}
 C {devices/lab_pin.sym} 880 850 0 0 {name=l46 lab=latchb}
 C {devices/lab_pin.sym} 920 820 0 1 {name=l47 lab=avdd}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l48 lab=avdd}
-T {small, for the same reason as MB1N} 990 830 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1700 0 0 {name=MB2N w=3e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=8.7e-13 ad=8.7e-13 ps=6.58e-06 pd=6.58e-06
+T {4 um drives the gate of MB2N up quickly} 990 830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1700 0 0 {name=MB2N w=8e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.32e-12 ad=2.32e-12 ps=1.658e-05 pd=1.658e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 1670 0 1 {name=l49 lab=outb}
 C {devices/lab_pin.sym} 880 1700 0 0 {name=l50 lab=driveb}
 C {devices/lab_pin.sym} 920 1730 0 1 {name=l51 lab=avss}
 C {devices/lab_pin.sym} 920 1700 0 1 {name=l52 lab=avss}
-T {drives the strobeb inputs of three StrongARM latches and 60 fF of wire} 990 1680 0 0 0.25 0.25 {}
+T {8 um pulls strobeb down within about 0.2 ns, because the StrongARM tails start on this edge} 990 1680 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1450 0 0 {name=MB2P w=1e-05 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.9e-12 ad=2.9e-12 ps=2.058e-05 pd=2.058e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 1480 0 1 {name=l53 lab=outb}
 C {devices/lab_pin.sym} 880 1450 0 0 {name=l54 lab=driveb}
 C {devices/lab_pin.sym} 920 1420 0 1 {name=l55 lab=avdd}
 C {devices/lab_pin.sym} 920 1450 0 1 {name=l56 lab=avdd}
-T {10 um, about three times MB2N for equal edges} 990 1430 0 0 0.25 0.25 {}
+T {10 um, for the reset edge, which has half a cycle} 990 1430 0 0 0.25 0.25 {}
 T {Only the inverted output is built, because the StrongARM tails and reset devices take strobeb alone.} -400 -200 0 0 0.25 0.25 {}

@@ -247,13 +247,13 @@ T {minimum load on the latch
 node} 1170 475 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MP6
 l=0.5u
-w=4u
+w=8u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=2.32e-12
+ad=2.32e-12
+ps=1.658e-05
+pd=1.658e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -315,13 +315,13 @@ C {devices/lab_pin.sym} 1720 500 0 0 {name=l68 lab=avss}
 T {matched to MN7} 1770 475 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MP8
 l=0.5u
-w=4u
+w=8u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=2.32e-12
+ad=2.32e-12
+ps=1.658e-05
+pd=1.658e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -349,13 +349,13 @@ C {devices/lab_pin.sym} 2020 500 0 0 {name=l76 lab=avss}
 T {matched to MN8} 2070 475 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MP9
 l=0.5u
-w=4u
+w=8u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=2.32e-12
+ad=2.32e-12
+ps=1.658e-05
+pd=1.658e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -383,13 +383,13 @@ C {devices/lab_pin.sym} 1420 700 0 0 {name=lx2d lab=avss}
 T {pulls outp low once latn rises} 1470 675 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 100 0 0 {name=MP10
 l=0.5u
-w=4u
+w=8u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=2.32e-12
+ad=2.32e-12
+ps=1.658e-05
+pd=1.658e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
