@@ -20,8 +20,19 @@ vin vin_s 0 sin(0.6 0.3 4.7meg)
 
 .control
 set num_threads=1
+
+* list the devices and save the currents of their supply terminals
+listing e > devices.lst
+shell python3 $ROOT/meas/power_blocks.py saves devices.lst avdd dvdd
+source supply_saves.spiceinit
 save avdd dvdd vin_s xdut.sample_d xdut.sample_a dout3 dout2 dout1 dout0 drdy
 + vavdd#branch vdvdd#branch vbiasfeed#branch vrefp#branch
+save $supply_currents_1
+save $supply_currents_2
+save $supply_currents_3
+save $supply_currents_4
+save $supply_currents_5
+save $supply_currents_6
 tran 50p 260n
 
 * supplies as vectors for the control block
@@ -47,6 +58,15 @@ echo "dvdd_mw = $&dvdd_mw"
 echo "bias_mw = $&bias_mw"
 echo "ref_mw = $&ref_mw"
 echo "total_mw = $&total_mw"
+
+* average each supply terminal and hand the totals to the post script
+source supply_averages.spiceinit
+echo "figure value" > supply_totals.txt
+echo "avdd_mw $&avdd_mw" >> supply_totals.txt
+echo "dvdd_mw $&dvdd_mw" >> supply_totals.txt
+echo "bias_mw $&bias_mw" >> supply_totals.txt
+echo "ref_mw $&ref_mw" >> supply_totals.txt
+echo "total_mw $&total_mw" >> supply_totals.txt
 
 * first drdy, its code and the code of the input it belongs to
 meas tran tdrdy when v(drdy)=$&half_d rise=1

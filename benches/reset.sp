@@ -1,0 +1,29 @@
+zebsel reset release and first conversion
+
+.include $ROOT/spice/zebsel.spice
+.include $ROOT/spice/zebsel_comparator.spice
+.include $ROOT/spice/zebsel_mux4.spice
+.include $ROOT/build/logic/zebsel_control.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param tclk={12.5n/3}
+
+* Release rst_n 30 ps before the clock edge that starts at 1 ns + 2 tclk (its
+* midpoint 50 ps later), inside the flops' recovery window.
+.param trelease={1n+2*tclk-30p}
+
+* DC input at the middle of code 10
+vin vin_s 0 0.725
+
+.include $ROOT/benches/converter.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk rst_n vin_s xdut.sample_a xdut.cstrobe_a xdut.fstrobe_a dout3 dout2 dout1 dout0 drdy avdd dvdd
+tran 50p 70n
+wrdata reset.dat v(clk) v(rst_n) v(vin_s) v(xdut.sample_a) v(xdut.cstrobe_a) v(xdut.fstrobe_a)
++ v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
+.endc
+.end

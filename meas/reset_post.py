@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""zebsel reset release post-processing"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# Put the project root on the path because signoff runs this file as a script.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas.linearity import ideal_codes  # noqa: E402
+from meas.waveform import WaveformError, crossings, figure_line, read_codes, read_table, supply, value_at  # noqa: E402
+
+COLUMNS = ("time", "clk", "rst_n", "vin", "sample", "cstrobe", "fstrobe", "dout3", "dout2", "dout1", "dout0", "drdy")
+PHASES = ("sample", "cstrobe", "fstrobe")
+
+# Read the phases late in each clock cycle, after the falling clock edge that starts a
+# strobe has passed through the up-shifter and before the next rising edge.
+CHECK_FRACTION = 0.85
+MIN_CYCLES = 9
+
+
+class ResetError(Exception):
+    pass
+
+
+def one_hot_errors(time, phases, clock_rises, avdd):
+    """Cycles, from the first rising clock edge on, that break the one-hot order, and the cycles checked."""
+    if len(clock_rises) < MIN_CYCLES + 1:
+        raise ResetError(f"{len(clock_rises) - 1} whole clock cycles after release, {MIN_CYCLES} needed")
+    high = np.column_stack([phases[name] > 0.5 * avdd for name in PHASES])
+    errors, previous, strobed = 0, None, False
+    for start, end in zip(clock_rises[:-1], clock_rises[1:]):
+        check = start + CHECK_FRACTION * (end - start)
+        levels = [value_at(time, phases[name], check)[0] > 0.5 * avdd for name in PHASES]
+        inside = (time >= start) & (time < end)
+        overlap = bool(np.any(high[inside].sum(axis=1) > 1))
+        if sum(levels) != 1 or overlap:
+            errors += 1
+            previous = None
+            continue
+        phase = levels.index(True)
+
+        # sample may repeat only until the first strobe after release
+        if previous is not None:
+            follows = phase == (previous + 1) % 3 or (phase == previous == 0 and not strobed)
+            if not follows:
+                errors += 1
+        strobed = strobed or phase > 0
+        previous = phase
+    return errors, len(clock_rises) - 1
+
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise ResetError("environment variable SIGNOFF_DIR is not set")
+        avdd = supply("SIGNOFF_VDD")
+        dvdd = supply("SIGNOFF_DVDD")
+        _, table = read_table(Path(folder) / "reset.dat", len(COLUMNS))
+        record = {name: table[:, index] for index, name in enumerate(COLUMNS)}
+        time = record["time"]
+
+        # find the release and the clock edges after it
+        releases = crossings(time, record["rst_n"], 0.5 * dvdd, "rise")
+        if releases.size != 1:
+            raise ResetError(f"rst_n rises {releases.size} times through {0.5 * dvdd:g} V, once expected")
+        release = releases[0]
+        rises = crossings(time, record["clk"], 0.5 * dvdd, "rise")
+        rises = rises[rises > release]
+        errors, cycles = one_hot_errors(time, record, rises, avdd)
+        print(f"reset_post: rst_n released at {release * 1e9:.3f} ns, "
+              f"{(rises[0] - release) * 1e12:.0f} ps before the next clock edge, {cycles} cycles checked")
+
+        # read the first code after release
+        bits = np.column_stack([record[f"dout{bit}"] for bit in (3, 2, 1, 0)])
+        pulses, codes = read_codes(time, bits, record["drdy"], dvdd)
+        after = [index for index, (rise, _) in enumerate(pulses) if rise > release]
+        if not after:
+            raise ResetError("no complete drdy pulse after the release")
+        first = after[0]
+        held = value_at(time, record["vin"], pulses[first][0])[0]
+        expected = int(ideal_codes([held])[0])
+        print(f"reset_post: first drdy at {pulses[first][0] * 1e9:.3f} ns carries {codes[first]}, input {held:.4f} V is code {expected}")
+        print(figure_line("first_drdy_ns", pulses[first][0] * 1e9))
+        print(figure_line("first_code_error", abs(int(codes[first]) - expected)))
+        print(figure_line("one_hot_errors", errors))
+    except (ResetError, WaveformError) as error:
+        print(f"reset_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
