@@ -31,11 +31,11 @@ vstrobeb strobeb_src 0 {vdd - strobe_level}
 rstrobeb strobeb_src strobeb 50
 
 xpre inp inn pre_p pre_n eq eqb vbp avdd avss zebsel_preamp
-xarm pre_p pre_n strobe strobeb arm_p arm_n avdd avss zebsel_strongarm
+xarm pre_p pre_n strobe strobeb arm_s arm_sb arm_rb avdd avss zebsel_strongarm
 xw1 pre_p avss cparasitic c=10f
 xw2 pre_n avss cparasitic c=10f
-xw3 arm_p avss cparasitic c=10f
-xw4 arm_n avss cparasitic c=10f
+xw3 arm_s avss cparasitic c=10f
+xw4 arm_rb avss cparasitic c=10f
 
 .control
 set num_threads=1

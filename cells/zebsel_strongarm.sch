@@ -9,10 +9,11 @@ C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=inp sim_pinnumber=1}
 C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=inn sim_pinnumber=2}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=strobe sim_pinnumber=3}
 C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=strobeb sim_pinnumber=4}
-C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=outp sim_pinnumber=5}
-C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=outn sim_pinnumber=6}
-C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=avdd sim_pinnumber=7}
-C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=avss sim_pinnumber=8}
+C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=set sim_pinnumber=5}
+C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=setb sim_pinnumber=6}
+C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=resetb sim_pinnumber=7}
+C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=avdd sim_pinnumber=8}
+C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=avss sim_pinnumber=9}
 T {strobe is not used inside the cell.
 The tail and the reset devices both take strobeb.} -400 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MP0
@@ -245,40 +246,6 @@ C {devices/lab_pin.sym} 1120 530 0 0 {name=l51 lab=avss}
 C {devices/lab_pin.sym} 1120 500 0 0 {name=l52 lab=avss}
 T {minimum load on the latch
 node} 1170 475 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MP6
-l=0.5u
-w=8u
-ng=1
-m=1
-as=2.32e-12
-ad=2.32e-12
-ps=1.658e-05
-pd=1.658e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 330 0 0 {name=l53 lab=onp}
-C {devices/lab_pin.sym} 1380 300 2 0 {name=l54 lab=bufp}
-C {devices/lab_pin.sym} 1420 270 0 0 {name=l55 lab=avdd}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l56 lab=avdd}
-T {NOR output, so outp rises only once latp is high and latn low} 1470 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=MN8
-l=0.6u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 470 0 0 {name=l57 lab=outp}
-C {devices/lab_pin.sym} 1380 500 2 0 {name=l58 lab=bufp}
-C {devices/lab_pin.sym} 1420 530 0 0 {name=l59 lab=avss}
-C {devices/lab_pin.sym} 1420 500 0 0 {name=l60 lab=avss}
-T {holds outp low in reset} 1470 475 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 300 0 0 {name=MP7
 l=0.5u
 w=2u
@@ -313,24 +280,40 @@ C {devices/lab_pin.sym} 1680 500 2 0 {name=l66 lab=latn}
 C {devices/lab_pin.sym} 1720 530 0 0 {name=l67 lab=avss}
 C {devices/lab_pin.sym} 1720 500 0 0 {name=l68 lab=avss}
 T {matched to MN7} 1770 475 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MP8
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MPA1
 l=0.5u
-w=8u
+w=2u
 ng=1
 m=1
-as=2.32e-12
-ad=2.32e-12
-ps=1.658e-05
-pd=1.658e-05
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 330 0 0 {name=l69 lab=onn}
-C {devices/lab_pin.sym} 1980 300 2 0 {name=l70 lab=bufn}
-C {devices/lab_pin.sym} 2020 270 0 0 {name=l71 lab=avdd}
-C {devices/lab_pin.sym} 2020 300 0 0 {name=l72 lab=avdd}
-T {matched to MP6} 2070 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=MN10
+C {devices/lab_pin.sym} 1420 330 0 1 {name=l1d lab=setb}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l1g lab=latp}
+C {devices/lab_pin.sym} 1420 270 0 1 {name=l1s lab=avdd}
+C {devices/lab_pin.sym} 1420 300 0 1 {name=l1b lab=avdd}
+T {NAND: setb falls only once latp is high and latn low, so setb and resetb are never low together} 1490 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=MPA2
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1620 330 0 1 {name=l2d lab=setb}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l2g lab=bufn}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l2s lab=avdd}
+C {devices/lab_pin.sym} 1620 300 0 1 {name=l2b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=MNA1
 l=0.6u
 w=2u
 ng=1
@@ -342,76 +325,123 @@ pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 470 0 0 {name=l73 lab=outn}
-C {devices/lab_pin.sym} 1980 500 2 0 {name=l74 lab=bufn}
-C {devices/lab_pin.sym} 2020 530 0 0 {name=l75 lab=avss}
-C {devices/lab_pin.sym} 2020 500 0 0 {name=l76 lab=avss}
-T {matched to MN8} 2070 475 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MP9
-l=0.5u
-w=8u
-ng=1
-m=1
-as=2.32e-12
-ad=2.32e-12
-ps=1.658e-05
-pd=1.658e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 130 0 0 {name=lx1a lab=outp}
-C {devices/lab_pin.sym} 1380 100 2 0 {name=lx1b lab=latn}
-C {devices/lab_pin.sym} 1420 70 0 0 {name=lx1c lab=onp}
-C {devices/lab_pin.sym} 1420 100 0 0 {name=lx1d lab=avdd}
-T {series with MP6; outp and outn are never high together, so the SR latch is never set and reset at once} 1470 75 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 700 0 0 {name=MN11
+C {devices/lab_pin.sym} 1420 470 0 1 {name=l3d lab=setb}
+C {devices/lab_pin.sym} 1380 500 0 0 {name=l3g lab=latp}
+C {devices/lab_pin.sym} 1420 530 0 1 {name=l3s lab=nsa}
+C {devices/lab_pin.sym} 1420 500 0 1 {name=l3b lab=avss}
+T {series pair, light load on the latch node} 1490 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 700 0 0 {name=MNA2
 l=0.6u
-w=1u
+w=2u
 ng=1
 m=1
-as=2.9e-13
-ad=2.9e-13
-ps=2.58e-06
-pd=2.58e-06
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 670 0 0 {name=lx2a lab=outp}
-C {devices/lab_pin.sym} 1380 700 2 0 {name=lx2b lab=latn}
-C {devices/lab_pin.sym} 1420 730 0 0 {name=lx2c lab=avss}
-C {devices/lab_pin.sym} 1420 700 0 0 {name=lx2d lab=avss}
-T {pulls outp low once latn rises} 1470 675 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 100 0 0 {name=MP10
+C {devices/lab_pin.sym} 1420 670 0 1 {name=l4d lab=nsa}
+C {devices/lab_pin.sym} 1380 700 0 0 {name=l4g lab=bufn}
+C {devices/lab_pin.sym} 1420 730 0 1 {name=l4s lab=avss}
+C {devices/lab_pin.sym} 1420 700 0 1 {name=l4b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MPA3
 l=0.5u
-w=8u
+w=2u
 ng=1
 m=1
-as=2.32e-12
-ad=2.32e-12
-ps=1.658e-05
-pd=1.658e-05
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 130 0 0 {name=lx3a lab=outn}
-C {devices/lab_pin.sym} 1980 100 2 0 {name=lx3b lab=latp}
-C {devices/lab_pin.sym} 2020 70 0 0 {name=lx3c lab=onn}
-C {devices/lab_pin.sym} 2020 100 0 0 {name=lx3d lab=avdd}
-T {matched to MP9} 2070 75 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 700 0 0 {name=MN12
-l=0.6u
-w=1u
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l5d lab=resetb}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l5g lab=latn}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l5s lab=avdd}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l5b lab=avdd}
+T {matched to MPA1} 2090 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MPA4
+l=0.5u
+w=2u
 ng=1
 m=1
-as=2.9e-13
-ad=2.9e-13
-ps=2.58e-06
-pd=2.58e-06
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2220 330 0 1 {name=l6d lab=resetb}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=l6g lab=bufp}
+C {devices/lab_pin.sym} 2220 270 0 1 {name=l6s lab=avdd}
+C {devices/lab_pin.sym} 2220 300 0 1 {name=l6b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=MNA3
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 670 0 0 {name=lx4a lab=outn}
-C {devices/lab_pin.sym} 1980 700 2 0 {name=lx4b lab=latp}
-C {devices/lab_pin.sym} 2020 730 0 0 {name=lx4c lab=avss}
-C {devices/lab_pin.sym} 2020 700 0 0 {name=lx4d lab=avss}
-T {matched to MN11} 2070 675 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2020 470 0 1 {name=l7d lab=resetb}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l7g lab=latn}
+C {devices/lab_pin.sym} 2020 530 0 1 {name=l7s lab=nra}
+C {devices/lab_pin.sym} 2020 500 0 1 {name=l7b lab=avss}
+T {matched to MNA1} 2090 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 700 0 0 {name=MNA4
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2020 670 0 1 {name=l8d lab=nra}
+C {devices/lab_pin.sym} 1980 700 0 0 {name=l8g lab=bufp}
+C {devices/lab_pin.sym} 2020 730 0 1 {name=l8s lab=avss}
+C {devices/lab_pin.sym} 2020 700 0 1 {name=l8b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 300 0 0 {name=MPO
+l=0.5u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2620 330 0 1 {name=l9d lab=set}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=l9g lab=setb}
+C {devices/lab_pin.sym} 2620 270 0 1 {name=l9s lab=avdd}
+C {devices/lab_pin.sym} 2620 300 0 1 {name=l9b lab=avdd}
+T {set drives the SR latch pull-down and 10 fF of wire} 2690 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 500 0 0 {name=MNO
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2620 470 0 1 {name=l10d lab=set}
+C {devices/lab_pin.sym} 2580 500 0 0 {name=l10g lab=setb}
+C {devices/lab_pin.sym} 2620 530 0 1 {name=l10s lab=avss}
+C {devices/lab_pin.sym} 2620 500 0 1 {name=l10b lab=avss}

@@ -50,7 +50,7 @@ module zebsel_control (
         end
     end
 
-    // Capture B and C on the falling edge. Each strobe is then the AND of two
+    // Capture B and C on the falling edge. Each strobe then combines two
     // registers whose edges are half a cycle apart, so it cannot glitch.
     always_ff @(negedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
@@ -63,8 +63,11 @@ module zebsel_control (
     end
 
     // drive phases
+    // The coarse strobe stays high to the end of C, so the coarse StrongARM
+    // outputs hold the done signal that keeps the fine taps connected. Its two
+    // terms overlap by half a cycle, so the OR cannot glitch.
     assign sample  = phase_a;
-    assign cstrobe = phase_b & late_b;
+    assign cstrobe = late_b | phase_c;
     assign fstrobe = phase_c & late_c;
 
     // decode comparators
