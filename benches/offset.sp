@@ -27,7 +27,7 @@ reqb eqb_src eqb 50
 vstrobeb strobeb_src 0 pwl(0 {vdd} 6.2n {vdd} 6.3n 0 8.28n 0 8.38n {vdd})
 rstrobeb strobeb_src strobeb 50
 
-xdut inp inn strobeb eq eqb vbp qb setb resetb avdd avss zebsel_comparator
+xdut inp inn strobeb eq eqb vbp qb set reset avdd avss zebsel_comparator
 
 .csparam threshold = {vdd / 2}
 

@@ -31,7 +31,7 @@ vstrobeb strobeb_src 0 {vdd - strobe_level}
 rstrobeb strobeb_src strobeb 50
 
 xpre inp inn pre_p pre_n eq eqb vbp avdd avss zebsel_preamp
-xarm pre_p pre_n strobe strobeb arm_s arm_sb arm_rb avdd avss zebsel_strongarm
+xarm pre_p pre_n strobe strobeb arm_s arm_r arm_rb avdd avss zebsel_strongarm
 xw1 pre_p avss cparasitic c=10f
 xw2 pre_n avss cparasitic c=10f
 xw3 arm_s avss cparasitic c=10f

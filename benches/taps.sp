@@ -35,7 +35,7 @@ iigain avdd gibias 10u
 rigain avdd gibias 10meg
 xgbias gibias gvbp avdd 0 zebsel_bias
 xgain gp gn gop gon 0 avdd gvbp avdd 0 zebsel_preamp
-xgload gop gon 0 avdd gs gsb grb avdd 0 zebsel_strongarm
+xgload gop gon 0 avdd gs gr grb avdd 0 zebsel_strongarm
 
 .control
 set num_threads=1

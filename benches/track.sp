@@ -31,9 +31,9 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 zebsel_
 xbias ibias vbp avdd 0 zebsel_bias
 
 * coarse comparators, equalized while sampling, strobes in reset
-xcoarse0 vh t4 avdd sample sampleb vbp c0b sb0 rb0 avdd 0 zebsel_comparator
-xcoarse1 vh t8 avdd sample sampleb vbp c1b sb1 rb1 avdd 0 zebsel_comparator
-xcoarse2 vh t12 avdd sample sampleb vbp c2b sb2 rb2 avdd 0 zebsel_comparator
+xcoarse0 vh t4 avdd sample sampleb vbp c0b s0 r0 avdd 0 zebsel_comparator
+xcoarse1 vh t8 avdd sample sampleb vbp c1b s1 r1 avdd 0 zebsel_comparator
+xcoarse2 vh t12 avdd sample sampleb vbp c2b s2 r2 avdd 0 zebsel_comparator
 
 * no quarter selected, presets on vin
 xmux1 t1 t5 t9 t13 0 avdd 0 avdd 0 avdd 0 avdd sample sampleb vin fin1 avdd 0 zebsel_mux4
@@ -41,9 +41,9 @@ xmux2 t2 t6 t10 t14 0 avdd 0 avdd 0 avdd 0 avdd sample sampleb vin fin2 avdd 0 z
 xmux3 t3 t7 t11 t15 0 avdd 0 avdd 0 avdd 0 avdd sample sampleb vin fin3 avdd 0 zebsel_mux4
 
 * fine comparators, equalized until connect rises
-xfine1 vh fin1 avdd avdd 0 vbp f0b fsb0 frb0 avdd 0 zebsel_comparator
-xfine2 vh fin2 avdd avdd 0 vbp f1b fsb1 frb1 avdd 0 zebsel_comparator
-xfine3 vh fin3 avdd avdd 0 vbp f2b fsb2 frb2 avdd 0 zebsel_comparator
+xfine1 vh fin1 avdd avdd 0 vbp f0b fs0 fr0 avdd 0 zebsel_comparator
+xfine2 vh fin2 avdd avdd 0 vbp f1b fs1 fr1 avdd 0 zebsel_comparator
+xfine3 vh fin3 avdd avdd 0 vbp f2b fs2 fr2 avdd 0 zebsel_comparator
 
 * wire loads
 xw_vh vh 0 cparasitic c=60f

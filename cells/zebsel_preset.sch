@@ -58,10 +58,11 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=
 T {1.6 um, about half of MN, keeps
 the tap input within 15 mV of vh
 over 0.2 to 1.0 V at every corner} 1120 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -150 0 0 {name=MI1P w=1e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -150 0 0 {name=MI1P w=1e-06 l=1.5e-06 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-T {1 um turns MN on soon after sample
-rises} 290 -175 0 0 0.25 0.25 {}
+T {1.5 um long, so that MN closes about
+1 ns after sample rises, once every
+select has opened} 290 -175 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 150 0 0 {name=MI1N w=5e-07 l=2e-06 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.45e-13 ad=1.45e-13 ps=1.58e-06 pd=1.58e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 T {long and narrow for a slow fall of

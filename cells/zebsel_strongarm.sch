@@ -10,7 +10,7 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=inn sim_pinnumber=2}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=strobe sim_pinnumber=3}
 C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=strobeb sim_pinnumber=4}
 C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=set sim_pinnumber=5}
-C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=setb sim_pinnumber=6}
+C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=reset sim_pinnumber=6}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=resetb sim_pinnumber=7}
 C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=avdd sim_pinnumber=8}
 C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=avss sim_pinnumber=9}
@@ -412,36 +412,69 @@ C {devices/lab_pin.sym} 2020 670 0 1 {name=l8d lab=nra}
 C {devices/lab_pin.sym} 1980 700 0 0 {name=l8g lab=bufp}
 C {devices/lab_pin.sym} 2020 730 0 1 {name=l8s lab=avss}
 C {devices/lab_pin.sym} 2020 700 0 1 {name=l8b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 300 0 0 {name=MPO
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 300 0 0 {name=MPO1
 l=0.5u
-w=4u
+w=6u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2620 330 0 1 {name=l9d lab=set}
-C {devices/lab_pin.sym} 2580 300 0 0 {name=l9g lab=setb}
-C {devices/lab_pin.sym} 2620 270 0 1 {name=l9s lab=avdd}
-C {devices/lab_pin.sym} 2620 300 0 1 {name=l9b lab=avdd}
-T {set drives the SR latch pull-down and 10 fF of wire} 2690 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 500 0 0 {name=MNO
+C {devices/lab_pin.sym} 2620 330 0 1 {name=l1d lab=set}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=l1g lab=setb}
+C {devices/lab_pin.sym} 2620 270 0 1 {name=l1s lab=avdd}
+C {devices/lab_pin.sym} 2620 300 0 1 {name=l1b lab=avdd}
+T {set and reset drive the select decode, the SR latch and 10 fF of wire} 2690 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 500 0 0 {name=MNO1
 l=0.6u
-w=2u
+w=3u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2620 470 0 1 {name=l10d lab=set}
-C {devices/lab_pin.sym} 2580 500 0 0 {name=l10g lab=setb}
-C {devices/lab_pin.sym} 2620 530 0 1 {name=l10s lab=avss}
-C {devices/lab_pin.sym} 2620 500 0 1 {name=l10b lab=avss}
+C {devices/lab_pin.sym} 2620 470 0 1 {name=l2d lab=set}
+C {devices/lab_pin.sym} 2580 500 0 0 {name=l2g lab=setb}
+C {devices/lab_pin.sym} 2620 530 0 1 {name=l2s lab=avss}
+C {devices/lab_pin.sym} 2620 500 0 1 {name=l2b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 300 0 0 {name=MPO2
+l=0.5u
+w=6u
+ng=1
+m=1
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2920 330 0 1 {name=l3d lab=reset}
+C {devices/lab_pin.sym} 2880 300 0 0 {name=l3g lab=resetb}
+C {devices/lab_pin.sym} 2920 270 0 1 {name=l3s lab=avdd}
+C {devices/lab_pin.sym} 2920 300 0 1 {name=l3b lab=avdd}
+T {matched to MPO1} 2990 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 500 0 0 {name=MNO2
+l=0.6u
+w=3u
+ng=1
+m=1
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2920 470 0 1 {name=l4d lab=reset}
+C {devices/lab_pin.sym} 2880 500 0 0 {name=l4g lab=resetb}
+C {devices/lab_pin.sym} 2920 530 0 1 {name=l4s lab=avss}
+C {devices/lab_pin.sym} 2920 500 0 1 {name=l4b lab=avss}

@@ -38,3 +38,36 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=
 T {1 um, as it conducts little below
 1.0 V and every gate adds
 capacitance to a tap} 620 90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MNDA
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l5d lab=a}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l5g lab=enb}
+C {devices/lab_pin.sym} 620 330 0 1 {name=l5s lab=a}
+C {devices/lab_pin.sym} 620 300 0 1 {name=l5b lab=avss}
+T {half-size dummies on both sides, driven by enb: they give back the channel charge that MN draws as it closes, so the ladder and the fine input are not lifted} 690 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=MNDB
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 920 270 0 1 {name=l6d lab=b}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l6g lab=enb}
+C {devices/lab_pin.sym} 920 330 0 1 {name=l6s lab=b}
+C {devices/lab_pin.sym} 920 300 0 1 {name=l6b lab=avss}

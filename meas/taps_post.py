@@ -91,10 +91,12 @@ def find_conversions(record, avdd):
     """Complete conversions in order, and the number of holds cut off by the end of the record."""
     level = 0.5 * avdd
     holds = edges(record, "sample", level, "fall", "SIGNOFF_VDD")
+    # The next sample phase ends the conversion, because the fine taps stay
+    # connected until it begins.
     events = (
         edges(record, "cstrobeb", level, "fall", "SIGNOFF_VDD"),
         edges(record, "fstrobeb", level, "fall", "SIGNOFF_VDD"),
-        edges(record, "connect", level, "fall", "SIGNOFF_VDD"),
+        edges(record, "sample", level, "rise", "SIGNOFF_VDD"),
     )
 
     # take the first edge of each phase after every hold
@@ -115,7 +117,7 @@ def find_conversions(record, avdd):
         if not instants[0] < instants[1] < instants[2] < limit:
             raise TapsError(
                 f"the conversion held at {hold * 1e9:.3f} ns does not see cstrobeb fall, fstrobeb fall "
-                f"and connect fall in that order before the next hold"
+                f"and sample rise in that order before the next hold"
             )
         found.append((float(hold), *instants))
 
@@ -144,7 +146,7 @@ def at(record, name, instant):
 
 
 def tap_errors(record, conversions):
-    """Fine input at the fine strobe minus its selected tap at the end of C, one row a conversion."""
+    """Fine input at the fine strobe minus its selected tap as sampling begins, one row a conversion."""
     errors = np.empty((len(conversions), 3))
     for row, conversion in enumerate(conversions):
         for fine in (1, 2, 3):

@@ -10,12 +10,12 @@ xbias ibias vbp avdd vss zebsel_bias
 xtrack vin vh sample_a sample_ab avdd vss zebsel_track
 
 * coarse comparators on taps 4, 8 and 12, equalized while sampling
-xcoarse0 vh t4 cstrobe_ab sample_a sample_ab vbp c0b sb0 rb0 avdd vss zebsel_comparator
-xcoarse1 vh t8 cstrobe_ab sample_a sample_ab vbp c1b sb1 rb1 avdd vss zebsel_comparator
-xcoarse2 vh t12 cstrobe_ab sample_a sample_ab vbp c2b sb2 rb2 avdd vss zebsel_comparator
+xcoarse0 vh t4 cstrobe_ab sample_a sample_ab vbp c0b s0 r0 avdd vss zebsel_comparator
+xcoarse1 vh t8 cstrobe_ab sample_a sample_ab vbp c1b s1 r1 avdd vss zebsel_comparator
+xcoarse2 vh t12 cstrobe_ab sample_a sample_ab vbp c2b s2 r2 avdd vss zebsel_comparator
 
-* done detector, self-timed connect and one-hot quarter selects
-xselect sb0 rb0 sb1 rb1 sb2 rb2 c0b c1b c2b connect connectb
+* one-hot quarter selects and connect, straight from the coarse decisions
+xselect s0 r0 s1 r1 s2 r2 connect connectb
 + sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b avdd vss zebsel_select
 
 * fine tap selection, preset to vin while sampling
@@ -24,9 +24,9 @@ xmux2 t2 t6 t10 t14 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_
 xmux3 t3 t7 t11 t15 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_ab vin fin3 avdd vss zebsel_mux4
 
 * fine comparators, equalized until connect rises
-xfine1 vh fin1 fstrobe_ab connectb connect vbp f0b fsb0 frb0 avdd vss zebsel_comparator
-xfine2 vh fin2 fstrobe_ab connectb connect vbp f1b fsb1 frb1 avdd vss zebsel_comparator
-xfine3 vh fin3 fstrobe_ab connectb connect vbp f2b fsb2 frb2 avdd vss zebsel_comparator
+xfine1 vh fin1 fstrobe_ab connectb connect vbp f0b fs0 fr0 avdd vss zebsel_comparator
+xfine2 vh fin2 fstrobe_ab connectb connect vbp f1b fs1 fr1 avdd vss zebsel_comparator
+xfine3 vh fin3 fstrobe_ab connectb connect vbp f2b fs2 fr2 avdd vss zebsel_comparator
 
 * phase up-shifters
 xinv_sample sample_db sample_d dvdd vss sg13g2_inv_16
@@ -98,12 +98,12 @@ xw_fin3 fin3 vss cparasitic c=10f
 xw_c0b c0b vss cparasitic c=10f
 xw_c1b c1b vss cparasitic c=10f
 xw_c2b c2b vss cparasitic c=10f
-xw_sb0 sb0 vss cparasitic c=10f
-xw_rb0 rb0 vss cparasitic c=10f
-xw_sb1 sb1 vss cparasitic c=10f
-xw_rb1 rb1 vss cparasitic c=10f
-xw_sb2 sb2 vss cparasitic c=10f
-xw_rb2 rb2 vss cparasitic c=10f
+xw_s0 s0 vss cparasitic c=10f
+xw_r0 r0 vss cparasitic c=10f
+xw_s1 s1 vss cparasitic c=10f
+xw_r1 r1 vss cparasitic c=10f
+xw_s2 s2 vss cparasitic c=10f
+xw_r2 r2 vss cparasitic c=10f
 xw_f0b f0b vss cparasitic c=10f
 xw_f1b f1b vss cparasitic c=10f
 xw_f2b f2b vss cparasitic c=10f

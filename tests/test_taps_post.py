@@ -372,7 +372,7 @@ def flat(column, value):
         ("header only", lambda lines: lines[:1], "no rows"),
         ("sample never falls", flat(3, AVDD), "sample never falls through 1.65 V"),
         ("coarse strobe never falls", flat(4, AVDD), "cstrobeb never falls through 1.65 V"),
-        ("connect never falls", flat(6, 0.0), "connect never falls"),
+        ("sample held low", flat(3, 0.0), "sample never falls"),
         ("drdy never pulses", flat(21, 0.0), "drdy has no complete high pulse through 0.6 V"),
         ("inverted spare preamp", flat(16, -0.05), "the spare preamp does not amplify"),
     ],
@@ -420,7 +420,7 @@ def test_missing_phase_edge_fails(tmp_path):
     rewrite(path, edit)
     result = run(tmp_path)
     assert result.returncode != 0
-    assert "does not see cstrobeb fall, fstrobeb fall and connect fall in that order" in result.stderr
+    assert "does not see cstrobeb fall, fstrobeb fall and sample rise in that order" in result.stderr
 
 
 @pytest.mark.parametrize(
