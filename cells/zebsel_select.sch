@@ -36,7 +36,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l1d lab=sel0b}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l1d lab=pick0b}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l1g lab=reset1}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1s lab=avdd}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l1b lab=avdd}
@@ -53,7 +53,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l2d lab=sel0b}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=l2d lab=pick0b}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l2g lab=reset0}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l2s lab=avdd}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l2b lab=avdd}
@@ -69,7 +69,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l3d lab=sel0b}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l3d lab=pick0b}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l3g lab=reset1}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l3s lab=sn0}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l3b lab=avss}
@@ -103,7 +103,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l5d lab=sel0}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l5g lab=sel0b}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l5g lab=pick0b}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l5s lab=avdd}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l5b lab=avdd}
 T {drives three 4 um gates and 30 fF} 590 -320 0 0 0.25 0.25 {}
@@ -120,10 +120,43 @@ model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l6d lab=sel0}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l6g lab=sel0b}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l6g lab=pick0b}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l6s lab=avss}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l6b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MPS1A
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=MPN0
+l=0.5u
+w=6u
+ng=1
+m=1
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 -270 0 1 {name=l7d lab=sel0b}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l7g lab=sel0}
+C {devices/lab_pin.sym} 820 -330 0 1 {name=l7s lab=avdd}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=l7b lab=avdd}
+T {sel_b follows sel, so the dummies give back their charge just after the gates close; it drives three 1 um PMOS, six 2 um dummies and 30 fF} 890 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=MNN0
+l=0.6u
+w=3u
+ng=1
+m=1
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l8d lab=sel0b}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l8g lab=sel0}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l8s lab=avss}
+C {devices/lab_pin.sym} 820 100 0 1 {name=l8b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MPS1A
 l=0.5u
 w=2u
 ng=1
@@ -135,11 +168,11 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l7d lab=sel1b}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l7g lab=reset1}
-C {devices/lab_pin.sym} 920 -330 0 1 {name=l7s lab=avdd}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=l7b lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MPS1B
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l9d lab=pick1b}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l9g lab=reset1}
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=l9s lab=avdd}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=l9b lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MPS1B
 l=0.5u
 w=2u
 ng=1
@@ -151,11 +184,11 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1120 -270 0 1 {name=l8d lab=sel1b}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=l8g lab=set0}
-C {devices/lab_pin.sym} 1120 -330 0 1 {name=l8s lab=avdd}
-C {devices/lab_pin.sym} 1120 -300 0 1 {name=l8b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MNS1A
+C {devices/lab_pin.sym} 1420 -270 0 1 {name=l10d lab=pick1b}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l10g lab=set0}
+C {devices/lab_pin.sym} 1420 -330 0 1 {name=l10s lab=avdd}
+C {devices/lab_pin.sym} 1420 -300 0 1 {name=l10b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MNS1A
 l=0.6u
 w=4u
 ng=1
@@ -167,11 +200,11 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 70 0 1 {name=l9d lab=sel1b}
-C {devices/lab_pin.sym} 880 100 0 0 {name=l9g lab=reset1}
-C {devices/lab_pin.sym} 920 130 0 1 {name=l9s lab=sn1}
-C {devices/lab_pin.sym} 920 100 0 1 {name=l9b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=MNS1B
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l11d lab=pick1b}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l11g lab=reset1}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l11s lab=sn1}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=l11b lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MNS1B
 l=0.6u
 w=4u
 ng=1
@@ -183,11 +216,11 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 270 0 1 {name=l10d lab=sn1}
-C {devices/lab_pin.sym} 880 300 0 0 {name=l10g lab=set0}
-C {devices/lab_pin.sym} 920 330 0 1 {name=l10s lab=avss}
-C {devices/lab_pin.sym} 920 300 0 1 {name=l10b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MPO1
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l12d lab=sn1}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l12g lab=set0}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l12s lab=avss}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l12b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=MPO1
 l=0.5u
 w=12u
 ng=1
@@ -199,11 +232,11 @@ pd=2.458e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 -270 0 1 {name=l11d lab=sel1}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=l11g lab=sel1b}
-C {devices/lab_pin.sym} 1420 -330 0 1 {name=l11s lab=avdd}
-C {devices/lab_pin.sym} 1420 -300 0 1 {name=l11b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=MNO1
+C {devices/lab_pin.sym} 1720 -270 0 1 {name=l13d lab=sel1}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l13g lab=pick1b}
+C {devices/lab_pin.sym} 1720 -330 0 1 {name=l13s lab=avdd}
+C {devices/lab_pin.sym} 1720 -300 0 1 {name=l13b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 0 {name=MNO1
 l=0.6u
 w=4u
 ng=1
@@ -215,11 +248,43 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 70 0 1 {name=l12d lab=sel1}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l12g lab=sel1b}
-C {devices/lab_pin.sym} 1420 130 0 1 {name=l12s lab=avss}
-C {devices/lab_pin.sym} 1420 100 0 1 {name=l12b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=MPS2A
+C {devices/lab_pin.sym} 1720 70 0 1 {name=l14d lab=sel1}
+C {devices/lab_pin.sym} 1680 100 0 0 {name=l14g lab=pick1b}
+C {devices/lab_pin.sym} 1720 130 0 1 {name=l14s lab=avss}
+C {devices/lab_pin.sym} 1720 100 0 1 {name=l14b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MPN1
+l=0.5u
+w=6u
+ng=1
+m=1
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2020 -270 0 1 {name=l15d lab=sel1b}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=l15g lab=sel1}
+C {devices/lab_pin.sym} 2020 -330 0 1 {name=l15s lab=avdd}
+C {devices/lab_pin.sym} 2020 -300 0 1 {name=l15b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 100 0 0 {name=MNN1
+l=0.6u
+w=3u
+ng=1
+m=1
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2020 70 0 1 {name=l16d lab=sel1b}
+C {devices/lab_pin.sym} 1980 100 0 0 {name=l16g lab=sel1}
+C {devices/lab_pin.sym} 2020 130 0 1 {name=l16s lab=avss}
+C {devices/lab_pin.sym} 2020 100 0 1 {name=l16b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -300 0 0 {name=MPS2A
 l=0.5u
 w=2u
 ng=1
@@ -231,11 +296,11 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1820 -270 0 1 {name=l13d lab=sel2b}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l13g lab=set1}
-C {devices/lab_pin.sym} 1820 -330 0 1 {name=l13s lab=avdd}
-C {devices/lab_pin.sym} 1820 -300 0 1 {name=l13b lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MPS2B
+C {devices/lab_pin.sym} 2420 -270 0 1 {name=l17d lab=pick2b}
+C {devices/lab_pin.sym} 2380 -300 0 0 {name=l17g lab=set1}
+C {devices/lab_pin.sym} 2420 -330 0 1 {name=l17s lab=avdd}
+C {devices/lab_pin.sym} 2420 -300 0 1 {name=l17b lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -300 0 0 {name=MPS2B
 l=0.5u
 w=2u
 ng=1
@@ -247,11 +312,11 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 -270 0 1 {name=l14d lab=sel2b}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l14g lab=reset2}
-C {devices/lab_pin.sym} 2020 -330 0 1 {name=l14s lab=avdd}
-C {devices/lab_pin.sym} 2020 -300 0 1 {name=l14b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=MNS2A
+C {devices/lab_pin.sym} 2620 -270 0 1 {name=l18d lab=pick2b}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=l18g lab=reset2}
+C {devices/lab_pin.sym} 2620 -330 0 1 {name=l18s lab=avdd}
+C {devices/lab_pin.sym} 2620 -300 0 1 {name=l18b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=MNS2A
 l=0.6u
 w=4u
 ng=1
@@ -263,11 +328,11 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1820 70 0 1 {name=l15d lab=sel2b}
-C {devices/lab_pin.sym} 1780 100 0 0 {name=l15g lab=set1}
-C {devices/lab_pin.sym} 1820 130 0 1 {name=l15s lab=sn2}
-C {devices/lab_pin.sym} 1820 100 0 1 {name=l15b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MNS2B
+C {devices/lab_pin.sym} 2420 70 0 1 {name=l19d lab=pick2b}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l19g lab=set1}
+C {devices/lab_pin.sym} 2420 130 0 1 {name=l19s lab=sn2}
+C {devices/lab_pin.sym} 2420 100 0 1 {name=l19b lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=MNS2B
 l=0.6u
 w=4u
 ng=1
@@ -279,11 +344,11 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1820 270 0 1 {name=l16d lab=sn2}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l16g lab=reset2}
-C {devices/lab_pin.sym} 1820 330 0 1 {name=l16s lab=avss}
-C {devices/lab_pin.sym} 1820 300 0 1 {name=l16b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -300 0 0 {name=MPO2
+C {devices/lab_pin.sym} 2420 270 0 1 {name=l20d lab=sn2}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l20g lab=reset2}
+C {devices/lab_pin.sym} 2420 330 0 1 {name=l20s lab=avss}
+C {devices/lab_pin.sym} 2420 300 0 1 {name=l20b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -300 0 0 {name=MPO2
 l=0.5u
 w=12u
 ng=1
@@ -295,11 +360,11 @@ pd=2.458e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2320 -270 0 1 {name=l17d lab=sel2}
-C {devices/lab_pin.sym} 2280 -300 0 0 {name=l17g lab=sel2b}
-C {devices/lab_pin.sym} 2320 -330 0 1 {name=l17s lab=avdd}
-C {devices/lab_pin.sym} 2320 -300 0 1 {name=l17b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 100 0 0 {name=MNO2
+C {devices/lab_pin.sym} 2920 -270 0 1 {name=l21d lab=sel2}
+C {devices/lab_pin.sym} 2880 -300 0 0 {name=l21g lab=pick2b}
+C {devices/lab_pin.sym} 2920 -330 0 1 {name=l21s lab=avdd}
+C {devices/lab_pin.sym} 2920 -300 0 1 {name=l21b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 100 0 0 {name=MNO2
 l=0.6u
 w=4u
 ng=1
@@ -311,107 +376,43 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2320 70 0 1 {name=l18d lab=sel2}
-C {devices/lab_pin.sym} 2280 100 0 0 {name=l18g lab=sel2b}
-C {devices/lab_pin.sym} 2320 130 0 1 {name=l18s lab=avss}
-C {devices/lab_pin.sym} 2320 100 0 1 {name=l18b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -300 0 0 {name=MPS3A
+C {devices/lab_pin.sym} 2920 70 0 1 {name=l22d lab=sel2}
+C {devices/lab_pin.sym} 2880 100 0 0 {name=l22g lab=pick2b}
+C {devices/lab_pin.sym} 2920 130 0 1 {name=l22s lab=avss}
+C {devices/lab_pin.sym} 2920 100 0 1 {name=l22b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -300 0 0 {name=MPN2
 l=0.5u
-w=2u
+w=6u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2720 -270 0 1 {name=l19d lab=sel3b}
-C {devices/lab_pin.sym} 2680 -300 0 0 {name=l19g lab=set1}
-C {devices/lab_pin.sym} 2720 -330 0 1 {name=l19s lab=avdd}
-C {devices/lab_pin.sym} 2720 -300 0 1 {name=l19b lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -300 0 0 {name=MPS3B
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2920 -270 0 1 {name=l20d lab=sel3b}
-C {devices/lab_pin.sym} 2880 -300 0 0 {name=l20g lab=set2}
-C {devices/lab_pin.sym} 2920 -330 0 1 {name=l20s lab=avdd}
-C {devices/lab_pin.sym} 2920 -300 0 1 {name=l20b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 100 0 0 {name=MNS3A
-l=0.6u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2720 70 0 1 {name=l21d lab=sel3b}
-C {devices/lab_pin.sym} 2680 100 0 0 {name=l21g lab=set1}
-C {devices/lab_pin.sym} 2720 130 0 1 {name=l21s lab=sn3}
-C {devices/lab_pin.sym} 2720 100 0 1 {name=l21b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 300 0 0 {name=MNS3B
-l=0.6u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2720 270 0 1 {name=l22d lab=sn3}
-C {devices/lab_pin.sym} 2680 300 0 0 {name=l22g lab=set2}
-C {devices/lab_pin.sym} 2720 330 0 1 {name=l22s lab=avss}
-C {devices/lab_pin.sym} 2720 300 0 1 {name=l22b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -300 0 0 {name=MPO3
-l=0.5u
-w=12u
-ng=1
-m=1
-as=3.48e-12
-ad=3.48e-12
-ps=2.458e-05
-pd=2.458e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3220 -270 0 1 {name=l23d lab=sel3}
-C {devices/lab_pin.sym} 3180 -300 0 0 {name=l23g lab=sel3b}
+C {devices/lab_pin.sym} 3220 -270 0 1 {name=l23d lab=sel2b}
+C {devices/lab_pin.sym} 3180 -300 0 0 {name=l23g lab=sel2}
 C {devices/lab_pin.sym} 3220 -330 0 1 {name=l23s lab=avdd}
 C {devices/lab_pin.sym} 3220 -300 0 1 {name=l23b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 100 0 0 {name=MNO3
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 100 0 0 {name=MNN2
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3220 70 0 1 {name=l24d lab=sel3}
-C {devices/lab_pin.sym} 3180 100 0 0 {name=l24g lab=sel3b}
+C {devices/lab_pin.sym} 3220 70 0 1 {name=l24d lab=sel2b}
+C {devices/lab_pin.sym} 3180 100 0 0 {name=l24g lab=sel2}
 C {devices/lab_pin.sym} 3220 130 0 1 {name=l24s lab=avss}
 C {devices/lab_pin.sym} 3220 100 0 1 {name=l24b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -300 0 0 {name=MPC0
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -300 0 0 {name=MPS3A
 l=0.5u
 w=2u
 ng=1
@@ -423,12 +424,11 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3620 -270 0 1 {name=l25d lab=connect}
-C {devices/lab_pin.sym} 3580 -300 0 0 {name=l25g lab=sel0b}
+C {devices/lab_pin.sym} 3620 -270 0 1 {name=l25d lab=pick3b}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=l25g lab=set1}
 C {devices/lab_pin.sym} 3620 -330 0 1 {name=l25s lab=avdd}
 C {devices/lab_pin.sym} 3620 -300 0 1 {name=l25b lab=avdd}
-T {NAND4: connect rises with any select} 3690 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -300 0 0 {name=MPC1
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -300 0 0 {name=MPS3B
 l=0.5u
 w=2u
 ng=1
@@ -440,11 +440,107 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3820 -270 0 1 {name=l26d lab=connect}
-C {devices/lab_pin.sym} 3780 -300 0 0 {name=l26g lab=sel1b}
+C {devices/lab_pin.sym} 3820 -270 0 1 {name=l26d lab=pick3b}
+C {devices/lab_pin.sym} 3780 -300 0 0 {name=l26g lab=set2}
 C {devices/lab_pin.sym} 3820 -330 0 1 {name=l26s lab=avdd}
 C {devices/lab_pin.sym} 3820 -300 0 1 {name=l26b lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -300 0 0 {name=MPC2
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 100 0 0 {name=MNS3A
+l=0.6u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3620 70 0 1 {name=l27d lab=pick3b}
+C {devices/lab_pin.sym} 3580 100 0 0 {name=l27g lab=set1}
+C {devices/lab_pin.sym} 3620 130 0 1 {name=l27s lab=sn3}
+C {devices/lab_pin.sym} 3620 100 0 1 {name=l27b lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 300 0 0 {name=MNS3B
+l=0.6u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3620 270 0 1 {name=l28d lab=sn3}
+C {devices/lab_pin.sym} 3580 300 0 0 {name=l28g lab=set2}
+C {devices/lab_pin.sym} 3620 330 0 1 {name=l28s lab=avss}
+C {devices/lab_pin.sym} 3620 300 0 1 {name=l28b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4100 -300 0 0 {name=MPO3
+l=0.5u
+w=12u
+ng=1
+m=1
+as=3.48e-12
+ad=3.48e-12
+ps=2.458e-05
+pd=2.458e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 4120 -270 0 1 {name=l29d lab=sel3}
+C {devices/lab_pin.sym} 4080 -300 0 0 {name=l29g lab=pick3b}
+C {devices/lab_pin.sym} 4120 -330 0 1 {name=l29s lab=avdd}
+C {devices/lab_pin.sym} 4120 -300 0 1 {name=l29b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 100 0 0 {name=MNO3
+l=0.6u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 4120 70 0 1 {name=l30d lab=sel3}
+C {devices/lab_pin.sym} 4080 100 0 0 {name=l30g lab=pick3b}
+C {devices/lab_pin.sym} 4120 130 0 1 {name=l30s lab=avss}
+C {devices/lab_pin.sym} 4120 100 0 1 {name=l30b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -300 0 0 {name=MPN3
+l=0.5u
+w=6u
+ng=1
+m=1
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 4420 -270 0 1 {name=l31d lab=sel3b}
+C {devices/lab_pin.sym} 4380 -300 0 0 {name=l31g lab=sel3}
+C {devices/lab_pin.sym} 4420 -330 0 1 {name=l31s lab=avdd}
+C {devices/lab_pin.sym} 4420 -300 0 1 {name=l31b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 100 0 0 {name=MNN3
+l=0.6u
+w=3u
+ng=1
+m=1
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 4420 70 0 1 {name=l32d lab=sel3b}
+C {devices/lab_pin.sym} 4380 100 0 0 {name=l32g lab=sel3}
+C {devices/lab_pin.sym} 4420 130 0 1 {name=l32s lab=avss}
+C {devices/lab_pin.sym} 4420 100 0 1 {name=l32b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -300 0 0 {name=MPC0
 l=0.5u
 w=2u
 ng=1
@@ -456,11 +552,12 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4020 -270 0 1 {name=l27d lab=connect}
-C {devices/lab_pin.sym} 3980 -300 0 0 {name=l27g lab=sel2b}
-C {devices/lab_pin.sym} 4020 -330 0 1 {name=l27s lab=avdd}
-C {devices/lab_pin.sym} 4020 -300 0 1 {name=l27b lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -300 0 0 {name=MPC3
+C {devices/lab_pin.sym} 4820 -270 0 1 {name=l33d lab=connect}
+C {devices/lab_pin.sym} 4780 -300 0 0 {name=l33g lab=pick0b}
+C {devices/lab_pin.sym} 4820 -330 0 1 {name=l33s lab=avdd}
+C {devices/lab_pin.sym} 4820 -300 0 1 {name=l33b lab=avdd}
+T {NAND4: connect rises with any select} 4890 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -300 0 0 {name=MPC1
 l=0.5u
 w=2u
 ng=1
@@ -472,11 +569,43 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4220 -270 0 1 {name=l28d lab=connect}
-C {devices/lab_pin.sym} 4180 -300 0 0 {name=l28g lab=sel3b}
-C {devices/lab_pin.sym} 4220 -330 0 1 {name=l28s lab=avdd}
-C {devices/lab_pin.sym} 4220 -300 0 1 {name=l28b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 100 0 0 {name=MNC0
+C {devices/lab_pin.sym} 5020 -270 0 1 {name=l34d lab=connect}
+C {devices/lab_pin.sym} 4980 -300 0 0 {name=l34g lab=pick1b}
+C {devices/lab_pin.sym} 5020 -330 0 1 {name=l34s lab=avdd}
+C {devices/lab_pin.sym} 5020 -300 0 1 {name=l34b lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5200 -300 0 0 {name=MPC2
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 5220 -270 0 1 {name=l35d lab=connect}
+C {devices/lab_pin.sym} 5180 -300 0 0 {name=l35g lab=pick2b}
+C {devices/lab_pin.sym} 5220 -330 0 1 {name=l35s lab=avdd}
+C {devices/lab_pin.sym} 5220 -300 0 1 {name=l35b lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -300 0 0 {name=MPC3
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 5420 -270 0 1 {name=l36d lab=connect}
+C {devices/lab_pin.sym} 5380 -300 0 0 {name=l36g lab=pick3b}
+C {devices/lab_pin.sym} 5420 -330 0 1 {name=l36s lab=avdd}
+C {devices/lab_pin.sym} 5420 -300 0 1 {name=l36b lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 100 0 0 {name=MNC0
 l=0.6u
 w=3u
 ng=1
@@ -488,11 +617,11 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3620 70 0 1 {name=l29d lab=connect}
-C {devices/lab_pin.sym} 3580 100 0 0 {name=l29g lab=sel0b}
-C {devices/lab_pin.sym} 3620 130 0 1 {name=l29s lab=nc0}
-C {devices/lab_pin.sym} 3620 100 0 1 {name=l29b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 300 0 0 {name=MNC1
+C {devices/lab_pin.sym} 4820 70 0 1 {name=l37d lab=connect}
+C {devices/lab_pin.sym} 4780 100 0 0 {name=l37g lab=pick0b}
+C {devices/lab_pin.sym} 4820 130 0 1 {name=l37s lab=nc0}
+C {devices/lab_pin.sym} 4820 100 0 1 {name=l37b lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 300 0 0 {name=MNC1
 l=0.6u
 w=3u
 ng=1
@@ -504,11 +633,11 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3620 270 0 1 {name=l30d lab=nc0}
-C {devices/lab_pin.sym} 3580 300 0 0 {name=l30g lab=sel1b}
-C {devices/lab_pin.sym} 3620 330 0 1 {name=l30s lab=nc1}
-C {devices/lab_pin.sym} 3620 300 0 1 {name=l30b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 500 0 0 {name=MNC2
+C {devices/lab_pin.sym} 4820 270 0 1 {name=l38d lab=nc0}
+C {devices/lab_pin.sym} 4780 300 0 0 {name=l38g lab=pick1b}
+C {devices/lab_pin.sym} 4820 330 0 1 {name=l38s lab=nc1}
+C {devices/lab_pin.sym} 4820 300 0 1 {name=l38b lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 500 0 0 {name=MNC2
 l=0.6u
 w=3u
 ng=1
@@ -520,11 +649,11 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3620 470 0 1 {name=l31d lab=nc1}
-C {devices/lab_pin.sym} 3580 500 0 0 {name=l31g lab=sel2b}
-C {devices/lab_pin.sym} 3620 530 0 1 {name=l31s lab=nc2}
-C {devices/lab_pin.sym} 3620 500 0 1 {name=l31b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 700 0 0 {name=MNC3
+C {devices/lab_pin.sym} 4820 470 0 1 {name=l39d lab=nc1}
+C {devices/lab_pin.sym} 4780 500 0 0 {name=l39g lab=pick2b}
+C {devices/lab_pin.sym} 4820 530 0 1 {name=l39s lab=nc2}
+C {devices/lab_pin.sym} 4820 500 0 1 {name=l39b lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 700 0 0 {name=MNC3
 l=0.6u
 w=3u
 ng=1
@@ -536,11 +665,11 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3620 670 0 1 {name=l32d lab=nc2}
-C {devices/lab_pin.sym} 3580 700 0 0 {name=l32g lab=sel3b}
-C {devices/lab_pin.sym} 3620 730 0 1 {name=l32s lab=avss}
-C {devices/lab_pin.sym} 3620 700 0 1 {name=l32b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -300 0 0 {name=MPB
+C {devices/lab_pin.sym} 4820 670 0 1 {name=l40d lab=nc2}
+C {devices/lab_pin.sym} 4780 700 0 0 {name=l40g lab=pick3b}
+C {devices/lab_pin.sym} 4820 730 0 1 {name=l40s lab=avss}
+C {devices/lab_pin.sym} 4820 700 0 1 {name=l40b lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 -300 0 0 {name=MPB
 l=0.5u
 w=4u
 ng=1
@@ -552,12 +681,12 @@ pd=8.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4620 -270 0 1 {name=l33d lab=connectb}
-C {devices/lab_pin.sym} 4580 -300 0 0 {name=l33g lab=connect}
-C {devices/lab_pin.sym} 4620 -330 0 1 {name=l33s lab=avdd}
-C {devices/lab_pin.sym} 4620 -300 0 1 {name=l33b lab=avdd}
-T {drives three fine equalizers and 30 fF of wire} 4690 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 100 0 0 {name=MNB
+C {devices/lab_pin.sym} 5820 -270 0 1 {name=l41d lab=connectb}
+C {devices/lab_pin.sym} 5780 -300 0 0 {name=l41g lab=connect}
+C {devices/lab_pin.sym} 5820 -330 0 1 {name=l41s lab=avdd}
+C {devices/lab_pin.sym} 5820 -300 0 1 {name=l41b lab=avdd}
+T {drives three fine equalizers and 30 fF of wire} 5890 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 100 0 0 {name=MNB
 l=0.6u
 w=2u
 ng=1
@@ -569,7 +698,7 @@ pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4620 70 0 1 {name=l34d lab=connectb}
-C {devices/lab_pin.sym} 4580 100 0 0 {name=l34g lab=connect}
-C {devices/lab_pin.sym} 4620 130 0 1 {name=l34s lab=avss}
-C {devices/lab_pin.sym} 4620 100 0 1 {name=l34b lab=avss}
+C {devices/lab_pin.sym} 5820 70 0 1 {name=l42d lab=connectb}
+C {devices/lab_pin.sym} 5780 100 0 0 {name=l42g lab=connect}
+C {devices/lab_pin.sym} 5820 130 0 1 {name=l42s lab=avss}
+C {devices/lab_pin.sym} 5820 100 0 1 {name=l42b lab=avss}
