@@ -4,66 +4,132 @@ K {}
 V {}
 S {}
 E {}
-T {zebsel strobe up-shifter} -400 -520 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=in}
-C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=inb}
-C {devices/opin.sym} -400 -310 0 0 {name=p3 lab=outb}
-C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=avdd}
-C {devices/iopin.sym} -400 -250 0 0 {name=p5 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MN1 w=5.7e-05 l=6e-07 ng=7 m=1 model=sg13_hv_nmos spiceprefix=X as=1.653e-11 ad=1.653e-11 ps=0.00011458 pd=0.00011458
+T {zebsel strobe up-shifter} 0 -420 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -220 0 1 {name=MP1 w=6e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.74e-12 ad=1.74e-12 ps=1.258e-05 pd=1.258e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l1 lab=latchb}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l2 lab=in}
-C {devices/lab_pin.sym} 20 280 0 1 {name=l3 lab=avss}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l4 lab=avss}
-T {57 um, because a wider device gained no delay at ss_hot and cost power} 90 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 250 0 0 {name=MN2 w=5.7e-05 l=6e-07 ng=7 m=1 model=sg13_hv_nmos spiceprefix=X as=1.653e-11 ad=1.653e-11 ps=0.00011458 pd=0.00011458
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -100 0 1 {name=MS1 w=6e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.74e-12 ad=1.74e-12 ps=1.258e-05 pd=1.258e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 220 0 1 {name=l5 lab=latch}
-C {devices/lab_pin.sym} 880 250 0 0 {name=l6 lab=inb}
-C {devices/lab_pin.sym} 920 280 0 1 {name=l7 lab=avss}
-C {devices/lab_pin.sym} 920 250 0 1 {name=l8 lab=avss}
-T {same as MN1} 990 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 w=4e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.16e-12 ad=1.16e-12 ps=8.58e-06 pd=8.58e-06
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 150 0 1 {name=MN1 w=3e-05 l=6e-07 ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=8.7e-12 ad=8.7e-12 ps=6.058e-05 pd=6.058e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l9 lab=latchb}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=latch}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 lab=avdd}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=avdd}
-T {4 um, weak enough to be overpowered yet able to pull the far node up} 90 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP2 w=4e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.16e-12 ad=1.16e-12 ps=8.58e-06 pd=8.58e-06
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -100 0 1 {name=MK1 w=5e-07 l=1e-06 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.45e-13 ad=1.45e-13 ps=1.58e-06 pd=1.58e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l13 lab=latch}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=latchb}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l15 lab=avdd}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=avdd}
-T {same as MP1} 990 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1100 0 0 {name=MB1N w=2.5e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=7.25e-13 ad=7.25e-13 ps=5.58e-06 pd=5.58e-06
+N 400 -300 400 -250 {lab=avdd}
+N 400 -190 400 -130 {lab=pu1}
+N 400 -70 400 120 {lab=latchb}
+C {devices/lab_wire.sym} 400 80 0 0 {name=l1 lab=latchb}
+C {devices/lab_wire.sym} 400 -160 0 0 {name=l2 lab=pu1}
+N 400 180 400 300 {lab=avss}
+N 400 -220 360 -220 {lab=avdd}
+N 360 -220 360 -300 {lab=avdd}
+N 400 -100 360 -100 {lab=avdd}
+N 360 -100 360 -220 {lab=avdd}
+N 400 150 360 150 {lab=avss}
+N 360 150 360 300 {lab=avss}
+N 200 -300 200 -130 {lab=avdd}
+N 200 -100 160 -100 {lab=avdd}
+N 160 -100 160 -300 {lab=avdd}
+N 200 -70 200 0 {lab=latchb}
+N 200 0 400 0 {lab=latchb}
+C {devices/lab_pin.sym} 240 -100 0 1 {name=l3 lab=latch}
+C {devices/lab_pin.sym} 440 -100 0 0 {name=l4 lab=outb}
+N 440 150 500 150 {lab=in}
+C {devices/ipin.sym} 500 150 2 0 {name=p5 lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -220 0 0 {name=MP2 w=6e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.74e-12 ad=1.74e-12 ps=1.258e-05 pd=1.258e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 1070 0 1 {name=l41 lab=driveb}
-C {devices/lab_pin.sym} 880 1100 0 0 {name=l42 lab=latchb}
-C {devices/lab_pin.sym} 920 1130 0 1 {name=l43 lab=avss}
-C {devices/lab_pin.sym} 920 1100 0 1 {name=l44 lab=avss}
-T {small, to load latchb lightly} 990 1080 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 850 0 0 {name=MB1P w=4e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.16e-12 ad=1.16e-12 ps=8.58e-06 pd=8.58e-06
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -100 0 0 {name=MS2 w=6e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.74e-12 ad=1.74e-12 ps=1.258e-05 pd=1.258e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 880 0 1 {name=l45 lab=driveb}
-C {devices/lab_pin.sym} 880 850 0 0 {name=l46 lab=latchb}
-C {devices/lab_pin.sym} 920 820 0 1 {name=l47 lab=avdd}
-C {devices/lab_pin.sym} 920 850 0 1 {name=l48 lab=avdd}
-T {4 um drives the gate of MB2N up quickly} 990 830 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1700 0 0 {name=MB2N w=8e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.32e-12 ad=2.32e-12 ps=1.658e-05 pd=1.658e-05
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 150 0 0 {name=MN2 w=3e-05 l=6e-07 ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=8.7e-12 ad=8.7e-12 ps=6.058e-05 pd=6.058e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 1670 0 1 {name=l49 lab=outb}
-C {devices/lab_pin.sym} 880 1700 0 0 {name=l50 lab=driveb}
-C {devices/lab_pin.sym} 920 1730 0 1 {name=l51 lab=avss}
-C {devices/lab_pin.sym} 920 1700 0 1 {name=l52 lab=avss}
-T {8 um pulls strobeb down within about 0.2 ns, because the StrongARM tails start on this edge} 990 1680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1450 0 0 {name=MB2P w=1e-05 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.9e-12 ad=2.9e-12 ps=2.058e-05 pd=2.058e-05
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -100 0 0 {name=MK2 w=5e-07 l=1e-06 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.45e-13 ad=1.45e-13 ps=1.58e-06 pd=1.58e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 1480 0 1 {name=l53 lab=outb}
-C {devices/lab_pin.sym} 880 1450 0 0 {name=l54 lab=driveb}
-C {devices/lab_pin.sym} 920 1420 0 1 {name=l55 lab=avdd}
-C {devices/lab_pin.sym} 920 1450 0 1 {name=l56 lab=avdd}
-T {10 um, for the reset edge, which has half a cycle} 990 1430 0 0 0.25 0.25 {}
-T {Only the inverted output is built, because the StrongARM tails and reset devices take strobeb alone.} -400 -200 0 0 0.25 0.25 {}
+N 800 -300 800 -250 {lab=avdd}
+N 800 -190 800 -130 {lab=pu2}
+N 800 -70 800 120 {lab=latch}
+C {devices/lab_wire.sym} 800 80 0 0 {name=l6 lab=latch}
+C {devices/lab_wire.sym} 800 -160 0 0 {name=l7 lab=pu2}
+N 800 180 800 300 {lab=avss}
+N 800 -220 840 -220 {lab=avdd}
+N 840 -220 840 -300 {lab=avdd}
+N 800 -100 840 -100 {lab=avdd}
+N 840 -100 840 -220 {lab=avdd}
+N 800 150 840 150 {lab=avss}
+N 840 150 840 300 {lab=avss}
+N 1000 -300 1000 -130 {lab=avdd}
+N 1000 -100 1040 -100 {lab=avdd}
+N 1040 -100 1040 -300 {lab=avdd}
+N 1000 -70 1000 0 {lab=latch}
+N 1000 0 800 0 {lab=latch}
+C {devices/lab_pin.sym} 960 -100 0 0 {name=l8 lab=latchb}
+C {devices/lab_pin.sym} 760 -100 0 1 {name=l9 lab=delay}
+N 760 150 700 150 {lab=inb}
+C {devices/ipin.sym} 700 150 0 0 {name=p10 lab=inb}
+N 440 -220 520 -220 {lab=latch}
+N 520 -220 520 -40 {lab=latch}
+N 520 -40 800 -40 {lab=latch}
+N 760 -220 680 -220 {lab=latchb}
+N 680 -220 680 40 {lab=latchb}
+N 680 40 400 40 {lab=latchb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -150 0 0 {name=MB1P w=4e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.16e-12 ad=1.16e-12 ps=8.58e-06 pd=8.58e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 150 0 0 {name=MB1N w=2e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=5.8e-13 ad=5.8e-13 ps=4.58e-06 pd=4.58e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 1300 -300 1300 -180 {lab=avdd}
+N 1300 -150 1340 -150 {lab=avdd}
+N 1340 -150 1340 -300 {lab=avdd}
+N 1300 180 1300 300 {lab=avss}
+N 1300 150 1340 150 {lab=avss}
+N 1340 150 1340 300 {lab=avss}
+N 1300 -120 1300 120 {lab=driveb}
+N 1260 -150 1260 150 {lab=latchb}
+T {about twice MB1N} 1360 -175 0 0 0.25 0.25 {}
+T {small, to load latchb lightly} 1360 125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -150 0 0 {name=MB2P w=1e-05 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.9e-12 ad=2.9e-12 ps=2.058e-05 pd=2.058e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 150 0 0 {name=MB2N w=8e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.32e-12 ad=2.32e-12 ps=1.658e-05 pd=1.658e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 1640 -300 1640 -180 {lab=avdd}
+N 1640 -150 1680 -150 {lab=avdd}
+N 1680 -150 1680 -300 {lab=avdd}
+N 1640 180 1640 300 {lab=avss}
+N 1640 150 1680 150 {lab=avss}
+N 1680 150 1680 300 {lab=avss}
+N 1640 -120 1640 120 {lab=outb}
+N 1600 -150 1600 150 {lab=driveb}
+T {for the reset edge} 1700 -175 0 0 0.25 0.25 {}
+T {pulls strobeb down for the StrongARM tails} 1700 125 0 0 0.25 0.25 {}
+N 1300 0 1600 0 {lab=driveb}
+C {devices/lab_wire.sym} 1450 0 0 0 {name=l11 lab=driveb}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l12 lab=latchb}
+N 1220 0 1260 0 {lab=latchb}
+N 1640 0 1760 0 {lab=outb}
+C {devices/opin.sym} 1760 0 0 0 {name=p13 lab=outb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -150 0 0 {name=MD1P w=1e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 150 0 0 {name=MD1N w=5e-07 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.45e-13 ad=1.45e-13 ps=1.58e-06 pd=1.58e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 2020 -300 2020 -180 {lab=avdd}
+N 2020 -150 2060 -150 {lab=avdd}
+N 2060 -150 2060 -300 {lab=avdd}
+N 2020 180 2020 300 {lab=avss}
+N 2020 150 2060 150 {lab=avss}
+N 2060 150 2060 300 {lab=avss}
+N 2020 -120 2020 120 {lab=delay}
+N 1980 -150 1980 150 {lab=outb}
+T {minimum} 2080 -175 0 0 0.25 0.25 {}
+T {minimum, times the latch switch} 2080 125 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1940 0 0 0 {name=l14 lab=outb}
+N 1940 0 1980 0 {lab=outb}
+C {devices/lab_pin.sym} 2060 0 0 1 {name=l15 lab=delay}
+N 2020 0 2060 0 {lab=delay}
+N 0 -300 2060 -300 {lab=avdd}
+C {devices/iopin.sym} 0 -300 2 0 {name=p16 lab=avdd}
+N 0 300 2060 300 {lab=avss}
+C {devices/iopin.sym} 0 300 2 0 {name=p17 lab=avss}
+T {MN1, MN2: 30 um, because they fight only the keepers
+and their drains set the latch node load} 380 200 0 0 0.25 0.25 {}
+T {MK1, MK2: 0.5/1 um keepers, weak enough
+to lose to MN at the slow corners} 100 -270 0 0 0.25 0.25 {}
+T {MP, MS: 6 um each; MS opens once the
+node's delayed copy is high, so MP
+never fights MN} 420 -380 0 0 0.25 0.25 {}
+T {Only the inverted output is built, because the StrongARM tails and reset devices take strobeb alone.} 0 380 0 0 0.25 0.25 {}
