@@ -57,9 +57,14 @@ xw_fin3 fin3 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save v(vh) v(vin_src) v(sample) v(avdd)
+save v(vh) v(vin) v(vin_src) v(sample) v(sampleb) v(avdd)
 echo "track: transient of three sample phases"
 tran 20p 32.5n
+
+* keep the waveforms for meas/plot_track.py
+set wr_singlescale
+set wr_vecnames
+wrdata track.dat v(vh) v(vin) v(vin_src) v(sample) v(sampleb)
 
 * find the supply levels
 meas tran avdd_level find v(avdd) at=1n

@@ -14,4 +14,4 @@ The decks run with reltol 1e-3. A taps run at tt with reltol 1e-3 and 1e-4 gave 
 same figures within 0.2 mV (tap error, decision error and vh change) and took 7.0 and
 8.6 minutes. At reltol 1e-3 the operating point failed with a comparator input on a
 ladder tap, and a 1 Gohm shunt on every node (`rshunt`) lets it converge. The shunt
-drains the 1 pF hold capacitor by less than 10 uV in a conversion.
+drains the 1.35 pF hold capacitor by less than 10 uV in a conversion.
