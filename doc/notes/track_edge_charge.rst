@@ -104,6 +104,20 @@ ff, 125 C, AVDD 3.0 V, DVDD 1.08 V  8.3 / 5.6    17.1 / 10.5  11.6 / 7.9     8.8
 The larger capacitor also lowers the kT/C noise to about 67 uV rms in the worst case
 (0.9 of nominal capacitance at 125 C).
 
+Effect on the taps bench
+------------------------
+
+The resized cell leaves the up step at ss_hot about 4 mV below the input as sample
+starts to fall, against 1.2 mV before, and its smaller pedestal no longer lifts vh.
+On the taps bench at ss_hot, vh at the coarse strobe lies 3 to 4 mV lower after a jump
+up, so the two inputs 3 mV above tap 8 and tap 12 that follow quarter 0 are decided
+into the quarter below (coarse_flips 2, against 0 before). Such a decision lies inside
+the coarse error band and should cost at most 1 LSB, but both read 2 LSB low.
+
+The first cut and the resized cell both read 25 of 25 codes at tt. At ss_hot they
+read 23 and 21 of 25, and both show tap errors near 300 mV, so the fine path sets
+those codes (``signoff sim signoff/zebsel.toml taps --corner tt``, then ss_hot).
+
 Open item
 ---------
 
