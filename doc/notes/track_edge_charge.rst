@@ -10,7 +10,7 @@ device first cut        now                       reason
 MN     20 um, 2 fingers 16 um, 2 fingers, 0.6 um  settles the up step at ss_hot with the least edge charge
 MP     1 um, 0.5 um     unchanged                 hardly conducts between 0.2 and 1.0 V
 MND    10 um            8 um, 0.6 um              half of MN
-CH     25.8 um square   30 um square (1.35 pF)    divides the edge charge and the equalizer kick
+CH     25.8 um (1.0 pF) 30 um square (1.35 pF)    divides the edge charge and the equalizer kick
 ====== ================ ========================= ==========================================
 
 Failure
@@ -44,6 +44,10 @@ passes half of AVDD, and because the dummy forms its channel only once sampleb i
 threshold above vh. The dummy cancels the total charge after hold, never the charge
 of the first 10% of the edge. The drop is largest at ff_cold, where the edge is
 fastest and the capacitor is at 0.9 of its nominal value.
+
+The rise of about 2 mV on vh just before the edge comes from sample itself, which
+overshoots AVDD by 70 to 80 mV as the up-shifter output stage switches, while sampleb
+dips 60 mV below ground. It is not part of the failure.
 
 Neither the presets nor the coarse comparators take part. With the sample inputs of
 the three presets and the three coarse equalizers tied to fixed levels, the bench at
