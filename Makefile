@@ -11,15 +11,20 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC_NETLIST := build/logic/zebsel_control.spice
+LOGIC_RTL_VIEW := spice/zebsel_control_rtl.spice
+COSIM := build/cosim/zebsel_control.vvp
+STDCELL_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells logic ramp test pytest signoff clean
+.PHONY: all cells logic cosim ramp logic-views test pytest signoff clean
 
 all: ramp
 
 cells: $(CELL_NETLISTS)
 
-logic: $(LOGIC_NETLIST)
+logic: $(LOGIC_NETLIST) $(LOGIC_RTL_VIEW) cosim
+
+cosim: $(COSIM)
 
 # netlist a leaf cell as a subcircuit
 # xschem exits without a netlist where HOME has no .xschem, so give it a home of its own
@@ -33,6 +38,21 @@ build/xschem/%.spice: cells/%.sch
 # synthesise the control logic to kit cells
 $(LOGIC_NETLIST): rtl/zebsel_control.sv logic/synth.sh $(wildcard logic/*.py logic/*.ys)
 	bash logic/synth.sh rtl/zebsel_control.sv $@
+
+# write the RTL view's subcircuit with the synthesised ports and Liberty timing
+$(LOGIC_RTL_VIEW): $(LOGIC_NETLIST) logic/cosim_view.py
+	python3 logic/cosim_view.py $(LOGIC_NETLIST) build/logic/synth/zebsel_control.json $(STDCELL_LIB) $@
+
+# compile the RTL for d_cosim
+# Icarus must see a timescale, and the RTL carries none, so a one-line file goes first.
+$(COSIM): rtl/zebsel_control.sv
+	@mkdir -p $(@D)
+	printf '`timescale 1ps/1ps\n' > $(@D)/timescale.v
+	iverilog -g2012 -o $@ $(@D)/timescale.v $<
+
+# compare the codes of both logic views on the taps bench at tt
+logic-views: cells logic
+	python3 logic/compare_views.py
 
 # run the ramp at the typical corner
 ramp: cells logic
