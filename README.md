@@ -97,14 +97,16 @@ run that ends in SIGNOFF OPEN has failures, and each of them is listed with its 
 signoff/pending, which CI prints.
 
 The decks run with `rshunt` (1 Gohm on every node) so that the operating point
-converges at reltol 1e-3. One ramp costs about 20 minutes of one thread, and a whole
-sign-off run took 26 to 29 minutes on 8 cores.
+converges at reltol 1e-3. The ramp, ramp100 and taps benches run the control logic from its
+RTL through d_cosim and Icarus, which brings one ramp at tt down from about 20 to about
+9 minutes of one thread (doc/run_time.rst). A whole sign-off run took 26 to 29 minutes on
+8 cores with the synthesised logic in every bench, and has not been repeated since.
 
 | folder | contents |
 |---|---|
 | cells | leaf cells as xschem schematics |
-| spice | comparator, multiplexer and converter as hand-written SPICE |
-| rtl, logic | control logic in SystemVerilog and its synthesis script |
+| spice | comparator, multiplexer and converter as hand-written SPICE, and the generated RTL view of the control logic |
+| rtl, logic | control logic in SystemVerilog, its synthesis script, the RTL view generator and the view comparison |
 | benches | ngspice testbenches |
 | meas | DNL, INL, SNDR and taps measurement code |
 | tests | pytest tests of the measurement code |
