@@ -15,7 +15,7 @@ LIBERTY = {
 }
 SUPPLIES = ("dvdd", "vss")
 FLOP = "sg13g2_dfrbpq_1"
-GATES = {"sg13g2_inv_1": True, "sg13g2_and2_1": False}
+GATES = {"sg13g2_inv_1": True, "sg13g2_and2_1": False, "sg13g2_or2_1": False}
 PORT_BUFFER = "sg13g2_buf_1"
 
 # Clock edge at the flip-flops (the bench's 100 ps clock edge)
