@@ -18,13 +18,13 @@ T {strobe is not used inside the cell.
 The tail and the reset devices both take strobeb.} -400 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MP0
 l=0.5u
-w=12u
-ng=2
+w=24u
+ng=4
 m=1
-as=3.48e-12
-ad=3.48e-12
-ps=2.458e-05
-pd=2.458e-05
+as=6.96e-12
+ad=6.96e-12
+ps=4.858e-05
+pd=4.858e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -33,17 +33,17 @@ C {devices/lab_pin.sym} 380 -300 2 0 {name=l2 lab=strobeb}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l3 lab=avdd}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l4 lab=avdd}
 T {clocked tail, full-rail
-gate, sized for a decision
-within the strobe at ss_hot} 470 -325 0 0 0.25 0.25 {}
+gate, 24 um for a decision within
+1.1 ns of the strobe at ss_hot} 470 -325 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MP1
-l=1u
-w=12u
+l=0.7u
+w=16u
 ng=1
 m=1
-as=3.48e-12
-ad=3.48e-12
-ps=2.458e-05
-pd=2.458e-05
+as=4.64e-12
+ad=4.64e-12
+ps=3.258e-05
+pd=3.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -51,18 +51,18 @@ C {devices/lab_pin.sym} 220 -70 0 0 {name=l5 lab=dp}
 C {devices/lab_pin.sym} 180 -100 2 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l8 lab=avdd}
-T {long channel, because width
-and length mismatch dominate
-at this overdrive} 270 -125 0 0 0.25 0.25 {}
+T {16 um x 0.7 um keeps the area
+of the first 12 um x 1 um pair for
+its matching and passes more current} 270 -125 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MP2
-l=1u
-w=12u
+l=0.7u
+w=16u
 ng=1
 m=1
-as=3.48e-12
-ad=3.48e-12
-ps=2.458e-05
-pd=2.458e-05
+as=4.64e-12
+ad=4.64e-12
+ps=3.258e-05
+pd=3.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -315,13 +315,13 @@ C {devices/lab_pin.sym} 1620 270 0 1 {name=l2s lab=avdd}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l2b lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=MNA1
 l=0.6u
-w=2u
+w=4u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -329,16 +329,16 @@ C {devices/lab_pin.sym} 1420 470 0 1 {name=l3d lab=setb}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l3g lab=latp}
 C {devices/lab_pin.sym} 1420 530 0 1 {name=l3s lab=nsa}
 C {devices/lab_pin.sym} 1420 500 0 1 {name=l3b lab=avss}
-T {series pair, light load on the latch node} 1490 480 0 0 0.25 0.25 {}
+T {series pair, 4 um, so setb falls soon after latp crosses mid-rail} 1490 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 700 0 0 {name=MNA2
 l=0.6u
-w=2u
+w=4u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -381,13 +381,13 @@ C {devices/lab_pin.sym} 2220 270 0 1 {name=l6s lab=avdd}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l6b lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=MNA3
 l=0.6u
-w=2u
+w=4u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -398,13 +398,13 @@ C {devices/lab_pin.sym} 2020 500 0 1 {name=l7b lab=avss}
 T {matched to MNA1} 2090 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 700 0 0 {name=MNA4
 l=0.6u
-w=2u
+w=4u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
