@@ -112,3 +112,79 @@ here are listed in the results table of the README.
        so it was replaced. The shifter flips at the crossing in 1.04 ns,
        against the plan's 0.6 ns, so the row is open. The crossing runs of the
        other blocks are still to come.
+   * - 12
+     - The three-level multiplexer tree kept the previous quarter's taps on its
+       inner nodes and poured them into the fine input at connect, so the vh
+       change differed by 11 mV between previous quarters at ss_hot.
+     - high
+     - One-level multiplexer, four gates a fine input with one-hot selects,
+       and no inner node.
+     - taps bench prints vh_change_mv for every pair of previous and current
+       quarter and vh_change_spread_mv, at every corner.
+   * - 13
+     - 0.5 pF tap capacitors made the ladder recover by diffusion, 20.5 mV of
+       tap error at tt and 0.74 LSB of DNL at ss_hot.
+     - high
+     - No tap capacitors, 16 segments of one square of rppd (about 277 ohm).
+     - taps bench tap_error_mv and ramp dnl_lsb at every corner.
+   * - 14
+     - The ramp did not finish inside its time limit in a whole run with
+       every core busy.
+     - high
+     - The long converter benches (ramp, ramp100, taps) run the control logic
+       from its RTL through d_cosim, with the kit's Liberty delays and edges
+       and real output buffers. Each bench's minutes is at least twice its time
+       in a whole run.
+     - The run-time note lists each bench's time and the comparison of both
+       logic views on the taps bench. CI prints each configuration's wall time.
+   * - 15
+     - Two up-shifters drove strobe lines that nothing used.
+     - medium
+     - The strobe up-shifter builds only the inverted output, and the connect
+       up-shifter is gone with the self-timed connect.
+     - power bench prints each block's share at tt.
+   * - 16
+     - Three fine inputs close onto three adjacent taps at once, so the common
+       mode of those taps sees about 2.5 times a tap's Thevenin resistance.
+     - high
+     - Segments of about 277 ohm, connect raised by the coarse decisions
+       themselves, half-size channel-charge dummies on every multiplexer gate,
+       and taps bench inputs 20 mV inside the top and the bottom of each
+       quarter.
+     - taps bench at every corner with those inputs.
+   * - 17
+     - The taps bench judged the fine inputs against the taps of the ideal
+       quarter when the coarse decision had picked its neighbour.
+     - high
+     - Each fine input is judged against the tap that the latched c0..c2
+       select, and the decisions that differ from the ideal quarter are
+       counted as coarse_flips.
+     - taps bench, tap_error_mv and coarse_flips at every corner, and the
+       taps post-script's tests of a flipped quarter.
+   * - 18
+     - A slow coarse StrongARM could set and reset its SR latch at once and
+       close two gates on one fine input, or let the multiplexer and the logic
+       act on different decisions.
+     - high
+     - The StrongARM's set and reset come from NAND gates of each latch node
+       with the other node inverted, so they are never high together. Each
+       select is the AND of the two StrongARM outputs that name its quarter,
+       and the SR latch that feeds the logic is set by the same two outputs.
+     - decision bench at every corner with a coarse input on tap 4, 8 or 12:
+       rows slow_decision_gates and slow_decision_code. The planted fault that
+       swaps the middle comparator's outputs at the select fails the second
+       row.
+   * - 19
+     - The power budget named no change that reaches it.
+     - high
+     - Budget rebuilt from C V^2 f, connect up-shifter and unused strobe
+       outputs removed, SR latch output inverters removed, self-timed
+       up-shifter pull-ups.
+     - power bench with each block's share at tt. The row is open, see the
+       design note on power.
+   * - 20
+     - The run-time budget was out of date.
+     - medium
+     - Run-time table renewed from measured figures, and the ramp made cheaper
+       as in finding 14.
+     - The run-time note records each bench's time.
