@@ -18,12 +18,16 @@ N -60 -100 210 -100 {lab=inp}
 N 630 -100 900 -100 {lab=inn}
 N 250 -100 310 -100 {lab=avdd}
 N 590 -100 530 -100 {lab=avdd}
-N 250 -70 250 100 {lab=outn}
-N 590 -70 590 100 {lab=outp}
+N 250 -70 250 -40 {lab=dn}
+N 250 20 250 100 {lab=outn}
+N 590 -70 590 -40 {lab=dp}
+N 590 20 590 100 {lab=outp}
 N 250 60 780 60 {lab=outn}
 N 780 60 1020 60 {lab=outn}
 N 1020 60 1120 60 {lab=outn}
-N 590 0 780 0 {lab=outp}
+N 590 40 680 40 {lab=outp}
+N 680 40 680 0 {lab=outp}
+N 680 0 780 0 {lab=outp}
 N 780 0 1020 0 {lab=outp}
 N 1020 0 1120 0 {lab=outp}
 N 250 160 250 260 {lab=avss}
@@ -141,3 +145,38 @@ C {devices/lab_pin.sym} 310 -100 0 1 {name=l2 lab=avdd}
 C {devices/lab_pin.sym} 530 -100 0 0 {name=l3 lab=avdd}
 C {devices/lab_pin.sym} 830 30 0 1 {name=l4 lab=avss}
 C {devices/lab_pin.sym} 1070 30 0 1 {name=l5 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 230 -10 0 0 {name=MC1
+l=0.5u
+w=48u
+ng=4
+m=1
+as=1.392e-11
+ad=1.392e-11
+ps=9.658e-05
+pd=9.658e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 610 -10 0 1 {name=MC2
+l=0.5u
+w=48u
+ng=4
+m=1
+as=1.392e-11
+ad=1.392e-11
+ps=9.658e-05
+pd=9.658e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 150 -10 210 -10 {lab=avss}
+N 630 -10 690 -10 {lab=avss}
+N 250 -10 310 -10 {lab=avdd}
+N 590 -10 530 -10 {lab=avdd}
+C {devices/lab_pin.sym} 150 -10 0 0 {name=l6 lab=avss}
+C {devices/lab_pin.sym} 690 -10 0 1 {name=l7 lab=avss}
+C {devices/lab_pin.sym} 310 -10 0 1 {name=l8 lab=avdd}
+C {devices/lab_pin.sym} 530 -10 0 0 {name=l9 lab=avdd}
+C {devices/lab_wire.sym} 250 -55 0 0 {name=l10 lab=dn}
+C {devices/lab_wire.sym} 590 -55 0 0 {name=l11 lab=dp}
+T {cascodes with their gates on avss hold the pair drains still, so neither the StrongARM kickback nor the output swing reaches vh or the tap through the pair's gate-drain overlap} -420 -40 0 0 0.25 0.25 {}
