@@ -4,27 +4,243 @@ K {}
 V {}
 S {}
 E {}
-T {zebsel quarter select} -400 -520 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -400 -430 0 0 {name=p1 lab=set0 sim_pinnumber=1}
-C {devices/ipin.sym} -400 -400 0 0 {name=p2 lab=reset0 sim_pinnumber=2}
-C {devices/ipin.sym} -400 -370 0 0 {name=p3 lab=set1 sim_pinnumber=3}
-C {devices/ipin.sym} -400 -340 0 0 {name=p4 lab=reset1 sim_pinnumber=4}
-C {devices/ipin.sym} -400 -310 0 0 {name=p5 lab=set2 sim_pinnumber=5}
-C {devices/ipin.sym} -400 -280 0 0 {name=p6 lab=reset2 sim_pinnumber=6}
-C {devices/opin.sym} -400 -250 0 0 {name=p7 lab=connect sim_pinnumber=7}
-C {devices/opin.sym} -400 -220 0 0 {name=p8 lab=connectb sim_pinnumber=8}
-C {devices/opin.sym} -400 -190 0 0 {name=p9 lab=sel0 sim_pinnumber=9}
-C {devices/opin.sym} -400 -160 0 0 {name=p10 lab=sel0b sim_pinnumber=10}
-C {devices/opin.sym} -400 -130 0 0 {name=p11 lab=sel1 sim_pinnumber=11}
-C {devices/opin.sym} -400 -100 0 0 {name=p12 lab=sel1b sim_pinnumber=12}
-C {devices/opin.sym} -400 -70 0 0 {name=p13 lab=sel2 sim_pinnumber=13}
-C {devices/opin.sym} -400 -40 0 0 {name=p14 lab=sel2b sim_pinnumber=14}
-C {devices/opin.sym} -400 -10 0 0 {name=p15 lab=sel3 sim_pinnumber=15}
-C {devices/opin.sym} -400 20 0 0 {name=p16 lab=sel3b sim_pinnumber=16}
-C {devices/iopin.sym} -400 50 0 0 {name=p17 lab=avdd sim_pinnumber=17}
-C {devices/iopin.sym} -400 80 0 0 {name=p18 lab=avss sim_pinnumber=18}
-T {Each select is the AND of the two coarse StrongARM outputs that name its quarter. set and reset of one StrongARM are never high together and stay low until it decides, so at most one select closes, never on a stale quarter, and the coarse strobe, held to the end of C, keeps it closed.} -400 -620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MPS0A
+T {zebsel quarter select} -200 -720 0 0 0.4 0.4 {}
+N -200 -300 -120 -300 {lab=set0}
+N -200 -240 -120 -240 {lab=reset0}
+N -200 -180 -120 -180 {lab=set1}
+N -200 -120 -120 -120 {lab=reset1}
+N -200 -60 -120 -60 {lab=set2}
+N -200 0 -120 0 {lab=reset2}
+N 120 -280 120 -420 {lab=avdd}
+N 120 -250 160 -250 {lab=avdd}
+N 160 -250 160 -420 {lab=avdd}
+N 420 -280 420 -420 {lab=avdd}
+N 420 -250 460 -250 {lab=avdd}
+N 460 -250 460 -420 {lab=avdd}
+N 120 -220 120 -190 {lab=pick0b}
+N 420 -220 420 -190 {lab=pick0b}
+N 120 -190 420 -190 {lab=pick0b}
+N 340 -250 380 -250 {lab=reset0}
+N 120 -190 120 0 {lab=pick0b}
+N 120 30 160 30 {lab=avss}
+N 160 30 160 150 {lab=avss}
+N 40 150 80 150 {lab=reset0}
+N 120 150 160 150 {lab=avss}
+N 160 150 160 500 {lab=avss}
+N 120 60 120 120 {lab=sn0}
+N 120 180 120 500 {lab=avss}
+N 80 -250 80 30 {lab=reset1}
+N 40 -110 80 -110 {lab=reset1}
+N 720 -280 720 -420 {lab=avdd}
+N 720 -250 760 -250 {lab=avdd}
+N 760 -250 760 -420 {lab=avdd}
+N 720 60 720 500 {lab=avss}
+N 720 30 760 30 {lab=avss}
+N 760 30 760 500 {lab=avss}
+N 680 -250 680 30 {lab=pick0b}
+N 720 -220 720 0 {lab=sel0}
+N 120 -110 680 -110 {lab=pick0b}
+N 1070 -280 1070 -420 {lab=avdd}
+N 1070 -250 1110 -250 {lab=avdd}
+N 1110 -250 1110 -420 {lab=avdd}
+N 1070 60 1070 500 {lab=avss}
+N 1070 30 1110 30 {lab=avss}
+N 1110 30 1110 500 {lab=avss}
+N 1030 -250 1030 30 {lab=sel0}
+N 1070 -220 1070 0 {lab=sel0b}
+N 720 -110 1030 -110 {lab=sel0}
+N 900 -110 900 -40 {lab=sel0}
+N 1070 -110 1180 -110 {lab=sel0b}
+N 1520 -280 1520 -420 {lab=avdd}
+N 1520 -250 1560 -250 {lab=avdd}
+N 1560 -250 1560 -420 {lab=avdd}
+N 1820 -280 1820 -420 {lab=avdd}
+N 1820 -250 1860 -250 {lab=avdd}
+N 1860 -250 1860 -420 {lab=avdd}
+N 1520 -220 1520 -190 {lab=pick1b}
+N 1820 -220 1820 -190 {lab=pick1b}
+N 1520 -190 1820 -190 {lab=pick1b}
+N 1740 -250 1780 -250 {lab=set0}
+N 1520 -190 1520 0 {lab=pick1b}
+N 1520 30 1560 30 {lab=avss}
+N 1560 30 1560 150 {lab=avss}
+N 1440 150 1480 150 {lab=set0}
+N 1520 150 1560 150 {lab=avss}
+N 1560 150 1560 500 {lab=avss}
+N 1520 60 1520 120 {lab=sn1}
+N 1520 180 1520 500 {lab=avss}
+N 1480 -250 1480 30 {lab=reset1}
+N 1440 -110 1480 -110 {lab=reset1}
+N 2120 -280 2120 -420 {lab=avdd}
+N 2120 -250 2160 -250 {lab=avdd}
+N 2160 -250 2160 -420 {lab=avdd}
+N 2120 60 2120 500 {lab=avss}
+N 2120 30 2160 30 {lab=avss}
+N 2160 30 2160 500 {lab=avss}
+N 2080 -250 2080 30 {lab=pick1b}
+N 2120 -220 2120 0 {lab=sel1}
+N 1520 -110 2080 -110 {lab=pick1b}
+N 2470 -280 2470 -420 {lab=avdd}
+N 2470 -250 2510 -250 {lab=avdd}
+N 2510 -250 2510 -420 {lab=avdd}
+N 2470 60 2470 500 {lab=avss}
+N 2470 30 2510 30 {lab=avss}
+N 2510 30 2510 500 {lab=avss}
+N 2430 -250 2430 30 {lab=sel1}
+N 2470 -220 2470 0 {lab=sel1b}
+N 2120 -110 2430 -110 {lab=sel1}
+N 2300 -110 2300 -40 {lab=sel1}
+N 2470 -110 2580 -110 {lab=sel1b}
+N 2920 -280 2920 -420 {lab=avdd}
+N 2920 -250 2960 -250 {lab=avdd}
+N 2960 -250 2960 -420 {lab=avdd}
+N 3220 -280 3220 -420 {lab=avdd}
+N 3220 -250 3260 -250 {lab=avdd}
+N 3260 -250 3260 -420 {lab=avdd}
+N 2920 -220 2920 -190 {lab=pick2b}
+N 3220 -220 3220 -190 {lab=pick2b}
+N 2920 -190 3220 -190 {lab=pick2b}
+N 3140 -250 3180 -250 {lab=reset2}
+N 2920 -190 2920 0 {lab=pick2b}
+N 2920 30 2960 30 {lab=avss}
+N 2960 30 2960 150 {lab=avss}
+N 2840 150 2880 150 {lab=reset2}
+N 2920 150 2960 150 {lab=avss}
+N 2960 150 2960 500 {lab=avss}
+N 2920 60 2920 120 {lab=sn2}
+N 2920 180 2920 500 {lab=avss}
+N 2880 -250 2880 30 {lab=set1}
+N 2840 -110 2880 -110 {lab=set1}
+N 3520 -280 3520 -420 {lab=avdd}
+N 3520 -250 3560 -250 {lab=avdd}
+N 3560 -250 3560 -420 {lab=avdd}
+N 3520 60 3520 500 {lab=avss}
+N 3520 30 3560 30 {lab=avss}
+N 3560 30 3560 500 {lab=avss}
+N 3480 -250 3480 30 {lab=pick2b}
+N 3520 -220 3520 0 {lab=sel2}
+N 2920 -110 3480 -110 {lab=pick2b}
+N 3870 -280 3870 -420 {lab=avdd}
+N 3870 -250 3910 -250 {lab=avdd}
+N 3910 -250 3910 -420 {lab=avdd}
+N 3870 60 3870 500 {lab=avss}
+N 3870 30 3910 30 {lab=avss}
+N 3910 30 3910 500 {lab=avss}
+N 3830 -250 3830 30 {lab=sel2}
+N 3870 -220 3870 0 {lab=sel2b}
+N 3520 -110 3830 -110 {lab=sel2}
+N 3700 -110 3700 -40 {lab=sel2}
+N 3870 -110 3980 -110 {lab=sel2b}
+N 4320 -280 4320 -420 {lab=avdd}
+N 4320 -250 4360 -250 {lab=avdd}
+N 4360 -250 4360 -420 {lab=avdd}
+N 4620 -280 4620 -420 {lab=avdd}
+N 4620 -250 4660 -250 {lab=avdd}
+N 4660 -250 4660 -420 {lab=avdd}
+N 4320 -220 4320 -190 {lab=pick3b}
+N 4620 -220 4620 -190 {lab=pick3b}
+N 4320 -190 4620 -190 {lab=pick3b}
+N 4540 -250 4580 -250 {lab=set2}
+N 4320 -190 4320 0 {lab=pick3b}
+N 4320 30 4360 30 {lab=avss}
+N 4360 30 4360 150 {lab=avss}
+N 4240 150 4280 150 {lab=set2}
+N 4320 150 4360 150 {lab=avss}
+N 4360 150 4360 500 {lab=avss}
+N 4320 60 4320 120 {lab=sn3}
+N 4320 180 4320 500 {lab=avss}
+N 4280 -250 4280 30 {lab=set1}
+N 4240 -110 4280 -110 {lab=set1}
+N 4920 -280 4920 -420 {lab=avdd}
+N 4920 -250 4960 -250 {lab=avdd}
+N 4960 -250 4960 -420 {lab=avdd}
+N 4920 60 4920 500 {lab=avss}
+N 4920 30 4960 30 {lab=avss}
+N 4960 30 4960 500 {lab=avss}
+N 4880 -250 4880 30 {lab=pick3b}
+N 4920 -220 4920 0 {lab=sel3}
+N 4320 -110 4880 -110 {lab=pick3b}
+N 5270 -280 5270 -420 {lab=avdd}
+N 5270 -250 5310 -250 {lab=avdd}
+N 5310 -250 5310 -420 {lab=avdd}
+N 5270 60 5270 500 {lab=avss}
+N 5270 30 5310 30 {lab=avss}
+N 5310 30 5310 500 {lab=avss}
+N 5230 -250 5230 30 {lab=sel3}
+N 5270 -220 5270 0 {lab=sel3b}
+N 4920 -110 5230 -110 {lab=sel3}
+N 5100 -110 5100 -40 {lab=sel3}
+N 5270 -110 5380 -110 {lab=sel3b}
+N 5720 -280 5720 -420 {lab=avdd}
+N 5720 -250 5760 -250 {lab=avdd}
+N 5760 -250 5760 -420 {lab=avdd}
+N 6020 -280 6020 -420 {lab=avdd}
+N 6020 -250 6060 -250 {lab=avdd}
+N 6060 -250 6060 -420 {lab=avdd}
+N 6320 -280 6320 -420 {lab=avdd}
+N 6320 -250 6360 -250 {lab=avdd}
+N 6360 -250 6360 -420 {lab=avdd}
+N 6620 -280 6620 -420 {lab=avdd}
+N 6620 -250 6660 -250 {lab=avdd}
+N 6660 -250 6660 -420 {lab=avdd}
+N 5720 -220 5720 -190 {lab=connect}
+N 6020 -220 6020 -190 {lab=connect}
+N 6320 -220 6320 -190 {lab=connect}
+N 6620 -220 6620 -190 {lab=connect}
+N 5720 -190 6620 -190 {lab=connect}
+N 5940 -250 5980 -250 {lab=pick1b}
+N 6240 -250 6280 -250 {lab=pick2b}
+N 6540 -250 6580 -250 {lab=pick3b}
+N 5720 -190 5720 0 {lab=connect}
+N 5720 30 5760 30 {lab=avss}
+N 5760 30 5760 150 {lab=avss}
+N 5640 150 5680 150 {lab=pick1b}
+N 5720 150 5760 150 {lab=avss}
+N 5760 150 5760 270 {lab=avss}
+N 5640 270 5680 270 {lab=pick2b}
+N 5720 270 5760 270 {lab=avss}
+N 5760 270 5760 390 {lab=avss}
+N 5640 390 5680 390 {lab=pick3b}
+N 5720 390 5760 390 {lab=avss}
+N 5760 390 5760 500 {lab=avss}
+N 5720 60 5720 120 {lab=nc0}
+N 5720 180 5720 240 {lab=nc1}
+N 5720 300 5720 360 {lab=nc2}
+N 5720 420 5720 500 {lab=avss}
+N 5680 -250 5680 30 {lab=pick0b}
+N 5640 -110 5680 -110 {lab=pick0b}
+N 6920 -280 6920 -420 {lab=avdd}
+N 6920 -250 6960 -250 {lab=avdd}
+N 6960 -250 6960 -420 {lab=avdd}
+N 6920 60 6920 500 {lab=avss}
+N 6920 30 6960 30 {lab=avss}
+N 6960 30 6960 500 {lab=avss}
+N 6880 -250 6880 30 {lab=connect}
+N 6920 -220 6920 0 {lab=connectb}
+N 5720 -110 6880 -110 {lab=connect}
+N 6760 -110 6760 -40 {lab=connect}
+N 6920 -110 7040 -110 {lab=connectb}
+N -200 -420 6960 -420 {lab=avdd}
+N -200 500 6960 500 {lab=avss}
+C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=set0 sim_pinnumber=1}
+C {devices/ipin.sym} -200 -240 0 0 {name=p2 lab=reset0 sim_pinnumber=2}
+C {devices/ipin.sym} -200 -180 0 0 {name=p3 lab=set1 sim_pinnumber=3}
+C {devices/ipin.sym} -200 -120 0 0 {name=p4 lab=reset1 sim_pinnumber=4}
+C {devices/ipin.sym} -200 -60 0 0 {name=p5 lab=set2 sim_pinnumber=5}
+C {devices/ipin.sym} -200 0 0 0 {name=p6 lab=reset2 sim_pinnumber=6}
+C {devices/opin.sym} 6760 -40 0 0 {name=p7 lab=connect sim_pinnumber=7}
+C {devices/opin.sym} 7040 -110 0 0 {name=p8 lab=connectb sim_pinnumber=8}
+C {devices/opin.sym} 900 -40 0 0 {name=p9 lab=sel0 sim_pinnumber=9}
+C {devices/opin.sym} 1180 -110 0 0 {name=p10 lab=sel0b sim_pinnumber=10}
+C {devices/opin.sym} 2300 -40 0 0 {name=p11 lab=sel1 sim_pinnumber=11}
+C {devices/opin.sym} 2580 -110 0 0 {name=p12 lab=sel1b sim_pinnumber=12}
+C {devices/opin.sym} 3700 -40 0 0 {name=p13 lab=sel2 sim_pinnumber=13}
+C {devices/opin.sym} 3980 -110 0 0 {name=p14 lab=sel2b sim_pinnumber=14}
+C {devices/opin.sym} 5100 -40 0 0 {name=p15 lab=sel3 sim_pinnumber=15}
+C {devices/opin.sym} 5380 -110 0 0 {name=p16 lab=sel3b sim_pinnumber=16}
+C {devices/iopin.sym} -200 -420 2 0 {name=p17 lab=avdd sim_pinnumber=17}
+C {devices/iopin.sym} -200 500 2 0 {name=p18 lab=avss sim_pinnumber=18}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -250 0 0 {name=MPS0A
 l=0.5u
 w=2u
 ng=1
@@ -36,12 +252,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l1d lab=pick0b}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l1g lab=reset1}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l1s lab=avdd}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l1b lab=avdd}
-T {NAND2, parallel pull-up} 90 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MPS0B
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -250 0 0 {name=MPS0B
 l=0.5u
 w=2u
 ng=1
@@ -53,11 +264,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l2d lab=pick0b}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l2g lab=reset0}
-C {devices/lab_pin.sym} 220 -330 0 1 {name=l2s lab=avdd}
-C {devices/lab_pin.sym} 220 -300 0 1 {name=l2b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MNS0A
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 30 0 0 {name=MNS0A
 l=0.6u
 w=4u
 ng=1
@@ -69,12 +276,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l3d lab=pick0b}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l3g lab=reset1}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l3s lab=sn0}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l3b lab=avss}
-T {series NMOS, the closing edge} 90 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MNS0B
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 150 0 0 {name=MNS0B
 l=0.6u
 w=4u
 ng=1
@@ -86,11 +288,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l4d lab=sn0}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l4g lab=reset0}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l4s lab=avss}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l4b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=MPO0
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -250 0 0 {name=MPO0
 l=0.5u
 w=12u
 ng=1
@@ -102,12 +300,7 @@ pd=2.458e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 520 -270 0 1 {name=l5d lab=sel0}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l5g lab=pick0b}
-C {devices/lab_pin.sym} 520 -330 0 1 {name=l5s lab=avdd}
-C {devices/lab_pin.sym} 520 -300 0 1 {name=l5b lab=avdd}
-T {drives three 4 um gates and 30 fF} 590 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MNO0
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 30 0 0 {name=MNO0
 l=0.6u
 w=4u
 ng=1
@@ -119,11 +312,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 520 70 0 1 {name=l6d lab=sel0}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l6g lab=pick0b}
-C {devices/lab_pin.sym} 520 130 0 1 {name=l6s lab=avss}
-C {devices/lab_pin.sym} 520 100 0 1 {name=l6b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=MPN0
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -250 0 0 {name=MPN0
 l=0.5u
 w=6u
 ng=1
@@ -135,12 +324,7 @@ pd=1.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 820 -270 0 1 {name=l7d lab=sel0b}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l7g lab=sel0}
-C {devices/lab_pin.sym} 820 -330 0 1 {name=l7s lab=avdd}
-C {devices/lab_pin.sym} 820 -300 0 1 {name=l7b lab=avdd}
-T {sel_b follows sel, so the dummies give back their charge just after the gates close; it drives three 1 um PMOS, six 2 um dummies and 30 fF} 890 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=MNN0
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 30 0 0 {name=MNN0
 l=0.6u
 w=3u
 ng=1
@@ -152,11 +336,7 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 820 70 0 1 {name=l8d lab=sel0b}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l8g lab=sel0}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l8s lab=avss}
-C {devices/lab_pin.sym} 820 100 0 1 {name=l8b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MPS1A
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -250 0 0 {name=MPS1A
 l=0.5u
 w=2u
 ng=1
@@ -168,11 +348,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l9d lab=pick1b}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l9g lab=reset1}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l9s lab=avdd}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=l9b lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MPS1B
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -250 0 0 {name=MPS1B
 l=0.5u
 w=2u
 ng=1
@@ -184,11 +360,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 -270 0 1 {name=l10d lab=pick1b}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=l10g lab=set0}
-C {devices/lab_pin.sym} 1420 -330 0 1 {name=l10s lab=avdd}
-C {devices/lab_pin.sym} 1420 -300 0 1 {name=l10b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MNS1A
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 30 0 0 {name=MNS1A
 l=0.6u
 w=4u
 ng=1
@@ -200,11 +372,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l11d lab=pick1b}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l11g lab=reset1}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l11s lab=sn1}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=l11b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MNS1B
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 150 0 0 {name=MNS1B
 l=0.6u
 w=4u
 ng=1
@@ -216,11 +384,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l12d lab=sn1}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l12g lab=set0}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l12s lab=avss}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l12b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=MPO1
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -250 0 0 {name=MPO1
 l=0.5u
 w=12u
 ng=1
@@ -232,11 +396,7 @@ pd=2.458e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1720 -270 0 1 {name=l13d lab=sel1}
-C {devices/lab_pin.sym} 1680 -300 0 0 {name=l13g lab=pick1b}
-C {devices/lab_pin.sym} 1720 -330 0 1 {name=l13s lab=avdd}
-C {devices/lab_pin.sym} 1720 -300 0 1 {name=l13b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 0 {name=MNO1
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 30 0 0 {name=MNO1
 l=0.6u
 w=4u
 ng=1
@@ -248,11 +408,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1720 70 0 1 {name=l14d lab=sel1}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l14g lab=pick1b}
-C {devices/lab_pin.sym} 1720 130 0 1 {name=l14s lab=avss}
-C {devices/lab_pin.sym} 1720 100 0 1 {name=l14b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MPN1
+C {sg13g2_pr/sg13_hv_pmos.sym} 2450 -250 0 0 {name=MPN1
 l=0.5u
 w=6u
 ng=1
@@ -264,11 +420,7 @@ pd=1.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 -270 0 1 {name=l15d lab=sel1b}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l15g lab=sel1}
-C {devices/lab_pin.sym} 2020 -330 0 1 {name=l15s lab=avdd}
-C {devices/lab_pin.sym} 2020 -300 0 1 {name=l15b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 100 0 0 {name=MNN1
+C {sg13g2_pr/sg13_hv_nmos.sym} 2450 30 0 0 {name=MNN1
 l=0.6u
 w=3u
 ng=1
@@ -280,11 +432,7 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 70 0 1 {name=l16d lab=sel1b}
-C {devices/lab_pin.sym} 1980 100 0 0 {name=l16g lab=sel1}
-C {devices/lab_pin.sym} 2020 130 0 1 {name=l16s lab=avss}
-C {devices/lab_pin.sym} 2020 100 0 1 {name=l16b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -300 0 0 {name=MPS2A
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -250 0 0 {name=MPS2A
 l=0.5u
 w=2u
 ng=1
@@ -296,11 +444,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2420 -270 0 1 {name=l17d lab=pick2b}
-C {devices/lab_pin.sym} 2380 -300 0 0 {name=l17g lab=set1}
-C {devices/lab_pin.sym} 2420 -330 0 1 {name=l17s lab=avdd}
-C {devices/lab_pin.sym} 2420 -300 0 1 {name=l17b lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -300 0 0 {name=MPS2B
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -250 0 0 {name=MPS2B
 l=0.5u
 w=2u
 ng=1
@@ -312,11 +456,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2620 -270 0 1 {name=l18d lab=pick2b}
-C {devices/lab_pin.sym} 2580 -300 0 0 {name=l18g lab=reset2}
-C {devices/lab_pin.sym} 2620 -330 0 1 {name=l18s lab=avdd}
-C {devices/lab_pin.sym} 2620 -300 0 1 {name=l18b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=MNS2A
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 30 0 0 {name=MNS2A
 l=0.6u
 w=4u
 ng=1
@@ -328,11 +468,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2420 70 0 1 {name=l19d lab=pick2b}
-C {devices/lab_pin.sym} 2380 100 0 0 {name=l19g lab=set1}
-C {devices/lab_pin.sym} 2420 130 0 1 {name=l19s lab=sn2}
-C {devices/lab_pin.sym} 2420 100 0 1 {name=l19b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=MNS2B
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 150 0 0 {name=MNS2B
 l=0.6u
 w=4u
 ng=1
@@ -344,11 +480,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2420 270 0 1 {name=l20d lab=sn2}
-C {devices/lab_pin.sym} 2380 300 0 0 {name=l20g lab=reset2}
-C {devices/lab_pin.sym} 2420 330 0 1 {name=l20s lab=avss}
-C {devices/lab_pin.sym} 2420 300 0 1 {name=l20b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -300 0 0 {name=MPO2
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -250 0 0 {name=MPO2
 l=0.5u
 w=12u
 ng=1
@@ -360,11 +492,7 @@ pd=2.458e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2920 -270 0 1 {name=l21d lab=sel2}
-C {devices/lab_pin.sym} 2880 -300 0 0 {name=l21g lab=pick2b}
-C {devices/lab_pin.sym} 2920 -330 0 1 {name=l21s lab=avdd}
-C {devices/lab_pin.sym} 2920 -300 0 1 {name=l21b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 100 0 0 {name=MNO2
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 30 0 0 {name=MNO2
 l=0.6u
 w=4u
 ng=1
@@ -376,11 +504,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2920 70 0 1 {name=l22d lab=sel2}
-C {devices/lab_pin.sym} 2880 100 0 0 {name=l22g lab=pick2b}
-C {devices/lab_pin.sym} 2920 130 0 1 {name=l22s lab=avss}
-C {devices/lab_pin.sym} 2920 100 0 1 {name=l22b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -300 0 0 {name=MPN2
+C {sg13g2_pr/sg13_hv_pmos.sym} 3850 -250 0 0 {name=MPN2
 l=0.5u
 w=6u
 ng=1
@@ -392,11 +516,7 @@ pd=1.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3220 -270 0 1 {name=l23d lab=sel2b}
-C {devices/lab_pin.sym} 3180 -300 0 0 {name=l23g lab=sel2}
-C {devices/lab_pin.sym} 3220 -330 0 1 {name=l23s lab=avdd}
-C {devices/lab_pin.sym} 3220 -300 0 1 {name=l23b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 100 0 0 {name=MNN2
+C {sg13g2_pr/sg13_hv_nmos.sym} 3850 30 0 0 {name=MNN2
 l=0.6u
 w=3u
 ng=1
@@ -408,11 +528,7 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3220 70 0 1 {name=l24d lab=sel2b}
-C {devices/lab_pin.sym} 3180 100 0 0 {name=l24g lab=sel2}
-C {devices/lab_pin.sym} 3220 130 0 1 {name=l24s lab=avss}
-C {devices/lab_pin.sym} 3220 100 0 1 {name=l24b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -300 0 0 {name=MPS3A
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -250 0 0 {name=MPS3A
 l=0.5u
 w=2u
 ng=1
@@ -424,11 +540,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3620 -270 0 1 {name=l25d lab=pick3b}
-C {devices/lab_pin.sym} 3580 -300 0 0 {name=l25g lab=set1}
-C {devices/lab_pin.sym} 3620 -330 0 1 {name=l25s lab=avdd}
-C {devices/lab_pin.sym} 3620 -300 0 1 {name=l25b lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -300 0 0 {name=MPS3B
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -250 0 0 {name=MPS3B
 l=0.5u
 w=2u
 ng=1
@@ -440,11 +552,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3820 -270 0 1 {name=l26d lab=pick3b}
-C {devices/lab_pin.sym} 3780 -300 0 0 {name=l26g lab=set2}
-C {devices/lab_pin.sym} 3820 -330 0 1 {name=l26s lab=avdd}
-C {devices/lab_pin.sym} 3820 -300 0 1 {name=l26b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 100 0 0 {name=MNS3A
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 30 0 0 {name=MNS3A
 l=0.6u
 w=4u
 ng=1
@@ -456,11 +564,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3620 70 0 1 {name=l27d lab=pick3b}
-C {devices/lab_pin.sym} 3580 100 0 0 {name=l27g lab=set1}
-C {devices/lab_pin.sym} 3620 130 0 1 {name=l27s lab=sn3}
-C {devices/lab_pin.sym} 3620 100 0 1 {name=l27b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 300 0 0 {name=MNS3B
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 150 0 0 {name=MNS3B
 l=0.6u
 w=4u
 ng=1
@@ -472,11 +576,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3620 270 0 1 {name=l28d lab=sn3}
-C {devices/lab_pin.sym} 3580 300 0 0 {name=l28g lab=set2}
-C {devices/lab_pin.sym} 3620 330 0 1 {name=l28s lab=avss}
-C {devices/lab_pin.sym} 3620 300 0 1 {name=l28b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4100 -300 0 0 {name=MPO3
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -250 0 0 {name=MPO3
 l=0.5u
 w=12u
 ng=1
@@ -488,11 +588,7 @@ pd=2.458e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4120 -270 0 1 {name=l29d lab=sel3}
-C {devices/lab_pin.sym} 4080 -300 0 0 {name=l29g lab=pick3b}
-C {devices/lab_pin.sym} 4120 -330 0 1 {name=l29s lab=avdd}
-C {devices/lab_pin.sym} 4120 -300 0 1 {name=l29b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4100 100 0 0 {name=MNO3
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 30 0 0 {name=MNO3
 l=0.6u
 w=4u
 ng=1
@@ -504,11 +600,7 @@ pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4120 70 0 1 {name=l30d lab=sel3}
-C {devices/lab_pin.sym} 4080 100 0 0 {name=l30g lab=pick3b}
-C {devices/lab_pin.sym} 4120 130 0 1 {name=l30s lab=avss}
-C {devices/lab_pin.sym} 4120 100 0 1 {name=l30b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -300 0 0 {name=MPN3
+C {sg13g2_pr/sg13_hv_pmos.sym} 5250 -250 0 0 {name=MPN3
 l=0.5u
 w=6u
 ng=1
@@ -520,11 +612,7 @@ pd=1.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4420 -270 0 1 {name=l31d lab=sel3b}
-C {devices/lab_pin.sym} 4380 -300 0 0 {name=l31g lab=sel3}
-C {devices/lab_pin.sym} 4420 -330 0 1 {name=l31s lab=avdd}
-C {devices/lab_pin.sym} 4420 -300 0 1 {name=l31b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4400 100 0 0 {name=MNN3
+C {sg13g2_pr/sg13_hv_nmos.sym} 5250 30 0 0 {name=MNN3
 l=0.6u
 w=3u
 ng=1
@@ -536,11 +624,7 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4420 70 0 1 {name=l32d lab=sel3b}
-C {devices/lab_pin.sym} 4380 100 0 0 {name=l32g lab=sel3}
-C {devices/lab_pin.sym} 4420 130 0 1 {name=l32s lab=avss}
-C {devices/lab_pin.sym} 4420 100 0 1 {name=l32b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -300 0 0 {name=MPC0
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -250 0 0 {name=MPC0
 l=0.5u
 w=2u
 ng=1
@@ -552,12 +636,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4820 -270 0 1 {name=l33d lab=connect}
-C {devices/lab_pin.sym} 4780 -300 0 0 {name=l33g lab=pick0b}
-C {devices/lab_pin.sym} 4820 -330 0 1 {name=l33s lab=avdd}
-C {devices/lab_pin.sym} 4820 -300 0 1 {name=l33b lab=avdd}
-T {NAND4: connect rises with any select} 4890 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -300 0 0 {name=MPC1
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -250 0 0 {name=MPC1
 l=0.5u
 w=2u
 ng=1
@@ -569,11 +648,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 5020 -270 0 1 {name=l34d lab=connect}
-C {devices/lab_pin.sym} 4980 -300 0 0 {name=l34g lab=pick1b}
-C {devices/lab_pin.sym} 5020 -330 0 1 {name=l34s lab=avdd}
-C {devices/lab_pin.sym} 5020 -300 0 1 {name=l34b lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5200 -300 0 0 {name=MPC2
+C {sg13g2_pr/sg13_hv_pmos.sym} 6300 -250 0 0 {name=MPC2
 l=0.5u
 w=2u
 ng=1
@@ -585,11 +660,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 5220 -270 0 1 {name=l35d lab=connect}
-C {devices/lab_pin.sym} 5180 -300 0 0 {name=l35g lab=pick2b}
-C {devices/lab_pin.sym} 5220 -330 0 1 {name=l35s lab=avdd}
-C {devices/lab_pin.sym} 5220 -300 0 1 {name=l35b lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -300 0 0 {name=MPC3
+C {sg13g2_pr/sg13_hv_pmos.sym} 6600 -250 0 0 {name=MPC3
 l=0.5u
 w=2u
 ng=1
@@ -601,11 +672,7 @@ pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 5420 -270 0 1 {name=l36d lab=connect}
-C {devices/lab_pin.sym} 5380 -300 0 0 {name=l36g lab=pick3b}
-C {devices/lab_pin.sym} 5420 -330 0 1 {name=l36s lab=avdd}
-C {devices/lab_pin.sym} 5420 -300 0 1 {name=l36b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 100 0 0 {name=MNC0
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 30 0 0 {name=MNC0
 l=0.6u
 w=3u
 ng=1
@@ -617,11 +684,7 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4820 70 0 1 {name=l37d lab=connect}
-C {devices/lab_pin.sym} 4780 100 0 0 {name=l37g lab=pick0b}
-C {devices/lab_pin.sym} 4820 130 0 1 {name=l37s lab=nc0}
-C {devices/lab_pin.sym} 4820 100 0 1 {name=l37b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 300 0 0 {name=MNC1
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 150 0 0 {name=MNC1
 l=0.6u
 w=3u
 ng=1
@@ -633,11 +696,7 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4820 270 0 1 {name=l38d lab=nc0}
-C {devices/lab_pin.sym} 4780 300 0 0 {name=l38g lab=pick1b}
-C {devices/lab_pin.sym} 4820 330 0 1 {name=l38s lab=nc1}
-C {devices/lab_pin.sym} 4820 300 0 1 {name=l38b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 500 0 0 {name=MNC2
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 270 0 0 {name=MNC2
 l=0.6u
 w=3u
 ng=1
@@ -649,11 +708,7 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4820 470 0 1 {name=l39d lab=nc1}
-C {devices/lab_pin.sym} 4780 500 0 0 {name=l39g lab=pick2b}
-C {devices/lab_pin.sym} 4820 530 0 1 {name=l39s lab=nc2}
-C {devices/lab_pin.sym} 4820 500 0 1 {name=l39b lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 700 0 0 {name=MNC3
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 390 0 0 {name=MNC3
 l=0.6u
 w=3u
 ng=1
@@ -665,11 +720,7 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 4820 670 0 1 {name=l40d lab=nc2}
-C {devices/lab_pin.sym} 4780 700 0 0 {name=l40g lab=pick3b}
-C {devices/lab_pin.sym} 4820 730 0 1 {name=l40s lab=avss}
-C {devices/lab_pin.sym} 4820 700 0 1 {name=l40b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5800 -300 0 0 {name=MPB
+C {sg13g2_pr/sg13_hv_pmos.sym} 6900 -250 0 0 {name=MPB
 l=0.5u
 w=4u
 ng=1
@@ -681,12 +732,7 @@ pd=8.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 5820 -270 0 1 {name=l41d lab=connectb}
-C {devices/lab_pin.sym} 5780 -300 0 0 {name=l41g lab=connect}
-C {devices/lab_pin.sym} 5820 -330 0 1 {name=l41s lab=avdd}
-C {devices/lab_pin.sym} 5820 -300 0 1 {name=l41b lab=avdd}
-T {drives three fine equalizers and 30 fF of wire} 5890 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5800 100 0 0 {name=MNB
+C {sg13g2_pr/sg13_hv_nmos.sym} 6900 30 0 0 {name=MNB
 l=0.6u
 w=2u
 ng=1
@@ -698,7 +744,57 @@ pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 5820 70 0 1 {name=l42d lab=connectb}
-C {devices/lab_pin.sym} 5780 100 0 0 {name=l42g lab=connect}
-C {devices/lab_pin.sym} 5820 130 0 1 {name=l42s lab=avss}
-C {devices/lab_pin.sym} 5820 100 0 1 {name=l42b lab=avss}
+T {NAND2, parallel pull-up} 490 -400 0 0 0.25 0.25 {}
+T {series NMOS, the closing
+edge} 190 10 0 0 0.25 0.25 {}
+T {drives three 4 um
+gates and 30 fF} 790 -275 0 0 0.25 0.25 {}
+T {sel_b follows sel, so the
+dummies give back their charge
+just after the gates close; it
+drives three 1 um PMOS, six 2
+um dummies and 30 fF} 1140 -400 0 0 0.25 0.25 {}
+T {NAND4: connect rises
+with any select} 6690 -400 0 0 0.25 0.25 {}
+T {drives three fine
+equalizers and 30 fF
+of wire} 6990 -275 0 0 0.25 0.25 {}
+T {Each select is the AND of the two coarse StrongARM outputs that name its quarter. set and reset of one
+StrongARM are never high together and stay low until it decides, so at most one select closes, never on a
+stale quarter, and the coarse strobe, held to the end of C, keeps it closed.} -200 -600 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} -120 -300 0 1 {name=l1 lab=set0}
+C {devices/lab_pin.sym} -120 -240 0 1 {name=l2 lab=reset0}
+C {devices/lab_pin.sym} -120 -180 0 1 {name=l3 lab=set1}
+C {devices/lab_pin.sym} -120 -120 0 1 {name=l4 lab=reset1}
+C {devices/lab_pin.sym} -120 -60 0 1 {name=l5 lab=set2}
+C {devices/lab_pin.sym} -120 0 0 1 {name=l6 lab=reset2}
+C {devices/lab_pin.sym} 340 -250 0 0 {name=l7 lab=reset0}
+C {devices/lab_pin.sym} 40 150 0 0 {name=l8 lab=reset0}
+C {devices/lab_wire.sym} 120 90 0 0 {name=l9 lab=sn0}
+C {devices/lab_pin.sym} 40 -110 0 0 {name=l10 lab=reset1}
+C {devices/lab_wire.sym} 560 -110 0 0 {name=l11 lab=pick0b}
+C {devices/lab_pin.sym} 1740 -250 0 0 {name=l12 lab=set0}
+C {devices/lab_pin.sym} 1440 150 0 0 {name=l13 lab=set0}
+C {devices/lab_wire.sym} 1520 90 0 0 {name=l14 lab=sn1}
+C {devices/lab_pin.sym} 1440 -110 0 0 {name=l15 lab=reset1}
+C {devices/lab_wire.sym} 1960 -110 0 0 {name=l16 lab=pick1b}
+C {devices/lab_pin.sym} 3140 -250 0 0 {name=l17 lab=reset2}
+C {devices/lab_pin.sym} 2840 150 0 0 {name=l18 lab=reset2}
+C {devices/lab_wire.sym} 2920 90 0 0 {name=l19 lab=sn2}
+C {devices/lab_pin.sym} 2840 -110 0 0 {name=l20 lab=set1}
+C {devices/lab_wire.sym} 3360 -110 0 0 {name=l21 lab=pick2b}
+C {devices/lab_pin.sym} 4540 -250 0 0 {name=l22 lab=set2}
+C {devices/lab_pin.sym} 4240 150 0 0 {name=l23 lab=set2}
+C {devices/lab_wire.sym} 4320 90 0 0 {name=l24 lab=sn3}
+C {devices/lab_pin.sym} 4240 -110 0 0 {name=l25 lab=set1}
+C {devices/lab_wire.sym} 4760 -110 0 0 {name=l26 lab=pick3b}
+C {devices/lab_pin.sym} 5940 -250 0 0 {name=l27 lab=pick1b}
+C {devices/lab_pin.sym} 6240 -250 0 0 {name=l28 lab=pick2b}
+C {devices/lab_pin.sym} 6540 -250 0 0 {name=l29 lab=pick3b}
+C {devices/lab_pin.sym} 5640 150 0 0 {name=l30 lab=pick1b}
+C {devices/lab_pin.sym} 5640 270 0 0 {name=l31 lab=pick2b}
+C {devices/lab_pin.sym} 5640 390 0 0 {name=l32 lab=pick3b}
+C {devices/lab_wire.sym} 5720 90 0 0 {name=l33 lab=nc0}
+C {devices/lab_wire.sym} 5720 210 0 0 {name=l34 lab=nc1}
+C {devices/lab_wire.sym} 5720 330 0 0 {name=l35 lab=nc2}
+C {devices/lab_pin.sym} 5640 -110 0 0 {name=l36 lab=pick0b}

@@ -4,31 +4,44 @@ K {}
 V {}
 S {}
 E {}
-T {zebsel SR latch} -400 -520 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -400 -430 0 0 {name=p1 lab=set sim_pinnumber=1}
-C {devices/ipin.sym} -400 -400 0 0 {name=p2 lab=resetb sim_pinnumber=2}
-C {devices/opin.sym} -400 -370 0 0 {name=p3 lab=qb sim_pinnumber=3}
-C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=avdd sim_pinnumber=4}
-C {devices/iopin.sym} -400 -310 0 0 {name=p5 lab=avss sim_pinnumber=5}
-T {set and resetb are never active together, so qb is driven by one device at a time and the keeper only holds it between strobes.} -400 -250 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN1
-l=0.6u
-w=3u
-ng=1
-m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l1d lab=qb}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l1g lab=set}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l1s lab=avss}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l1b lab=avss}
-T {pulls qb low in one gate delay; 3 um for the decode, the down-shifter and 10 fF of wire} 90 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MP1
+T {zebsel SR latch} -100 -420 0 0 0.4 0.4 {}
+N -100 -300 760 -300 {lab=avdd}
+N -100 300 760 300 {lab=avss}
+N 120 -180 120 -300 {lab=avdd}
+N 120 -150 160 -150 {lab=avdd}
+N 160 -150 160 -300 {lab=avdd}
+N 120 180 120 300 {lab=avss}
+N 120 150 160 150 {lab=avss}
+N 160 150 160 300 {lab=avss}
+N 120 -120 120 120 {lab=qb}
+N -100 -150 80 -150 {lab=resetb}
+N -100 150 80 150 {lab=set}
+N 420 -180 420 -300 {lab=avdd}
+N 420 -150 460 -150 {lab=avdd}
+N 460 -150 460 -300 {lab=avdd}
+N 420 180 420 300 {lab=avss}
+N 420 150 460 150 {lab=avss}
+N 460 150 460 300 {lab=avss}
+N 380 -150 380 150 {lab=qb}
+N 420 -120 420 120 {lab=q}
+N 120 0 380 0 {lab=qb}
+N 720 -180 720 -300 {lab=avdd}
+N 720 -150 760 -150 {lab=avdd}
+N 760 -150 760 -300 {lab=avdd}
+N 720 180 720 300 {lab=avss}
+N 720 150 760 150 {lab=avss}
+N 760 150 760 300 {lab=avss}
+N 680 -150 680 150 {lab=q}
+N 720 -120 720 120 {lab=qb}
+N 420 -60 680 -60 {lab=q}
+N 720 60 380 60 {lab=qb}
+N 720 0 900 0 {lab=qb}
+C {devices/ipin.sym} -100 150 0 0 {name=p1 lab=set sim_pinnumber=1}
+C {devices/ipin.sym} -100 -150 0 0 {name=p2 lab=resetb sim_pinnumber=2}
+C {devices/opin.sym} 900 0 0 0 {name=p3 lab=qb sim_pinnumber=3}
+C {devices/iopin.sym} -100 -300 2 0 {name=p4 lab=avdd sim_pinnumber=4}
+C {devices/iopin.sym} -100 300 2 0 {name=p5 lab=avss sim_pinnumber=5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -150 0 0 {name=MP1
 l=0.5u
 w=4u
 ng=1
@@ -40,12 +53,19 @@ pd=8.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l2d lab=qb}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l2g lab=resetb}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l2s lab=avdd}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l2b lab=avdd}
-T {pulls qb high in one gate delay} 90 -220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -200 0 0 {name=MP2
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 150 0 0 {name=MN1
+l=0.6u
+w=3u
+ng=1
+m=1
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -150 0 0 {name=MP2
 l=0.5u
 w=1u
 ng=1
@@ -57,12 +77,7 @@ pd=2.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 520 -170 0 1 {name=l3d lab=q}
-C {devices/lab_pin.sym} 480 -200 0 0 {name=l3g lab=qb}
-C {devices/lab_pin.sym} 520 -230 0 1 {name=l3s lab=avdd}
-C {devices/lab_pin.sym} 520 -200 0 1 {name=l3b lab=avdd}
-T {keeper inverter} 590 -220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MN2
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 150 0 0 {name=MN2
 l=0.6u
 w=1u
 ng=1
@@ -74,11 +89,7 @@ pd=2.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 520 70 0 1 {name=l4d lab=q}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l4g lab=qb}
-C {devices/lab_pin.sym} 520 130 0 1 {name=l4s lab=avss}
-C {devices/lab_pin.sym} 520 100 0 1 {name=l4b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MP3
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -150 0 0 {name=MP3
 l=2u
 w=0.5u
 ng=1
@@ -90,12 +101,7 @@ pd=1.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 -170 0 1 {name=l5d lab=qb}
-C {devices/lab_pin.sym} 880 -200 0 0 {name=l5g lab=q}
-C {devices/lab_pin.sym} 920 -230 0 1 {name=l5s lab=avdd}
-C {devices/lab_pin.sym} 920 -200 0 1 {name=l5b lab=avdd}
-T {weak feedback, long so that MN1 and MP1 overpower it} 990 -220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MN3
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 150 0 0 {name=MN3
 l=2u
 w=0.5u
 ng=1
@@ -107,7 +113,15 @@ pd=1.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 70 0 1 {name=l6d lab=qb}
-C {devices/lab_pin.sym} 880 100 0 0 {name=l6g lab=q}
-C {devices/lab_pin.sym} 920 130 0 1 {name=l6s lab=avss}
-C {devices/lab_pin.sym} 920 100 0 1 {name=l6b lab=avss}
+T {pulls qb high in one gate
+delay} 190 -240 0 0 0.25 0.25 {}
+T {pulls qb low in one gate
+delay; 3 um for the decode,
+the down-shifter and 10 fF of
+wire} 190 195 0 0 0.25 0.25 {}
+T {keeper inverter} 470 -240 0 0 0.25 0.25 {}
+T {weak feedback, long so
+that MN1 and MP1
+overpower it} 790 -240 0 0 0.25 0.25 {}
+T {set and resetb are never active together, so qb is driven by one device at a time and the keeper only holds it between strobes.} -100 350 0 0 0.25 0.25 {}
+C {devices/lab_wire.sym} 550 -60 0 0 {name=l1 lab=q}

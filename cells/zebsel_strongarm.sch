@@ -4,19 +4,145 @@ K {}
 V {}
 S {}
 E {}
-T {zebsel StrongARM latch} -400 -500 0 0 0.5 0.5 {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=inp sim_pinnumber=1}
-C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=inn sim_pinnumber=2}
-C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=strobe sim_pinnumber=3}
-C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=strobeb sim_pinnumber=4}
-C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=set sim_pinnumber=5}
-C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=reset sim_pinnumber=6}
-C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=resetb sim_pinnumber=7}
-C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=avdd sim_pinnumber=8}
-C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=avss sim_pinnumber=9}
-T {strobe is not used inside the cell.
-The tail and the reset devices both take strobeb.} -400 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MP0
+T {zebsel StrongARM latch} -100 -540 0 0 0.5 0.5 {}
+N 600 -420 600 -380 {lab=avdd}
+N 600 -350 650 -350 {lab=avdd}
+N 650 -350 650 -420 {lab=avdd}
+N -100 -350 560 -350 {lab=strobeb}
+N 600 -320 600 -270 {lab=tail}
+N 400 -270 800 -270 {lab=tail}
+N 400 -270 400 -230 {lab=tail}
+N 800 -270 800 -230 {lab=tail}
+N -100 -200 360 -200 {lab=inp}
+N 840 -200 1000 -200 {lab=inn}
+N 400 -200 460 -200 {lab=avdd}
+N 800 -200 740 -200 {lab=avdd}
+N 400 -170 400 -70 {lab=dp}
+N 800 -170 800 -70 {lab=dn}
+N 400 -10 400 110 {lab=latn}
+N 800 -10 800 110 {lab=latp}
+N 400 -40 340 -40 {lab=avdd}
+N 800 -40 860 -40 {lab=avdd}
+N 440 -40 440 140 {lab=latp}
+N 440 20 800 20 {lab=latp}
+N 760 -40 760 140 {lab=latn}
+N 760 50 400 50 {lab=latn}
+N 400 170 400 260 {lab=avss}
+N 800 170 800 260 {lab=avss}
+N 400 140 350 140 {lab=avss}
+N 350 140 350 260 {lab=avss}
+N 800 140 850 140 {lab=avss}
+N 850 140 850 260 {lab=avss}
+N 140 -130 140 -140 {lab=dp}
+N 140 -140 400 -140 {lab=dp}
+N 140 -70 140 -50 {lab=avss}
+N 140 -50 200 -50 {lab=avss}
+N 140 -100 200 -100 {lab=avss}
+N 140 110 140 80 {lab=latn}
+N 140 80 400 80 {lab=latn}
+N 140 170 140 260 {lab=avss}
+N 140 140 200 140 {lab=avss}
+N 1060 -130 1060 -140 {lab=dn}
+N 1060 -140 800 -140 {lab=dn}
+N 1060 -70 1060 -50 {lab=avss}
+N 1060 -50 1000 -50 {lab=avss}
+N 1060 -100 1000 -100 {lab=avss}
+N 1060 110 1060 80 {lab=latp}
+N 1060 80 800 80 {lab=latp}
+N 1060 170 1060 260 {lab=avss}
+N 1060 140 1000 140 {lab=avss}
+N -100 340 -40 340 {lab=strobe}
+N 1420 -280 1420 -420 {lab=avdd}
+N 1420 -250 1460 -250 {lab=avdd}
+N 1460 -250 1460 -420 {lab=avdd}
+N 1420 60 1420 260 {lab=avss}
+N 1420 30 1460 30 {lab=avss}
+N 1460 30 1460 260 {lab=avss}
+N 1380 -250 1380 30 {lab=latn}
+N 1420 -220 1420 0 {lab=bufn}
+N 1340 -110 1380 -110 {lab=latn}
+N 1420 -110 1680 -110 {lab=bufn}
+N 1720 -280 1720 -420 {lab=avdd}
+N 1720 -250 1760 -250 {lab=avdd}
+N 1760 -250 1760 -420 {lab=avdd}
+N 1920 -280 1920 -420 {lab=avdd}
+N 1920 -250 1960 -250 {lab=avdd}
+N 1960 -250 1960 -420 {lab=avdd}
+N 1920 180 1920 260 {lab=avss}
+N 1920 30 1960 30 {lab=avss}
+N 1960 30 1960 150 {lab=avss}
+N 1920 150 1960 150 {lab=avss}
+N 1960 150 1960 260 {lab=avss}
+N 1920 60 1920 120 {lab=nsa}
+N 1920 -220 1920 0 {lab=setb}
+N 1720 -220 1720 -190 {lab=setb}
+N 1720 -190 1920 -190 {lab=setb}
+N 1680 -250 1680 150 {lab=bufn}
+N 1680 150 1880 150 {lab=bufn}
+N 1840 -250 1880 -250 {lab=latp}
+N 1840 30 1880 30 {lab=latp}
+N 2320 -280 2320 -420 {lab=avdd}
+N 2320 -250 2360 -250 {lab=avdd}
+N 2360 -250 2360 -420 {lab=avdd}
+N 2320 60 2320 260 {lab=avss}
+N 2320 30 2360 30 {lab=avss}
+N 2360 30 2360 260 {lab=avss}
+N 2280 -250 2280 30 {lab=setb}
+N 2320 -220 2320 0 {lab=set}
+N 1920 -110 2280 -110 {lab=setb}
+N 2320 -110 2440 -110 {lab=set}
+N 2720 -280 2720 -420 {lab=avdd}
+N 2720 -250 2760 -250 {lab=avdd}
+N 2760 -250 2760 -420 {lab=avdd}
+N 2720 60 2720 260 {lab=avss}
+N 2720 30 2760 30 {lab=avss}
+N 2760 30 2760 260 {lab=avss}
+N 2680 -250 2680 30 {lab=latp}
+N 2720 -220 2720 0 {lab=bufp}
+N 2640 -110 2680 -110 {lab=latp}
+N 2720 -110 2980 -110 {lab=bufp}
+N 3020 -280 3020 -420 {lab=avdd}
+N 3020 -250 3060 -250 {lab=avdd}
+N 3060 -250 3060 -420 {lab=avdd}
+N 3220 -280 3220 -420 {lab=avdd}
+N 3220 -250 3260 -250 {lab=avdd}
+N 3260 -250 3260 -420 {lab=avdd}
+N 3220 180 3220 260 {lab=avss}
+N 3220 30 3260 30 {lab=avss}
+N 3260 30 3260 150 {lab=avss}
+N 3220 150 3260 150 {lab=avss}
+N 3260 150 3260 260 {lab=avss}
+N 3220 60 3220 120 {lab=nra}
+N 3220 -220 3220 0 {lab=resetb}
+N 3020 -220 3020 -190 {lab=resetb}
+N 3020 -190 3220 -190 {lab=resetb}
+N 2980 -250 2980 150 {lab=bufp}
+N 2980 150 3180 150 {lab=bufp}
+N 3140 -250 3180 -250 {lab=latn}
+N 3140 30 3180 30 {lab=latn}
+N 3620 -280 3620 -420 {lab=avdd}
+N 3620 -250 3660 -250 {lab=avdd}
+N 3660 -250 3660 -420 {lab=avdd}
+N 3620 60 3620 260 {lab=avss}
+N 3620 30 3660 30 {lab=avss}
+N 3660 30 3660 260 {lab=avss}
+N 3580 -250 3580 30 {lab=resetb}
+N 3620 -220 3620 0 {lab=reset}
+N 3220 -110 3580 -110 {lab=resetb}
+N 3500 -110 3500 -40 {lab=resetb}
+N 3620 -110 3740 -110 {lab=reset}
+N -100 -420 3660 -420 {lab=avdd}
+N -100 260 3660 260 {lab=avss}
+C {devices/ipin.sym} -100 -200 0 0 {name=p1 lab=inp sim_pinnumber=1}
+C {devices/ipin.sym} 1000 -200 2 0 {name=p2 lab=inn sim_pinnumber=2}
+C {devices/ipin.sym} -100 340 0 0 {name=p3 lab=strobe sim_pinnumber=3}
+C {devices/ipin.sym} -100 -350 0 0 {name=p4 lab=strobeb sim_pinnumber=4}
+C {devices/opin.sym} 2440 -110 0 0 {name=p5 lab=set sim_pinnumber=5}
+C {devices/opin.sym} 3740 -110 0 0 {name=p6 lab=reset sim_pinnumber=6}
+C {devices/iopin.sym} 3500 -40 0 0 {name=p7 lab=resetb sim_pinnumber=7}
+C {devices/iopin.sym} -100 -420 2 0 {name=p8 lab=avdd sim_pinnumber=8}
+C {devices/iopin.sym} -100 260 2 0 {name=p9 lab=avss sim_pinnumber=9}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 -350 0 0 {name=MP0
 l=0.5u
 w=12u
 ng=2
@@ -28,453 +154,384 @@ pd=2.458e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 -270 0 0 {name=l1 lab=tail}
-C {devices/lab_pin.sym} 380 -300 2 0 {name=l2 lab=strobeb}
-C {devices/lab_pin.sym} 420 -330 0 0 {name=l3 lab=avdd}
-C {devices/lab_pin.sym} 420 -300 0 0 {name=l4 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -200 0 0 {name=MP1
+l=1u
+w=12u
+ng=1
+m=1
+as=3.48e-12
+ad=3.48e-12
+ps=2.458e-05
+pd=2.458e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -200 0 1 {name=MP2
+l=1u
+w=12u
+ng=1
+m=1
+as=3.48e-12
+ad=3.48e-12
+ps=2.458e-05
+pd=2.458e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -40 0 1 {name=MP3
+l=0.5u
+w=8u
+ng=1
+m=1
+as=2.32e-12
+ad=2.32e-12
+ps=1.658e-05
+pd=1.658e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -40 0 0 {name=MP4
+l=0.5u
+w=8u
+ng=1
+m=1
+as=2.32e-12
+ad=2.32e-12
+ps=1.658e-05
+pd=1.658e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 140 0 1 {name=MN1
+l=0.6u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 140 0 0 {name=MN2
+l=0.6u
+w=4u
+ng=1
+m=1
+as=1.16e-12
+ad=1.16e-12
+ps=8.58e-06
+pd=8.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 -100 0 0 {name=MN3
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -100 0 1 {name=MN4
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 140 0 1 {name=MN5
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 140 0 0 {name=MN6
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -250 0 0 {name=MP7
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 30 0 0 {name=MN9
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -250 0 0 {name=MPA2
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -250 0 0 {name=MPA1
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 30 0 0 {name=MNA1
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 150 0 0 {name=MNA2
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -250 0 0 {name=MPO1
+l=0.5u
+w=6u
+ng=1
+m=1
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 30 0 0 {name=MNO1
+l=0.6u
+w=3u
+ng=1
+m=1
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -250 0 0 {name=MP5
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 30 0 0 {name=MN7
+l=0.6u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -250 0 0 {name=MPA4
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -250 0 0 {name=MPA3
+l=0.5u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 30 0 0 {name=MNA3
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 150 0 0 {name=MNA4
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -250 0 0 {name=MPO2
+l=0.5u
+w=6u
+ng=1
+m=1
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 30 0 0 {name=MNO2
+l=0.6u
+w=3u
+ng=1
+m=1
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {strobe is not used inside the cell.
+The tail and the reset devices both take strobeb.} -100 380 0 0 0.25 0.25 {}
 T {clocked tail, full-rail
 gate, sized for a decision
-within the strobe at ss_hot} 470 -325 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MP1
-l=1u
-w=12u
-ng=1
-m=1
-as=3.48e-12
-ad=3.48e-12
-ps=2.458e-05
-pd=2.458e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l5 lab=dp}
-C {devices/lab_pin.sym} 180 -100 2 0 {name=l6 lab=inp}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l7 lab=tail}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l8 lab=avdd}
+within the strobe at ss_hot} 690 -385 0 0 0.25 0.25 {}
 T {long channel, because width
 and length mismatch dominate
-at this overdrive} 270 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MP2
-l=1u
-w=12u
-ng=1
-m=1
-as=3.48e-12
-ad=3.48e-12
-ps=2.458e-05
-pd=2.458e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 -70 0 0 {name=l9 lab=dn}
-C {devices/lab_pin.sym} 580 -100 2 0 {name=l10 lab=inn}
-C {devices/lab_pin.sym} 620 -130 0 0 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 620 -100 0 0 {name=l12 lab=avdd}
-T {matched to MP1} 670 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MP3
-l=0.5u
-w=8u
-ng=1
-m=1
-as=2.32e-12
-ad=2.32e-12
-ps=1.658e-05
-pd=1.658e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l13 lab=latn}
-C {devices/lab_pin.sym} 180 100 2 0 {name=l14 lab=latp}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l15 lab=dp}
-C {devices/lab_pin.sym} 220 100 0 0 {name=l16 lab=avdd}
+at this overdrive} 150 -260 0 0 0.25 0.25 {}
+T {matched to MP1} 870 -260 0 0 0.25 0.25 {}
 T {cross-coupled PMOS,
-regeneration speed} 270 75 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=MP4
-l=0.5u
-w=8u
-ng=1
-m=1
-as=2.32e-12
-ad=2.32e-12
-ps=1.658e-05
-pd=1.658e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l17 lab=latp}
-C {devices/lab_pin.sym} 580 100 2 0 {name=l18 lab=latn}
-C {devices/lab_pin.sym} 620 70 0 0 {name=l19 lab=dn}
-C {devices/lab_pin.sym} 620 100 0 0 {name=l20 lab=avdd}
-T {matched to MP3} 670 75 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN1
-l=0.6u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l21 lab=latn}
-C {devices/lab_pin.sym} 180 300 2 0 {name=l22 lab=latp}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l23 lab=avss}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l24 lab=avss}
+regeneration speed} 170 -25 0 0 0.25 0.25 {}
+T {matched to MP3} 900 -15 0 0 0.25 0.25 {}
 T {cross-coupled NMOS, full-
-rail drain} 270 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MN2
-l=0.6u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l25 lab=latp}
-C {devices/lab_pin.sym} 580 300 2 0 {name=l26 lab=latn}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l27 lab=avss}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l28 lab=avss}
-T {matched to MN1} 670 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=MN3
-l=0.6u
-w=1u
-ng=1
-m=1
-as=2.9e-13
-ad=2.9e-13
-ps=2.58e-06
-pd=2.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1120 -130 0 0 {name=l29 lab=dp}
-C {devices/lab_pin.sym} 1080 -100 2 0 {name=l30 lab=strobeb}
-C {devices/lab_pin.sym} 1120 -70 0 0 {name=l31 lab=avss}
-C {devices/lab_pin.sym} 1120 -100 0 0 {name=l32 lab=avss}
-T {reset low, minimum load} 1170 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=MN4
-l=0.6u
-w=1u
-ng=1
-m=1
-as=2.9e-13
-ad=2.9e-13
-ps=2.58e-06
-pd=2.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 -130 0 0 {name=l33 lab=dn}
-C {devices/lab_pin.sym} 1380 -100 2 0 {name=l34 lab=strobeb}
-C {devices/lab_pin.sym} 1420 -70 0 0 {name=l35 lab=avss}
-C {devices/lab_pin.sym} 1420 -100 0 0 {name=l36 lab=avss}
-T {reset low, minimum load} 1470 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -100 0 0 {name=MN5
-l=0.6u
-w=1u
-ng=1
-m=1
-as=2.9e-13
-ad=2.9e-13
-ps=2.58e-06
-pd=2.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1720 -130 0 0 {name=l37 lab=latp}
-C {devices/lab_pin.sym} 1680 -100 2 0 {name=l38 lab=strobeb}
-C {devices/lab_pin.sym} 1720 -70 0 0 {name=l39 lab=avss}
-C {devices/lab_pin.sym} 1720 -100 0 0 {name=l40 lab=avss}
-T {reset low, minimum load} 1770 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -100 0 0 {name=MN6
-l=0.6u
-w=1u
-ng=1
-m=1
-as=2.9e-13
-ad=2.9e-13
-ps=2.58e-06
-pd=2.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 -130 0 0 {name=l41 lab=latn}
-C {devices/lab_pin.sym} 1980 -100 2 0 {name=l42 lab=strobeb}
-C {devices/lab_pin.sym} 2020 -70 0 0 {name=l43 lab=avss}
-C {devices/lab_pin.sym} 2020 -100 0 0 {name=l44 lab=avss}
-T {reset low, minimum load} 2070 -125 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=MP5
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1120 330 0 0 {name=l45 lab=bufp}
-C {devices/lab_pin.sym} 1080 300 2 0 {name=l46 lab=latp}
-C {devices/lab_pin.sym} 1120 270 0 0 {name=l47 lab=avdd}
-C {devices/lab_pin.sym} 1120 300 0 0 {name=l48 lab=avdd}
+rail drain} 170 180 0 0 0.25 0.25 {}
+T {matched to MN1} 870 190 0 0 0.25 0.25 {}
+T {reset low, minimum load} -120 -125 0 0 0.25 0.25 {}
+T {reset low, minimum load} 1000 -178 0 0 0.25 0.25 {}
+T {reset low, minimum load} 1080 190 0 0 0.25 0.25 {}
+T {reset low, minimum load} -120 115 0 0 0.25 0.25 {}
+T {matched to MP5} 1490 -275 0 0 0.25 0.25 {}
+T {matched to MN7} 1490 5 0 0 0.25 0.25 {}
+T {NAND: setb falls only once
+latp is high and latn low, so
+setb and resetb are never low
+together} 1990 -400 0 0 0.25 0.25 {}
+T {series pair, light load on the
+latch node} 1990 5 0 0 0.25 0.25 {}
+T {set and reset drive the select
+decode, the SR latch and 10 fF
+of wire} 2390 -275 0 0 0.25 0.25 {}
 T {gives both latch nodes the
 same load whatever the SR
-latch holds} 1170 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MN7
-l=0.6u
-w=1u
-ng=1
-m=1
-as=2.9e-13
-ad=2.9e-13
-ps=2.58e-06
-pd=2.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1120 470 0 0 {name=l49 lab=bufp}
-C {devices/lab_pin.sym} 1080 500 2 0 {name=l50 lab=latp}
-C {devices/lab_pin.sym} 1120 530 0 0 {name=l51 lab=avss}
-C {devices/lab_pin.sym} 1120 500 0 0 {name=l52 lab=avss}
+latch holds} 2790 -275 0 0 0.25 0.25 {}
 T {minimum load on the latch
-node} 1170 475 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 300 0 0 {name=MP7
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1720 330 0 0 {name=l61 lab=bufn}
-C {devices/lab_pin.sym} 1680 300 2 0 {name=l62 lab=latn}
-C {devices/lab_pin.sym} 1720 270 0 0 {name=l63 lab=avdd}
-C {devices/lab_pin.sym} 1720 300 0 0 {name=l64 lab=avdd}
-T {matched to MP5} 1770 275 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 500 0 0 {name=MN9
-l=0.6u
-w=1u
-ng=1
-m=1
-as=2.9e-13
-ad=2.9e-13
-ps=2.58e-06
-pd=2.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1720 470 0 0 {name=l65 lab=bufn}
-C {devices/lab_pin.sym} 1680 500 2 0 {name=l66 lab=latn}
-C {devices/lab_pin.sym} 1720 530 0 0 {name=l67 lab=avss}
-C {devices/lab_pin.sym} 1720 500 0 0 {name=l68 lab=avss}
-T {matched to MN7} 1770 475 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MPA1
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 330 0 1 {name=l1d lab=setb}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l1g lab=latp}
-C {devices/lab_pin.sym} 1420 270 0 1 {name=l1s lab=avdd}
-C {devices/lab_pin.sym} 1420 300 0 1 {name=l1b lab=avdd}
-T {NAND: setb falls only once latp is high and latn low, so setb and resetb are never low together} 1490 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=MPA2
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1620 330 0 1 {name=l2d lab=setb}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l2g lab=bufn}
-C {devices/lab_pin.sym} 1620 270 0 1 {name=l2s lab=avdd}
-C {devices/lab_pin.sym} 1620 300 0 1 {name=l2b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=MNA1
-l=0.6u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 470 0 1 {name=l3d lab=setb}
-C {devices/lab_pin.sym} 1380 500 0 0 {name=l3g lab=latp}
-C {devices/lab_pin.sym} 1420 530 0 1 {name=l3s lab=nsa}
-C {devices/lab_pin.sym} 1420 500 0 1 {name=l3b lab=avss}
-T {series pair, light load on the latch node} 1490 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 700 0 0 {name=MNA2
-l=0.6u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 670 0 1 {name=l4d lab=nsa}
-C {devices/lab_pin.sym} 1380 700 0 0 {name=l4g lab=bufn}
-C {devices/lab_pin.sym} 1420 730 0 1 {name=l4s lab=avss}
-C {devices/lab_pin.sym} 1420 700 0 1 {name=l4b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MPA3
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 330 0 1 {name=l5d lab=resetb}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l5g lab=latn}
-C {devices/lab_pin.sym} 2020 270 0 1 {name=l5s lab=avdd}
-C {devices/lab_pin.sym} 2020 300 0 1 {name=l5b lab=avdd}
-T {matched to MPA1} 2090 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MPA4
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2220 330 0 1 {name=l6d lab=resetb}
-C {devices/lab_pin.sym} 2180 300 0 0 {name=l6g lab=bufp}
-C {devices/lab_pin.sym} 2220 270 0 1 {name=l6s lab=avdd}
-C {devices/lab_pin.sym} 2220 300 0 1 {name=l6b lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=MNA3
-l=0.6u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 470 0 1 {name=l7d lab=resetb}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l7g lab=latn}
-C {devices/lab_pin.sym} 2020 530 0 1 {name=l7s lab=nra}
-C {devices/lab_pin.sym} 2020 500 0 1 {name=l7b lab=avss}
-T {matched to MNA1} 2090 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 700 0 0 {name=MNA4
-l=0.6u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 670 0 1 {name=l8d lab=nra}
-C {devices/lab_pin.sym} 1980 700 0 0 {name=l8g lab=bufp}
-C {devices/lab_pin.sym} 2020 730 0 1 {name=l8s lab=avss}
-C {devices/lab_pin.sym} 2020 700 0 1 {name=l8b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 300 0 0 {name=MPO1
-l=0.5u
-w=6u
-ng=1
-m=1
-as=1.74e-12
-ad=1.74e-12
-ps=1.258e-05
-pd=1.258e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2620 330 0 1 {name=l1d lab=set}
-C {devices/lab_pin.sym} 2580 300 0 0 {name=l1g lab=setb}
-C {devices/lab_pin.sym} 2620 270 0 1 {name=l1s lab=avdd}
-C {devices/lab_pin.sym} 2620 300 0 1 {name=l1b lab=avdd}
-T {set and reset drive the select decode, the SR latch and 10 fF of wire} 2690 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 500 0 0 {name=MNO1
-l=0.6u
-w=3u
-ng=1
-m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2620 470 0 1 {name=l2d lab=set}
-C {devices/lab_pin.sym} 2580 500 0 0 {name=l2g lab=setb}
-C {devices/lab_pin.sym} 2620 530 0 1 {name=l2s lab=avss}
-C {devices/lab_pin.sym} 2620 500 0 1 {name=l2b lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 300 0 0 {name=MPO2
-l=0.5u
-w=6u
-ng=1
-m=1
-as=1.74e-12
-ad=1.74e-12
-ps=1.258e-05
-pd=1.258e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2920 330 0 1 {name=l3d lab=reset}
-C {devices/lab_pin.sym} 2880 300 0 0 {name=l3g lab=resetb}
-C {devices/lab_pin.sym} 2920 270 0 1 {name=l3s lab=avdd}
-C {devices/lab_pin.sym} 2920 300 0 1 {name=l3b lab=avdd}
-T {matched to MPO1} 2990 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 500 0 0 {name=MNO2
-l=0.6u
-w=3u
-ng=1
-m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2920 470 0 1 {name=l4d lab=reset}
-C {devices/lab_pin.sym} 2880 500 0 0 {name=l4g lab=resetb}
-C {devices/lab_pin.sym} 2920 530 0 1 {name=l4s lab=avss}
-C {devices/lab_pin.sym} 2920 500 0 1 {name=l4b lab=avss}
+node} 2790 5 0 0 0.25 0.25 {}
+T {matched to MPA1} 3290 -400 0 0 0.25 0.25 {}
+T {matched to MNA1} 3290 5 0 0 0.25 0.25 {}
+T {matched to MPO1} 3690 -275 0 0 0.25 0.25 {}
+C {devices/lab_wire.sym} 250 -140 0 0 {name=l1 lab=dp}
+C {devices/lab_wire.sym} 950 -140 0 0 {name=l2 lab=dn}
+C {devices/lab_wire.sym} 500 -270 0 0 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 460 -200 0 1 {name=l4 lab=avdd}
+C {devices/lab_pin.sym} 740 -200 0 0 {name=l5 lab=avdd}
+C {devices/lab_pin.sym} 340 -40 0 0 {name=l6 lab=avdd}
+C {devices/lab_pin.sym} 860 -40 0 1 {name=l7 lab=avdd}
+C {devices/lab_pin.sym} 200 -100 0 1 {name=l8 lab=avss}
+C {devices/lab_pin.sym} 200 140 0 1 {name=l9 lab=avss}
+C {devices/lab_pin.sym} 1000 -100 0 0 {name=l10 lab=avss}
+C {devices/lab_pin.sym} 1000 140 0 0 {name=l11 lab=avss}
+C {devices/lab_pin.sym} 100 -100 0 0 {name=l12 lab=strobeb}
+C {devices/lab_pin.sym} 100 140 0 0 {name=l13 lab=strobeb}
+C {devices/lab_pin.sym} 1100 -100 0 1 {name=l14 lab=strobeb}
+C {devices/lab_pin.sym} 1100 140 0 1 {name=l15 lab=strobeb}
+C {devices/lab_pin.sym} 200 -50 0 1 {name=l16 lab=avss}
+C {devices/lab_pin.sym} 1000 -50 0 0 {name=l17 lab=avss}
+C {devices/noconn.sym} -40 340 0 0 {name=l18}
+C {devices/lab_wire.sym} 250 80 0 0 {name=l19 lab=latn}
+C {devices/lab_wire.sym} 950 80 0 0 {name=l20 lab=latp}
+C {devices/lab_pin.sym} 1340 -110 0 0 {name=l21 lab=latn}
+C {devices/lab_wire.sym} 1550 -110 0 0 {name=l22 lab=bufn}
+C {devices/lab_wire.sym} 1920 90 0 0 {name=l23 lab=nsa}
+C {devices/lab_pin.sym} 1840 -250 0 0 {name=l24 lab=latp}
+C {devices/lab_pin.sym} 1840 30 0 0 {name=l25 lab=latp}
+C {devices/lab_wire.sym} 2100 -110 0 0 {name=l26 lab=setb}
+C {devices/lab_pin.sym} 2640 -110 0 0 {name=l27 lab=latp}
+C {devices/lab_wire.sym} 2850 -110 0 0 {name=l28 lab=bufp}
+C {devices/lab_wire.sym} 3220 90 0 0 {name=l29 lab=nra}
+C {devices/lab_pin.sym} 3140 -250 0 0 {name=l30 lab=latn}
+C {devices/lab_pin.sym} 3140 30 0 0 {name=l31 lab=latn}
