@@ -50,18 +50,18 @@ C {devices/iopin.sym} -60 -320 2 0 {name=p8 lab=avdd sim_pinnumber=8}
 C {devices/iopin.sym} -60 260 2 0 {name=p9 lab=avss sim_pinnumber=9}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -250 0 0 {name=MP0
 l=2u
-w=30u
+w=24u
 ng=8
 m=1
-as=8.7e-12
-ad=8.7e-12
-ps=6.058e-05
-pd=6.058e-05
+as=6.96e-12
+ad=6.96e-12
+ps=4.858e-05
+pd=4.858e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-T {7.5 times the bias diode, 80
-uA at tt} 500 -275 0 0 0.25 0.25 {}
+T {6 times the bias diode, 60
+uA, for power} 500 -275 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 230 -100 0 0 {name=MP1
 l=0.5u
 w=48u
@@ -92,18 +92,20 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=
 T {matched to MP1} 660 -150 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 250 130 0 1 {name=R1
 w=5e-07
-l=0.00084
+l=0.00112
 model=rsil
 body=avss
 spiceprefix=X
 b=0
 m=1
 }
-T {sets gain and common mode,
-0.31 to 0.66 V over corners} -20 40 0 0 0.25 0.25 {}
+T {sets gain and common mode: a third
+longer than for 80 uA, so the common
+mode stays at 0.33 to 0.7 V and the
+gain at the strobe rises} -20 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 590 130 0 0 {name=R2
 w=5e-07
-l=0.00084
+l=0.00112
 model=rsil
 body=avss
 spiceprefix=X
