@@ -40,6 +40,10 @@ COLUMNS = (
 COARSE_TAPS = (4, 8, 12)
 MIN_CONVERSIONS = 25
 
+# The final tap value is read this long before the next sample phase crosses mid-rail,
+# because the phase edges start to disturb the ladder just before it.
+SETTLED_BEFORE = 0.5e-9
+
 # inputs this close above a coarse tap are the ones whose vh change is compared
 # between previous quarters, because that change depends on the place in the quarter
 NEAR_COARSE_TAP = 0.01
@@ -64,6 +68,10 @@ class Conversion:
     @property
     def ideal(self):
         return int(ideal_codes([self.held])[0])
+
+    @property
+    def settled(self):
+        return self.end - SETTLED_BEFORE
 
     @property
     def near_coarse_tap(self):
@@ -146,11 +154,11 @@ def at(record, name, instant):
 
 
 def tap_errors(record, conversions):
-    """Fine input at the fine strobe minus its selected tap as sampling begins, one row a conversion."""
+    """Fine input at the fine strobe minus its selected tap just before sampling begins, one row a conversion."""
     errors = np.empty((len(conversions), 3))
     for row, conversion in enumerate(conversions):
         for fine in (1, 2, 3):
-            tap = at(record, f"t{conversion.selected_tap(fine)}", conversion.end)
+            tap = at(record, f"t{conversion.selected_tap(fine)}", conversion.settled)
             errors[row, fine - 1] = at(record, f"fin{fine}", conversion.fine) - tap
     return errors
 
@@ -182,7 +190,7 @@ def decision_errors(record, conversions, gain):
             errors[row, index] = at(record, f"pc{index + 1}", conversion.coarse) / gain - inputs[row, index]
         vh = at(record, "vh", conversion.fine)
         for fine in (1, 2, 3):
-            inputs[row, 2 + fine] = vh - at(record, f"t{conversion.selected_tap(fine)}", conversion.end)
+            inputs[row, 2 + fine] = vh - at(record, f"t{conversion.selected_tap(fine)}", conversion.settled)
             errors[row, 2 + fine] = at(record, f"pf{fine}", conversion.fine) / gain - inputs[row, 2 + fine]
     return errors, inputs
 

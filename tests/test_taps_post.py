@@ -37,6 +37,9 @@ NAMES = (
     + " v(xdut.c0b) v(xdut.c1b) v(xdut.c2b)"
 )
 
+# taps and fine inputs stay at their final values this long before the next sample phase
+SETTLED = 0.6e-9
+
 # tap disturbance at the coarse strobe, the fine strobe and the end of C
 TAP_AT_COARSE = -0.0008
 TAP_AT_FINE = 0.0010
@@ -64,7 +67,7 @@ class Taps:
     quarter that its coarse latches select instead of its own."""
 
     def __init__(self, quarters=SEQUENCE, offsets=OFFSETS, tap_errors=None, decisions=None, changes=None,
-                 wrong=None, flips=None, cut=True):
+                 wrong=None, flips=None, end_bump=0.0, cut=True):
         count = len(quarters)
         self.quarters = list(quarters)
         self.offsets = list(offsets)[:count]
@@ -111,11 +114,14 @@ class Taps:
             for k in range(1, 16):
                 level = tap_level(k)
                 taps[k] += [(hold, level), (self.coarse[n], level + TAP_AT_COARSE), (self.connects[n], level),
-                            (self.fine[n], level + TAP_AT_FINE), (self.ends[n], level)]
+                            (self.fine[n], level + TAP_AT_FINE), (self.ends[n] - SETTLED, level),
+                            (self.ends[n] - 0.3e-9, level), (self.ends[n] - 0.2e-9, level + 1e-3 * end_bump),
+                            (self.ends[n], level)]
             for j in (1, 2, 3):
                 final = tap_level(4 * s + j)
                 fins[j] += [(track, fins[j][-1][1]), (settled, x), (self.connects[n], x),
-                            (self.fine[n], final + 1e-3 * self.tap_errors[(n, j)]), (self.ends[n], final)]
+                            (self.fine[n], final + 1e-3 * self.tap_errors[(n, j)]), (self.ends[n] - SETTLED, final),
+                            (self.ends[n], final)]
                 difference = held + change - final + 1e-3 * self.decisions[(n, 2 + j)]
                 fine[j] += [(track, fine[j][-1][1]), (track + 0.3e-9, 0.0), (self.connects[n], 0.0),
                             (self.fine[n], GAIN * difference), (self.ends[n] - 0.1e-9, 1.2 * GAIN * difference)]
@@ -290,6 +296,12 @@ def test_two_coarse_flips(tmp_path):
     values, _ = checked_run(tmp_path, Taps(flips={4: 1, 19: 2}))
     assert values["coarse_flips"] == 2
     assert values["tap_error_mv"] < 1.0
+
+
+def test_disturbance_at_the_next_sample_edge_is_ignored(tmp_path):
+    print("every tap jumps by 20 mV 0.2 ns before the next sample phase")
+    values, _ = checked_run(tmp_path, Taps(tap_errors={(7, 1): 2.6}, end_bump=20.0))
+    assert values["tap_error_mv"] == pytest.approx(2.6, abs=2e-4)
 
 
 @pytest.mark.parametrize("first, second", [(+3.1, -4.4), (-4.4, +3.1), (+4.4, -3.1), (-3.1, +4.4)])
