@@ -81,7 +81,7 @@ signoff: cells logic
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-test: cells logic pytest signoff
+test: cells logic check-schematics pytest signoff
 
 clean:
 	rm -rf build

@@ -8,3 +8,26 @@ StrongARM latches with their output inverters and the SR latches draw about 0.25
 each, 1.5 mW for six against 0.4 mW planned. Each up-shifter draws about 0.5 mW,
 because its wide pull-downs fight the cross-coupled PMOS pair on every edge, against
 0.5 mW planned for all four with the T/H drive. The row stays open.
+
+The second round of the design worked on the power row as follows, each figure from
+the power bench at tt (`signoff sim`), which prints each block's share from the kit's
+device terminal currents:
+
+1. The connect up-shifter and the two unused strobe outputs went, and the SR latch lost
+   its output inverters: 5.66 mW (preamps 1.58, StrongARM and SR latches 1.36,
+   up-shifters 1.63, select 0.46, ladder 0.58, logic 0.22).
+2. Self-timed pull-ups in the up-shifters, so that the pull-downs fight only a keeper:
+   5.41 mW (up-shifters 1.40).
+3. The preamplifier runs at 60 uA instead of 80 uA, with loads a third longer, which
+   keeps the output common mode and raises the gain: the preamps fell from 1.58 to
+   1.27 mW. The faster coarse StrongARM that the fine window needs at ss_hot (24 um
+   tail, 16 um x 1 um pair) raised the latches from 1.52 to 1.82 mW and the strobe
+   up-shifters with their heavier load to 1.55 mW, so the total is 5.50 mW.
+
+The row stays open. Every remaining block draws C V^2 f at 3.3 V on nodes that switch
+in every conversion. At 3.3 V and 80 MS/s the latches' 1.82 mW is about 0.34 pF charged
+and discharged by each StrongARM with its SR latch in each conversion, and the
+up-shifters' 1.55 mW about 1.8 pF for the three with their phase lines and gate loads. Reaching 4.5 mW needs either
+a lower supply for the latches and shifters, which the specification's single analog
+supply does not give, or fewer latches that strobe each conversion, which is a change of
+the architecture. The ladder (0.59 mW) is set by the fine-tap settling at ss_hot.

@@ -70,3 +70,25 @@ The 0.6 ns rows stay open. The slow edge of each output waits for the rising lat
 which starts only after the falling node has dropped by one PMOS threshold, and then
 passes two hv inverters into the 0.2 pF phase line. At ss_hot every one of these five
 steps takes about 0.25 ns with hv devices.
+
+Attempts
+--------
+
+Each attempt was a run of the shifter bench at ss_hot with the cell replaced, and the
+figure is its worst edge:
+
+1. The first cell, 57 um pull-downs against 4 um PMOS: 1.34 ns.
+2. A plain cross-coupled pair with 20 um pull-downs and series PMOS: 1.96 ns, because
+   the pull-down still fights the PMOS.
+3. Self-timed pull-ups with 8 to 16 um pull-downs: 1.5 to 1.65 ns, because the node
+   then falls too slowly at about 15 uA per um.
+4. Self-timed pull-ups with self-timed cross-coupled NMOS for regeneration: 1.56 to
+   1.72 ns, because the added devices load the nodes more than they speed them.
+5. Self-timed pull-ups with 30 um pull-downs and 6 um PMOS (the cell kept): 1.34 ns, and
+   40 um pull-downs gave 1.36 ns.
+
+The fast crossing (fast devices at 125 C, AVDD 3.0 V, DVDD 1.08 V) reads 1.10 ns on the
+kept cell, the slowest case of all, and is a row of its own. The limit is the DVDD gate
+drive of the hv pull-downs. A pull-down of lv devices cascoded under an hv device whose
+gate is held at DVDD would need a DVDD pin on the cell and a check of the lv devices'
+rating, and is not built.
