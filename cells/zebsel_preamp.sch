@@ -92,20 +92,20 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=
 T {matched to MP1} 660 -150 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 250 130 0 1 {name=R1
 w=5e-07
-l=0.00112
+l=0.001344
 model=rsil
 body=avss
 spiceprefix=X
 b=0
 m=1
 }
-T {sets gain and common mode: a third
-longer than for 80 uA, so the common
-mode stays at 0.33 to 0.7 V and the
-gain at the strobe rises} -20 40 0 0 0.25 0.25 {}
+T {sets gain and common mode: 1.6 times
+the length used at 80 uA, so the gain
+at ff_cold keeps the StrongARM offset
+small; common mode 0.4 to 0.85 V} -20 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 590 130 0 0 {name=R2
 w=5e-07
-l=0.00112
+l=0.001344
 model=rsil
 body=avss
 spiceprefix=X

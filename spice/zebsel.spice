@@ -28,13 +28,20 @@ xfine1 vh fin1 fstrobe_ab connectb connect vbp f0b fs0 fr0 avdd vss zebsel_compa
 xfine2 vh fin2 fstrobe_ab connectb connect vbp f1b fs1 fr1 avdd vss zebsel_comparator
 xfine3 vh fin3 fstrobe_ab connectb connect vbp f2b fs2 fr2 avdd vss zebsel_comparator
 
+* fine strobe delay
+* Delay the fine strobe by one delay cell, about 0.4 ns at typical and 0.7 ns at the slow
+* corner, because the fine taps connect only once the coarse decisions are made and need
+* that time most where the coarse latches are slowest.
+xdly_fstrobe fstrobe_dl fstrobe_d dvdd vss sg13g2_dlygate4sd3_1
+xbuf_fstrobe fstrobe_dd fstrobe_dl dvdd vss sg13g2_buf_4
+
 * phase up-shifters
 xinv_sample sample_db sample_d dvdd vss sg13g2_inv_16
 xinv_cstrobe cstrobe_db cstrobe_d dvdd vss sg13g2_inv_16
-xinv_fstrobe fstrobe_db fstrobe_d dvdd vss sg13g2_inv_16
+xinv_fstrobe fstrobe_db fstrobe_dd dvdd vss sg13g2_inv_16
 xup_sample sample_d sample_db sample_a sample_ab avdd vss zebsel_upshift
 xup_cstrobe cstrobe_d cstrobe_db cstrobe_ab avdd vss zebsel_strobeshift
-xup_fstrobe fstrobe_d fstrobe_db fstrobe_ab avdd vss zebsel_strobeshift
+xup_fstrobe fstrobe_dd fstrobe_db fstrobe_ab avdd vss zebsel_strobeshift
 
 * decision down-shifters
 * Each takes qb, so the inverting stage hands the logic true-high c and f.
@@ -116,4 +123,5 @@ xw_f2d f2_d vss cparasitic c=10f
 xw_sd sample_d vss cparasitic c=10f
 xw_cd cstrobe_d vss cparasitic c=10f
 xw_fd fstrobe_d vss cparasitic c=10f
+xw_fdd fstrobe_dd vss cparasitic c=10f
 .ends zebsel
