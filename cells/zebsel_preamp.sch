@@ -102,7 +102,7 @@ m=1
 T {sets gain and common mode: 1.6 times
 the length used at 80 uA, so the gain
 at ff_cold keeps the StrongARM offset
-small; common mode 0.4 to 0.85 V} -20 40 0 0 0.25 0.25 {}
+small; common mode about 0.37 to 0.8 V} -20 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 590 130 0 0 {name=R2
 w=5e-07
 l=0.001344

@@ -13,8 +13,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.linearity import ideal_codes  # noqa: E402
 from meas.waveform import WaveformError, crossings, figure_line, read_codes, read_table, supply, value_at  # noqa: E402
 
-COLUMNS = ("time", "clk", "rst_n", "vin", "sample", "cstrobe", "fstrobe", "dout3", "dout2", "dout1", "dout0", "drdy")
-PHASES = ("sample", "cstrobe", "fstrobe")
+COLUMNS = ("time", "clk", "rst_n", "vin", "sample", "cstrobeb", "fstrobeb", "dout3", "dout2", "dout1", "dout0", "drdy")
+PHASES = ("sample", "cstrobeb", "fstrobeb")
+
+# Each cycle's state as (sample, coarse strobe, fine strobe) late in the cycle: A samples,
+# the coarse strobe starts halfway through B and stays on to the end of C, and the fine
+# strobe takes the second half of C.
+STATES = {(True, False, False): 0, (False, True, False): 1, (False, True, True): 2}
+
+# The sample phase and the strobes end and start on the same clock edge through different
+# up-shifters, so their edges may overlap by this much without a fault.
+EDGE_SKEW = 0.1e-9
 
 # Read the phases late in each clock cycle, after the falling clock edge that starts a
 # strobe has passed through the up-shifter and before the next rising edge.
@@ -26,30 +35,41 @@ class ResetError(Exception):
     pass
 
 
+def active(phases, name, avdd):
+    """Phase levels as booleans, the strobes being active low."""
+    high = phases[name] > 0.5 * avdd
+    return ~high if name.endswith("b") else high
+
+
 def one_hot_errors(time, phases, clock_rises, avdd):
-    """Cycles, from the first rising clock edge on, that break the one-hot order, and the cycles checked."""
+    """Cycles, from the first rising clock edge on, that break the A, B, C order, and the cycles checked."""
     if len(clock_rises) < MIN_CYCLES + 1:
         raise ResetError(f"{len(clock_rises) - 1} whole clock cycles after release, {MIN_CYCLES} needed")
-    high = np.column_stack([phases[name] > 0.5 * avdd for name in PHASES])
+    sample, coarse, fine = (active(phases, name, avdd) for name in PHASES)
     errors, previous, strobed = 0, None, False
     for start, end in zip(clock_rises[:-1], clock_rises[1:]):
         check = start + CHECK_FRACTION * (end - start)
-        levels = [value_at(time, phases[name], check)[0] > 0.5 * avdd for name in PHASES]
+        index = min(int(np.searchsorted(time, check)), time.size - 1)
+        state = STATES.get((bool(sample[index]), bool(coarse[index]), bool(fine[index])))
+
+        # sample must never overlap a strobe beyond the edge skew, nor the fine strobe run alone
         inside = (time >= start) & (time < end)
-        overlap = bool(np.any(high[inside].sum(axis=1) > 1))
-        if sum(levels) != 1 or overlap:
+        clash = sample[inside] & (coarse[inside] | fine[inside])
+        alone = fine[inside] & ~coarse[inside]
+        steps = np.diff(time[inside], append=end)
+        overlap = float(np.sum(steps[clash])) > EDGE_SKEW or float(np.sum(steps[alone])) > EDGE_SKEW
+        if state is None or overlap:
             errors += 1
             previous = None
             continue
-        phase = levels.index(True)
 
         # sample may repeat only until the first strobe after release
         if previous is not None:
-            follows = phase == (previous + 1) % 3 or (phase == previous == 0 and not strobed)
+            follows = state == (previous + 1) % 3 or (state == previous == 0 and not strobed)
             if not follows:
                 errors += 1
-        strobed = strobed or phase > 0
-        previous = phase
+        strobed = strobed or state > 0
+        previous = state
     return errors, len(clock_rises) - 1
 
 

@@ -10,7 +10,7 @@ AVDD = 3.3
 DVDD = 1.2
 TC = 12.5e-9 / 3
 RELEASE = 1e-9 + 2 * TC - 30e-12
-HEADER = ("time v(clk) v(rst_n) v(vin_s) v(xdut.sample_a) v(xdut.cstrobe_a) v(xdut.fstrobe_a) "
+HEADER = ("time v(clk) v(rst_n) v(vin_s) v(xdut.sample_a) v(xdut.cstrobe_ab) v(xdut.fstrobe_ab) "
           "v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)")
 GRID = np.arange(0, 70e-9, 10e-12)
 
@@ -22,24 +22,33 @@ def square(level, intervals):
     return signal
 
 
-def write_run(folder, code=10, sequence=None, vin=0.725):
+def write_run(folder, code=10, sequence=None, vin=0.725, early_sample=0.0):
     edges = [1e-9 + k * TC for k in range(17)]
     first = next(k for k, edge in enumerate(edges) if edge > RELEASE)
     clock = square(DVDD, [(edge, edge + TC / 2) for edge in edges])
     reset = square(DVDD, [(RELEASE, 1.0)])
 
-    # phases of each cycle after release, 0 sample, 1 coarse, 2 fine
+    # states of each cycle after release, 0 sample (A), 1 coarse (B), 2 fine (C)
+    # The coarse strobe runs from halfway through B, or from the start of a C that
+    # follows no B, to the end of C; the fine strobe takes the second half of C.
     sequence = sequence or [0, 0, 0] + [1, 2, 0] * 4
     phases = [[], [], []]
     phases[0].append((0.0, edges[first] + 0.5e-9))
-    for offset, phase in enumerate(sequence):
+    for offset, state in enumerate(sequence):
         start = edges[first + offset]
-        rise = start + (0.5e-9 if phase == 0 else TC / 2 + 0.5e-9)
-        phases[phase].append((rise, start + TC + 0.5e-9))
+        end = start + TC + 0.5e-9
+        if state == 0:
+            phases[0].append((start + 0.5e-9 - (early_sample if offset == 5 else 0.0), end))
+        elif state == 1:
+            phases[1].append((start + TC / 2 + 0.5e-9, end))
+        else:
+            phases[1].append((start + 0.5e-9, end))
+            phases[2].append((start + TC / 2 + 0.5e-9, end))
     drdy_start = edges[first + 6]
     bits = [square(DVDD, [(drdy_start, 1.0)]) * ((code >> bit) & 1) for bit in (3, 2, 1, 0)]
     drdy = square(DVDD, [(drdy_start, drdy_start + TC)])
-    columns = [GRID, clock, reset, np.full_like(GRID, vin), *(square(AVDD, phase) for phase in phases), *bits, drdy]
+    levels = [square(AVDD, phases[0]), AVDD - square(AVDD, phases[1]), AVDD - square(AVDD, phases[2])]
+    columns = [GRID, clock, reset, np.full_like(GRID, vin), *levels, *bits, drdy]
     write_table(folder / "reset.dat", HEADER, columns)
 
 
@@ -73,6 +82,14 @@ def test_sample_repeat_after_strobe_is_error(tmp_path):
     write_run(tmp_path, sequence=[0, 0, 0, 1, 2, 0, 0, 1, 2, 0, 1, 2, 0, 1, 2])
     result = run_script(SCRIPT, tmp_path, [], AVDD, DVDD)
     assert figures(result.stdout)["one_hot_errors"] == 1
+
+
+def test_sample_overlapping_a_strobe_is_error(tmp_path):
+    print("a sample phase that starts 0.5 ns before the strobes end is an error, 50 ps is edge skew")
+    write_run(tmp_path, early_sample=0.5e-9)
+    assert figures(run_script(SCRIPT, tmp_path, [], AVDD, DVDD).stdout)["one_hot_errors"] == 1
+    write_run(tmp_path, early_sample=0.05e-9)
+    assert figures(run_script(SCRIPT, tmp_path, [], AVDD, DVDD).stdout)["one_hot_errors"] == 0
 
 
 def test_missing_record_fails(tmp_path):

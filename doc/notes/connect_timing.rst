@@ -32,13 +32,15 @@ of the latch outputs are gone:
   resetb, with a weak keeper, so the logic sees the same decision one gate later.
 - The strobe up-shifter pulls strobeb down through 8 um, which gives a 0.2 ns edge.
 
-The coarse StrongARM was made faster as well: a 24 um tail, a 16 um x 0.7 um input pair
-of the same area as the first 12 um x 1 um pair, and 4 um NAND devices. With an input
-6 mV from its tap it reaches set 1.01 ns after the strobe at ss_hot, against 1.45 ns
-before, in a short deck of one comparator (not kept in the project).
+The coarse StrongARM was made faster as well, with a 24 um tail and 4 um NAND devices.
+Its input pair went to 16 um x 0.7 um first, which reached set 1.01 ns after the strobe
+at ss_hot with an input 6 mV from its tap, against 1.45 ns before, in a short deck of
+one comparator (not kept in the project). That pair raised the offset at ff_cold to
+6.5 to 6.9 mV, so the pair is now 24 um x 1 um (see the note on the offset at ff_cold).
 
 With these changes connect rises 1.0 to 1.4 ns after the coarse strobe at tt, 1.6 to
 2.5 ns at ss_hot, 1.1 to 1.5 ns at ss_cold and 0.7 to 1.0 ns at ff_cold (taps bench at
-each corner, `signoff sim`), the longest for inputs 3 mV above a coarse tap. The coarse strobe now ends with the sample phase, so the
-selects open as sample rises, and the preset gates close about 1 ns later through a
+each corner, `signoff sim`, with the 16 um x 0.7 um pair), the longest for inputs 3 mV
+above a coarse tap. The coarse strobe now ends with the sample phase, so the selects open
+as sample rises, and the preset gates close about 1 ns later through a
 slower inverter in the preset cell, after every select has opened.
