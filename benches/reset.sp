@@ -21,9 +21,9 @@ vin vin_s 0 0.725
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk rst_n vin_s xdut.sample_a xdut.cstrobe_ab xdut.fstrobe_ab dout3 dout2 dout1 dout0 drdy avdd dvdd
+save clk rst_n vin_s xdut.sample_d xdut.cstrobe_d xdut.fstrobe_d dout3 dout2 dout1 dout0 drdy avdd dvdd
 tran 50p 70n
-wrdata reset.dat v(clk) v(rst_n) v(vin_s) v(xdut.sample_a) v(xdut.cstrobe_ab) v(xdut.fstrobe_ab)
+wrdata reset.dat v(clk) v(rst_n) v(vin_s) v(xdut.sample_d) v(xdut.cstrobe_d) v(xdut.fstrobe_d)
 + v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
 .endc
 .end

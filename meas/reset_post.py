@@ -13,20 +13,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.linearity import ideal_codes  # noqa: E402
 from meas.waveform import WaveformError, crossings, figure_line, read_codes, read_table, supply, value_at  # noqa: E402
 
-COLUMNS = ("time", "clk", "rst_n", "vin", "sample", "cstrobeb", "fstrobeb", "dout3", "dout2", "dout1", "dout0", "drdy")
-PHASES = ("sample", "cstrobeb", "fstrobeb")
+COLUMNS = ("time", "clk", "rst_n", "vin", "sample", "cstrobe", "fstrobe", "dout3", "dout2", "dout1", "dout0", "drdy")
+PHASES = ("sample", "cstrobe", "fstrobe")
 
-# Each cycle's state as (sample, coarse strobe, fine strobe) late in the cycle: A samples,
+# Each cycle's state as (sample, coarse strobe, fine strobe): A samples,
 # the coarse strobe starts halfway through B and stays on to the end of C, and the fine
 # strobe takes the second half of C.
 STATES = {(True, False, False): 0, (False, True, False): 1, (False, True, True): 2}
 
 # The sample phase and the strobes end and start on the same clock edge through different
-# up-shifters, so their edges may overlap by this much without a fault.
-EDGE_SKEW = 0.1e-9
+# gates (an inverter for sample, an OR2 and an AND2 for the strobes), whose delays differ
+# by about 0.1 ns at the slow corner, so their edges may overlap by this much without a fault.
+EDGE_SKEW = 0.2e-9
 
-# Read the phases late in each clock cycle, after the falling clock edge that starts a
-# strobe has passed through the up-shifter and before the next rising edge.
+# Read the logic's phases late in each clock cycle, after the falling clock edge that
+# starts a strobe and before the next rising edge.
 CHECK_FRACTION = 0.85
 MIN_CYCLES = 9
 
@@ -35,21 +36,14 @@ class ResetError(Exception):
     pass
 
 
-def active(phases, name, avdd):
-    """Phase levels as booleans, the strobes being active low."""
-    high = phases[name] > 0.5 * avdd
-    return ~high if name.endswith("b") else high
-
-
-def one_hot_errors(time, phases, clock_rises, avdd):
+def one_hot_errors(time, phases, clock_rises, dvdd):
     """Cycles, from the first rising clock edge on, that break the A, B, C order, and the cycles checked."""
     if len(clock_rises) < MIN_CYCLES + 1:
         raise ResetError(f"{len(clock_rises) - 1} whole clock cycles after release, {MIN_CYCLES} needed")
-    sample, coarse, fine = (active(phases, name, avdd) for name in PHASES)
+    sample, coarse, fine = (phases[name] > 0.5 * dvdd for name in PHASES)
     errors, previous, strobed = 0, None, False
     for start, end in zip(clock_rises[:-1], clock_rises[1:]):
-        check = start + CHECK_FRACTION * (end - start)
-        index = min(int(np.searchsorted(time, check)), time.size - 1)
+        index = min(int(np.searchsorted(time, start + CHECK_FRACTION * (end - start))), time.size - 1)
         state = STATES.get((bool(sample[index]), bool(coarse[index]), bool(fine[index])))
 
         # sample must never overlap a strobe beyond the edge skew, nor the fine strobe run alone
@@ -78,7 +72,6 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise ResetError("environment variable SIGNOFF_DIR is not set")
-        avdd = supply("SIGNOFF_VDD")
         dvdd = supply("SIGNOFF_DVDD")
         _, table = read_table(Path(folder) / "reset.dat", len(COLUMNS))
         record = {name: table[:, index] for index, name in enumerate(COLUMNS)}
@@ -91,7 +84,7 @@ def main():
         release = releases[0]
         rises = crossings(time, record["clk"], 0.5 * dvdd, "rise")
         rises = rises[rises > release]
-        errors, cycles = one_hot_errors(time, record, rises, avdd)
+        errors, cycles = one_hot_errors(time, record, rises, dvdd)
         print(f"reset_post: rst_n released at {release * 1e9:.3f} ns, "
               f"{(rises[0] - release) * 1e12:.0f} ps before the next clock edge, {cycles} cycles checked")
 

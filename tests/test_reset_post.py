@@ -10,7 +10,7 @@ AVDD = 3.3
 DVDD = 1.2
 TC = 12.5e-9 / 3
 RELEASE = 1e-9 + 2 * TC - 30e-12
-HEADER = ("time v(clk) v(rst_n) v(vin_s) v(xdut.sample_a) v(xdut.cstrobe_ab) v(xdut.fstrobe_ab) "
+HEADER = ("time v(clk) v(rst_n) v(vin_s) v(xdut.sample_d) v(xdut.cstrobe_d) v(xdut.fstrobe_d) "
           "v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)")
 GRID = np.arange(0, 70e-9, 10e-12)
 
@@ -47,7 +47,7 @@ def write_run(folder, code=10, sequence=None, vin=0.725, early_sample=0.0):
     drdy_start = edges[first + 6]
     bits = [square(DVDD, [(drdy_start, 1.0)]) * ((code >> bit) & 1) for bit in (3, 2, 1, 0)]
     drdy = square(DVDD, [(drdy_start, drdy_start + TC)])
-    levels = [square(AVDD, phases[0]), AVDD - square(AVDD, phases[1]), AVDD - square(AVDD, phases[2])]
+    levels = [square(DVDD, phase) for phase in phases]
     columns = [GRID, clock, reset, np.full_like(GRID, vin), *levels, *bits, drdy]
     write_table(folder / "reset.dat", HEADER, columns)
 
