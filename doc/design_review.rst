@@ -110,8 +110,11 @@ here are listed in the results table of the README.
        upshift_delay_crossing. A faster shifter with input-fed assist devices
        passed that bench but stuck the sample phase in the converter at ss_cold,
        so it was replaced. The shifter flips at the crossing in 1.04 ns,
-       against the plan's 0.6 ns, so the row is open. The crossing runs of the
-       other blocks are still to come.
+       against the plan's 0.6 ns, so the row is open. The shortest bench of
+       every block (track, shifter, offset, decision, taps, reset) was run at
+       both crossings, as listed in the README. Only the up-shifter misses
+       there, and the fast crossing is kept as the row
+       upshift_delay_fast_crossing.
    * - 12
      - The three-level multiplexer tree kept the previous quarter's taps on its
        inner nodes and poured them into the fine input at connect, so the vh
@@ -149,9 +152,10 @@ here are listed in the results table of the README.
      - high
      - Segments of about 277 ohm, connect raised by the coarse decisions
        themselves, half-size channel-charge dummies on every multiplexer gate,
-       and taps bench inputs 20 mV inside the top and the bottom of each
-       quarter.
-     - taps bench at every corner with those inputs.
+       the fine strobe delayed by one delay cell, and taps bench inputs 20 mV
+       inside the top and the bottom of each quarter.
+     - taps bench at every corner with those inputs, and at the two corner
+       crossings.
    * - 17
      - The taps bench judged the fine inputs against the taps of the ideal
        quarter when the coarse decision had picked its neighbour.

@@ -26,7 +26,8 @@ writes.
      - rtl/zebsel_control.sv in Icarus, 36 MOSFETs of output buffers
      - ramp, ramp100, taps
 
-``make cells logic`` builds both. The RTL view is written by logic/cosim_view.py
+``make cells logic`` builds both. The reset and decision benches use the synthesised
+netlist as well. The RTL view is written by logic/cosim_view.py
 from the synthesised netlist, its Yosys JSON and the stdcell Liberty, so its port
 list, d_cosim vectors and output buffers follow the RTL when a port is added or
 removed. The Icarus file that d_cosim loads is build/cosim/zebsel_control.vvp
@@ -40,13 +41,14 @@ Inside the RTL view:
   the outputs at the corner.
 - A d_buffer on each output adds the rest of that output's delay, and a dac_bridge
   gives the edge.
-- Each output then drives a real standard cell: sg13g2_buf_4 on sample, cstrobe,
-  fstrobe and connect (the cells that the synthesised netlist puts there), and
-  sg13g2_buf_1 on dout3 to dout0 and drdy.
+- Each output then drives a real standard cell: sg13g2_buf_4 on sample, cstrobe and
+  fstrobe (the cells that the synthesised netlist puts there), and sg13g2_buf_1 on
+  dout3 to dout0 and drdy.
 
 The delays are the Liberty delays from the clock edge (100 ps slew) through
 sg13g2_dfrbpq_1 and, where the netlist has one, the gate behind it (sg13g2_inv_1 on
-sample, sg13g2_and2_1 on the strobes), into the input of the output buffer. The
+sample, sg13g2_or2_1 on the coarse strobe and sg13g2_and2_1 on the fine strobe), into
+the input of the output buffer. The
 bridge ramp is the Liberty 20 to 80 percent slew stretched to 0 to 100 percent, and
 the bridge delay is shortened by half of that ramp so that the 50 percent point falls
 at the Liberty delay. DVDD picks the Liberty corner.
@@ -75,8 +77,9 @@ at the Liberty delay. DVDD picks the Liberty corner.
      - 145 / 148
      - 174 / 169
 
-These are the bridge delays from the clock crossing to the start of the ramp. The
-buffer adds its own delay. Note that dout and drdy pass one more buffer than in the
+These are the bridge delays from the clock crossing to the start of the ramp, read
+when the logic still drove connect and both strobes through an AND2. The buffer adds
+its own delay. Note that dout and drdy pass one more buffer than in the
 synthesised netlist, where the flip-flop drives the port, so they arrive about
 0.1 ns later.
 
@@ -263,3 +266,94 @@ with a comparator input on a ladder tap, and a 1 Gohm shunt on every node (``rsh
 drains the 1.35 pF hold capacitor by less than 10 uV in a conversion. A larger output
 step does not shorten a run, because the step is set by the local truncation error:
 50 ps and 100 ps output steps gave 4600 and 4000 time points.
+
+Whole run
+---------
+
+The whole `signoff run signoff/zebsel.toml` of `.ci/run` on a clean clone (sign-off run 4,
+2026-12-25) took 1079 s on 8 cores, with the fault run included. The table gives each
+bench's wall time in that run, from the start of its deck to the end of its
+post-script, with every other bench of the run on the machine. The benches run 350 ns
+of taps, 190 ns of the decision bench and 80 ns of the reset bench since the fine path
+was closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ``minutes``
+   * - ramp
+     - 663 s
+     - 521 s
+     - 624 s
+     - 718 s
+     - 30
+   * - ramp100
+     - 537 s
+     -
+     -
+     -
+     - 20
+   * - taps
+     - 159 s
+     - 126 s
+     - 141 s
+     - 172 s
+     - 10
+   * - power
+     - 260 s
+     -
+     -
+     -
+     - 10
+   * - polarity
+     - 193 s
+     - 165 s
+     - 190 s
+     - 214 s
+     - 10
+   * - decision
+     - 187 s
+     - 160 s
+     - 159 s
+     - 184 s
+     - 10
+   * - reset
+     - 55 s
+     - 53 s
+     - 53 s
+     - 60 s
+     - 6
+   * - stress
+     -
+     -
+     -
+     - 86 s
+     - 6
+   * - offset, 30 samples side by side
+     - 46 s
+     - 66 s
+     - 56 s
+     - 54 s
+     - 5
+   * - track
+     - 8 s
+     - 9 s
+     - 8 s
+     - 7 s
+     - 5
+   * - shifter
+     - 4 s
+     - 4 s
+     - 4 s
+     - 5 s
+     - 5
+
+Every ``minutes`` is at least twice the longest time of its bench in that run. The
+ramp's 24 minutes, set before the run, were only just twice its 718 s at ff_cold, so
+the ramp now has 30, and the taps bench, whose 5 minutes were under twice its 172 s,
+has 10.

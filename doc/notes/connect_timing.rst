@@ -38,9 +38,10 @@ at ss_hot with an input 6 mV from its tap, against 1.45 ns before, in a short de
 one comparator (not kept in the project). That pair raised the offset at ff_cold to
 6.5 to 6.9 mV, so the pair is now 24 um x 1 um (see the note on the offset at ff_cold).
 
-With these changes connect rises 1.0 to 1.4 ns after the coarse strobe at tt, 1.6 to
-2.5 ns at ss_hot, 1.1 to 1.5 ns at ss_cold and 0.7 to 1.0 ns at ff_cold (taps bench at
-each corner, `signoff sim`, with the 16 um x 0.7 um pair), the longest for inputs 3 mV
-above a coarse tap. The coarse strobe now ends with the sample phase, so the selects open
-as sample rises, and the preset gates close about 1 ns later through a
-slower inverter in the preset cell, after every select has opened.
+In the clean-clone sign-off run (sign-off run 4) connect rises 1.1 to 1.5 ns after the
+coarse strobe at tt, 1.7 to 2.6 ns at ss_hot, 1.2 to 1.7 ns at ss_cold and 0.8 to
+1.0 ns at ff_cold, the longest for inputs 3 mV above a coarse tap, and the fine inputs
+then have 2.3 to 3.7 ns before the delayed fine strobe (taps bench). The coarse strobe
+now ends with the sample phase, so the selects open as sample rises, and the preset
+gates close about 1 ns later through a slower inverter in the preset cell, after every
+select has opened.

@@ -22,10 +22,13 @@ device terminal currents:
    keeps the output common mode and raises the gain: the preamps fell from 1.58 to
    1.27 mW. The faster coarse StrongARM that the fine window needs at ss_hot (24 um
    tail, 16 um x 1 um pair) raised the latches from 1.52 to 1.82 mW and the strobe
-   up-shifters with their heavier load to 1.55 mW, so the total is 5.50 mW.
+   up-shifters with their heavier load to 1.55 mW, so the total is 5.50 mW. The longer
+   preamplifier loads and the 24 um x 1 um StrongARM pair that the offset at ff_cold
+   needs, and the fine strobe's delay cell, then gave 5.65 mW in the clean-clone
+   sign-off run (sign-off run 4), with the latches at 1.95 mW.
 
 The row stays open. Every remaining block draws C V^2 f at 3.3 V on nodes that switch
-in every conversion. At 3.3 V and 80 MS/s the latches' 1.82 mW is about 0.34 pF charged
+in every conversion. At 3.3 V and 80 MS/s the latches' 1.95 mW is about 0.37 pF charged
 and discharged by each StrongARM with its SR latch in each conversion, and the
 up-shifters' 1.55 mW about 1.8 pF for the three with their phase lines and gate loads. Reaching 4.5 mW needs either
 a lower supply for the latches and shifters, which the specification's single analog

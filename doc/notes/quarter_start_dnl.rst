@@ -28,8 +28,8 @@ Two changes address them:
   at ss_hot (taps bench). The fine decision is still latched about 3 ns before the
   output register, and the fine equalizers close 1.7 ns after the fine strobe.
 
-With both changes the ramp at ss_hot reads codes 4, 8 and 12 four to six conversions wide
-and a DNL of 0.47 LSB (ramp bench at ss_hot, before the offset change of the comparator).
+With both changes the ramp at ss_hot reads codes 4, 8 and 12 four to five conversions wide,
+a DNL of 0.47 LSB and an INL of 0.43 LSB (sign-off run 4), within the 0.5 LSB limits.
 The coarse comparators still decide about 10 mV above their taps at ss_hot, where the
 track-and-hold leaves vh about 4 mV below vin after a step, so the first code of each
 quarter stays narrow and the 0.3 LSB aim is not reached there.

@@ -5,63 +5,98 @@ timers of a motor-control microcontroller as a fast window converter that catche
 overcurrent edge long before a SAR conversion would finish. It uses the multiple-selection
 method of "A New Power and Area Efficient 4-bit Flash ADC Using Multiple Selection Method"
 (Kaur and Kansal, Section III): three coarse comparators decide the top two bits, and their
-latched decisions steer transmission-gate multiplexers that hand three fine comparators the
-taps of the selected quarter. Six comparators replace fifteen, and no thermometer encoder is
-needed.
+decisions steer transmission-gate multiplexers that hand three fine comparators the taps of
+the selected quarter. Six comparators replace fifteen, and no thermometer encoder is needed.
 
 The analog blocks run on sg13_hv devices from AVDD (3.0 to 3.6 V). The control logic is
 synthesised onto sg13g2_stdcell and runs from DVDD (1.08 to 1.32 V).
 
 ```
            50R                    taps 4, 8, 12
-  vin ----/\/\--+--> track & hold --vh--> 3 coarse comparators --c0..c2--+
-                |                  |                                     |
-                |                  +----> 3 fine comparators <-- 3 mux4 <+-- taps 1..15
-                |                               |            ^          (16 x rppd ladder,
-                +----------- preset (sample) ---|------------+           vrefp to vrefn)
-                                                | f0..f2
+  vin ----/\/\--+--> track & hold --vh--> 3 coarse comparators --set, reset--+--> select
+                |                  |                                         |  (one-hot,
+                |                  +----> 3 fine comparators <-- 3 mux4 <-----+   connect)
+                |                               |            ^    ^
+                +------------ preset (sample) --|------------+    taps 1..15 (16 x rppd
+                                                | f0..f2               ladder, vrefp to vrefn)
        up-shifters: sample, coarse strobe,      v
-       fine strobe, connect (DVDD to AVDD)   down-shifters (AVDD to DVDD)
+       fine strobe (DVDD to AVDD)            down-shifters (AVDD to DVDD)
                 ^                               |
                 |                               v
   clk, rst_n -> control logic (divide-by-3 sequencer, B3..B0, output register) -> dout[3:0], drdy
 ```
 
+Each fine input has four gates, one to its tap in each quarter, and is preset to vin while
+the converter samples. Each select is the AND of the two coarse StrongARM outputs that name
+its quarter, so a gate closes as soon as the coarse decisions are made, at most one gate
+closes on each fine input, and none closes on a stale quarter. The coarse strobe stays on to
+the end of the fine cycle, so the StrongARM outputs hold the selection, and the SR latches
+that feed the logic are set by the same outputs.
+
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/zebsel.toml` on
-2026-12-25 (sign-off run 2), on the schematic with estimated wire loads. No layout is
-drawn yet, so no figure is extracted. That run ended SIGNOFF FAIL because
-signoff/pending was not yet written. The run of `.ci/run` on a clean clone that
-followed (sign-off run 3) gave the same figures and ended SIGNOFF OPEN, with every
-failing row listed in signoff/pending.
+Every figure below comes from the whole `signoff run signoff/zebsel.toml` of `.ci/run` on
+a clean clone on 2026-12-25 (sign-off run 4), on the schematic with estimated wire loads.
+No layout is drawn yet, so no figure is extracted, although the specification states
+no_missing_codes, dnl, inl and tap_settling on the extracted core. The run ended SIGNOFF
+OPEN: every row that it missed is listed with its reason in signoff/pending.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|
 | conversion_tt, codes seen (16) | 16 | | | | met |
-| no_missing_codes, codes seen (16) | 16 | 16 | 16 | 16 | met on the schematic, extracted core to come |
-| dnl, largest abs. DNL (0.5 LSB) | 0.61 | 0.74 | 0.48 | 0.61 | open |
-| inl, largest abs. INL (0.5 LSB) | 0.37 | 0.47 | 0.28 | 0.41 | met on the schematic, extracted core to come |
-| offset_sigma, 30 samples (6 mV) | | | | 5.63 (worst) | met, 3.04 to 5.63 mV over the corners |
-| tap_settling (12.5 mV) | 20.5 | 196 | 191 | 23.9 | open |
-| track_settling (12.5 mV) | 8.5 | 6.6 | 7.1 | 10.7 | met |
-| power (4.5 mW) | 5.87 | | | | open |
-| comparator_polarity, wrong levels (0) | 1 | 1 | 0 | 1 | open |
-| upshift_delay (0.6 ns) | 0.63 | 1.03 | 0.91 | 0.42 | open |
-| upshift_delay_crossing, ss_cold at AVDD 3.6 V (0.6 ns) | | | 1.04 | | open |
+| no_missing_codes, codes seen (16) | 16 | 16 | 16 | 16 | met on the schematic |
+| dnl, largest abs. DNL (0.5 LSB) | 0.33 | 0.47 | 0.33 | 0.33 | met on the schematic |
+| inl, largest abs. INL (0.5 LSB) | 0.20 | 0.43 | 0.20 | 0.19 | met on the schematic |
+| offset_sigma, 30 samples (6 mV) | 4.02 | 3.08 | 3.13 | 5.53 | met |
+| tap_settling (12.5 mV) | 0.90 | 2.14 | 1.11 | 0.35 | met on the schematic |
+| track_settling (12.5 mV) | 5.22 | 8.83 | 4.38 | 6.62 | met |
+| power (4.5 mW) | 5.65 | | | | open |
+| comparator_polarity, wrong levels (0) | 0 | 0 | 0 | 0 | met |
+| slow_decision_gates, two selects closed (0) | 0 | 0 | 0 | 0 | met |
+| slow_decision_code, code error (1 LSB) | 0 | 0 | 0 | 0 | met |
+| reset_one_hot, cycles out of order (0) | 0 | 0 | 0 | 0 | met |
+| reset_first_code, first code error (0 LSB) | 0 | 0 | 0 | 0 | met |
+| hv_length_rule, short devices above 3.3 V (0) | | | | 0 | met |
+| upshift_delay (0.6 ns) | 0.92 | 1.45 | 1.12 | 0.63 | open |
+| upshift_delay_crossing, ss_cold at AVDD 3.6 V (0.6 ns) | | | 1.02 | | open |
+| upshift_delay_fast_crossing, ff_cold at 125 C, AVDD 3.0 V, DVDD 1.08 V (0.6 ns) | | | | 1.10 | open |
 | fast_codes, 100 MS/s, stretch (16) | 16 | | | | met on the schematic |
-| fast_dnl and fast_inl, stretch (0.5 LSB) | 0.74 and 0.50 | | | | DNL missed |
+| fast_dnl and fast_inl, stretch (0.5 LSB) | 0.46 and 0.27 | | | | met on the schematic |
 
-The model rows (sndr, model_agreement), the logic rows (logic_bench, logic_reset) and
-the flow rows are not built yet and are listed as open. The taps bench at tt reads
-every one of its 17 codes right, and the first drdy after reset carries a converted
-code (power bench at tt, first drdy at 38.7 ns).
+The model rows (sndr, model_agreement), the logic rows (logic_bench, logic_reset) and the
+flow rows are not built yet and are listed as open. The planted fault, which swaps the
+middle comparator's outputs at the select decode, fails slow_decision_code as it must.
+
+The power bench at tt gives each block's share from the kit's device terminal currents:
+preamplifiers 1.27 mW, StrongARM and SR latches 1.95 mW, up-shifters with their drivers
+1.55 mW, select 0.37 mW, ladder 0.59 mW, bias 0.07 mW, logic 0.19 mW, multiplexers
+0.05 mW, down-shifters and the fine strobe's delay cell 0.03 mW. The shares add up to
+6.08 mW against the 5.65 mW that the supplies deliver, because the terminal currents leave
+out the charge of fast edges (design note "Power above the limit").
+The taps bench at ss_hot also counts 10 coarse
+decisions of the quarter below for inputs 3 mV above a coarse tap, because the
+track-and-hold leaves vh a few millivolts below vin after a step there. Each such
+conversion reads one code low, which the converter's transfer allows.
+
+The shortest bench of each block was also run at the two crossings of the
+specification's ranges, each with `signoff sim` on the final circuit:
+
+| bench, figure | slow devices, -40 C, AVDD 3.6 V, DVDD 1.08 V | fast devices, 125 C, AVDD 3.0 V, DVDD 1.08 V |
+|---|---|---|
+| track, step_error_mv | 5.27 | 5.68 |
+| shifter, upshift_delay_ns | 1.02 | 1.10 |
+| offset, offset_mv sigma of 30 samples | 4.02 | 4.31 |
+| decision, double_selects and code_error_lsb | 0 and 0 | 0 and 0 |
+| taps, tap_error_mv | 0.82 | 1.38 |
+| reset, one_hot_errors and first_code_error | 0 and 0 | 0 and 0 |
+
+Only the up-shifter misses there, and both crossings are rows of their own.
 
 ![taps transient at tt](doc/taps_transient.png)
 
-The plot shows the taps bench at tt from sign-off run 2: each fine tap input is preset
-to the input while sampling and moves to the tap that the coarse code selects once
-connect rises.
+The plot shows the taps bench at tt from sign-off run 4: each fine input is preset to the
+input while sampling and moves to the tap that the coarse decisions select as soon as
+they are made.
 
 ## Ports
 
@@ -76,8 +111,19 @@ connect rises.
 | drdy | output | DVDD | high for one clock cycle after each new code |
 | avdd, dvdd, vss | supply | | one ground for both domains |
 
-One conversion takes three clock cycles (sample, coarse decision, fine decision), so the
-converter runs at 80 MS/s from a 240 MHz clock. Latency is one conversion.
+One conversion takes three clock cycles, A, B and C, so the converter runs at 80 MS/s
+from a 240 MHz clock. Latency is one conversion.
+
+| phase | from | to | what happens |
+|---|---|---|---|
+| sample | start of A | start of B | the track-and-hold follows vin, the fine inputs are preset to vin, the coarse preamplifiers are equalized |
+| coarse strobe | middle of B | end of C | the coarse StrongARMs decide, and their outputs close one gate on each fine input |
+| fine strobe | middle of C, one delay cell later | end of C | the fine StrongARMs decide |
+| output register | start of the next B | | dout and drdy take the conversion |
+
+The fine strobe passes one sg13g2_dlygate4sd3_1 more than the other phases, about 0.4 ns at
+typical and 0.7 ns at the slow corner, to give the fine inputs more time where the coarse
+decisions are slowest.
 
 ## Using the repository
 
@@ -98,17 +144,18 @@ signoff/pending, which CI prints.
 
 The decks run with `rshunt` (1 Gohm on every node) so that the operating point
 converges at reltol 1e-3. The ramp, ramp100 and taps benches run the control logic from its
-RTL through d_cosim and Icarus, which brings one ramp at tt down from about 20 to about
-9 minutes of one thread (doc/run_time.rst). A whole sign-off run took 26 to 29 minutes on
-8 cores with the synthesised logic in every bench, and has not been repeated since.
+RTL through d_cosim and Icarus, and the power, polarity, reset, decision and stress benches
+keep the synthesised standard cells. The run-time note (doc/run_time.rst) gives each
+bench's time. `make check-schematics` compares every drawn cell's netlist with its
+reference in cells/reference and checks its wiring, and `make test` runs it.
 
 | folder | contents |
 |---|---|
-| cells | leaf cells as xschem schematics |
+| cells | leaf cells as xschem schematics, their reference netlists and the schematic check |
 | spice | comparator, multiplexer and converter as hand-written SPICE, and the generated RTL view of the control logic |
 | rtl, logic | control logic in SystemVerilog, its synthesis script, the RTL view generator and the view comparison |
 | benches | ngspice testbenches |
-| meas | DNL, INL, SNDR and taps measurement code |
-| tests | pytest tests of the measurement code |
+| meas | DNL, INL, SNDR, taps, power share, device voltage and reset measurement code |
+| tests | pytest tests of the measurement code, and the planted fault in tests/cases |
 | signoff | sign-off configuration, the specification's limits and the pending list |
 | doc | design review, design notes and plots |
