@@ -79,8 +79,13 @@ here are listed in the results table of the README.
      - medium
      - Minimum hv lengths (0.6 um NMOS, 0.5 um PMOS) on every device with a
        full-rail VGS or VDS, and a datasheet statement.
-     - Lengths are set in the cells. The script that lists each device's worst
-       VGS and VDS at ff_cold is still to come.
+     - stress bench at ff_cold lists every hv device's worst VGS, VDS and VGD
+       with its W and L, and the row hv_length_rule counts the devices above
+       3.3 V with a length below the rule: 0 in sign-off run 4. The largest
+       transient |VGS| is 4.4 V, on the coarse preamplifiers' equalizer NMOS as
+       the StrongARM kicks their outputs, and the up-shifter keepers see 4.1 V
+       (`signoff sim signoff/zebsel.toml stress --corner ff_cold`). Both have
+       the full lengths, and the datasheet is to state these peaks.
    * - 9
      - Ramps at four corners, the model's ramps and the mismatch runs overrun
        the 30-minute CI aim.

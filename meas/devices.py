@@ -97,3 +97,28 @@ def read_listing(path):
     if not devices:
         raise NetlistError(f"{path} holds no PSP MOSFET")
     return devices
+
+
+def save_slots(words, characters, count, filler):
+    """Words packed in order into count slots of at most characters each, and the slots used.
+
+    The spare slots hold filler alone. The slots are None when the words need more than count."""
+    slots, current = [], []
+    for word in words:
+        if current and sum(len(used) + 1 for used in current) + len(word) > characters:
+            slots.append(current)
+            current = []
+        current.append(word)
+    slots.append(current)
+    if len(slots) > count:
+        return None, len(slots)
+    return slots + [[filler]] * (count - len(slots)), len(slots)
+
+
+def write_save_file(path, header, variable, slots):
+    """Write one ngspice set command a slot, which a deck that sources the file then saves."""
+    # ngspice runs a sourced file as commands only when its name holds .spiceinit
+    with open(path, "w") as handle:
+        handle.write(f"* {header}\n")
+        for index, slot in enumerate(slots, 1):
+            handle.write(f"set {variable}_{index} = ( {' '.join(slot)} )\n")
