@@ -235,7 +235,7 @@ its 30 mismatch samples side by side, so its time is that of the 30 samples toge
      - 2
 
 The whole-run estimate scales each measured time by 1.15. The same 150 ns piece of
-the ramp deck in the RTL view took 40.6 s as the only simulation of this session and
+the ramp deck in the RTL view took 40.6 s as the only simulation on the machine and
 44.6 s (mean of three) with three copies and two other simulations on the machine,
 so each further simulation added about 1 s, or 2 s if two others had already run
 beside the first piece. The steeper slope takes a run with five simulations to 50.6 s
