@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN_CELLS := zebsel_preamp zebsel_strongarm zebsel_track zebsel_upshift zebsel_strobeshift \
                zebsel_bias zebsel_downshift zebsel_preset zebsel_tgate zebsel_srlatch \
-               zebsel_select
+               zebsel_select zebsel_ladder
 XSCHEM_SHARE := $(abspath $(dir $(shell command -v xschem))../share/xschem)
 LOGIC_NETLIST := build/logic/zebsel_control.spice
 LOGIC_RTL_VIEW := spice/zebsel_control_rtl.spice

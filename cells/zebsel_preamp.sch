@@ -181,4 +181,9 @@ C {devices/lab_pin.sym} 310 -10 0 1 {name=l8 lab=avdd}
 C {devices/lab_pin.sym} 530 -10 0 0 {name=l9 lab=avdd}
 C {devices/lab_wire.sym} 250 -55 0 0 {name=l10 lab=dn}
 C {devices/lab_wire.sym} 590 -55 0 0 {name=l11 lab=dp}
-T {cascodes with their gates on avss hold the pair drains still, so neither the StrongARM kickback nor the output swing reaches vh or the tap through the pair's gate-drain overlap} -420 -40 0 0 0.25 0.25 {}
+T {MC1, MC2: cascodes with their
+gates on avss hold the pair drains
+still, so neither the StrongARM
+kickback nor the output swing reaches
+vh or the tap through the pair's
+gate-drain overlap} -300 -60 0 0 0.25 0.25 {}
