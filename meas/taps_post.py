@@ -12,7 +12,7 @@ import numpy as np
 # Put the project root on the path because signoff runs this file as a script.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.linearity import ideal_codes  # noqa: E402
+from meas.linearity import LSB_V, RANGE_LOW_V, ideal_codes  # noqa: E402
 from meas.waveform import (  # noqa: E402
     WaveformError,
     crossings,
@@ -25,7 +25,6 @@ from meas.waveform import (  # noqa: E402
 )
 
 TAPS = 15
-LSB_V = 0.05
 
 # vh is read this long after the hold instant, once the switch and its dummy have both
 # moved, as the start of its change up to the fine strobe
@@ -75,7 +74,7 @@ class Conversion:
 
     @property
     def near_coarse_tap(self):
-        return self.held - (0.2 + 4 * LSB_V * self.quarter) < NEAR_COARSE_TAP
+        return self.held - (RANGE_LOW_V + 4 * LSB_V * self.quarter) < NEAR_COARSE_TAP
 
     def selected_tap(self, fine):
         return 4 * self.selected + fine
