@@ -44,13 +44,21 @@ let double_selects = most_closed gt 1
 * read each conversion on a tap
 * The code appears at the first drdy after its hold; the input lies on
 * transition 4s, so codes 4s-1 and 4s are both right.
+* A failed measure keeps its last value in this loop, so each edge starts at -1.
 let code_error = 0
 let conversion = 1
-let errors = 0
+let failed = 0
 while conversion < 12
   let step = 30.267e-9 + 12.5e-9*(conversion - 1)
+  let hold = -1
+  let ready = -1
   meas tran hold when v(xdut.sample_a)=$&half_a fall=1 td=$&step
   meas tran ready when v(drdy)=$&half_d rise=1 td=$&hold
+  if hold < 0 or ready < hold
+    echo "error: no hold or no drdy after it for conversion $&conversion"
+    let failed = 1
+    break
+  end
   let tread = ready + 1e-9
   meas tran held find v(vin_s) at=$&hold
   meas tran b3 find v(dout3) at=$&tread
@@ -74,6 +82,8 @@ end
 
 echo "selects_closed_max = $&most_closed"
 echo "double_selects = $&double_selects"
-echo "code_error_lsb = $&code_error"
+if failed = 0
+  echo "code_error_lsb = $&code_error"
+end
 .endc
 .end
