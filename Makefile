@@ -18,9 +18,11 @@ LOGIC_NETLIST := build/logic/zebsel_control.spice
 LOGIC_RTL_VIEW := spice/zebsel_control_rtl.spice
 COSIM := build/cosim/zebsel_control.vvp
 STDCELL_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/zebsel_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells logic cosim ramp logic-views test pytest signoff check-schematics clean
+.PHONY: all cells logic cosim layout layout-plot ramp logic-views test pytest signoff check-schematics clean
 
 all: ramp
 
@@ -45,6 +47,24 @@ check-schematics: $(DRAWN_CELLS:%=build/xschem/%.spice)
 	python3 cells/check_schematics.py --netlists build/xschem \
 	  --library $(PDK_ROOT)/$(PDK)/libs.tech/xschem \
 	  --library $(XSCHEM_SHARE)/xschem_library $(CHECK_FLAGS) $(DRAWN_CELLS)
+
+# draw the core in Magic and add the resistor markers that its GDS lacks
+# Magic waits at its prompt after a script error, so its input is closed, and
+# a run that stops early leaves no GDS behind.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/zebsel_core.tcl layout/add_extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	ZEBSEL_LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/zebsel_core.tcl \
+	  </dev/null >$(@D)/magic.log 2>&1 || true
+	@grep -q '^core:' $(@D)/magic.log && [ -s $@ ] || { cat $(@D)/magic.log; echo "layout: Magic wrote no core"; rm -f $@; exit 1; }
+	@grep '^slice:\|^core:' $(@D)/magic.log
+	python3 layout/add_extblock.py $@
+
+# plot the drawn core for the documents
+layout-plot: $(LAYOUT)
+	python3 layout/plot_layout.py $(LAYOUT) doc/core_layout.png
 
 # synthesise the control logic to kit cells
 $(LOGIC_NETLIST): rtl/zebsel_control.sv logic/synth.sh $(wildcard logic/*.py logic/*.ys)
@@ -73,7 +93,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # run every sign-off configuration
-signoff: cells logic
+signoff: cells logic layout
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config; status=$$?; \

@@ -1,0 +1,30 @@
+Extracted latch too slow at ss_hot
+==================================
+
+Once the latch tracks were symmetric, the core decision bench at ss_hot
+(``signoff sim signoff/zebsel_core.toml decision --corner ss_hot``) still counted 6
+wrong decisions on the extraction and none on the schematic.
+
+Failure
+-------
+
+With vh 6 mV below tap 4, the reset output of the coarse comparator had reached only
+0.23 V when the 2.08 ns strobe window ended, where the schematic's had reached 3.0 V
+1.2 ns after the strobe fell. Regeneration started about 0.5 ns later than on the
+schematic, and the buffer that follows latn (2 um PMOS, 1 um NMOS) then took over a
+nanosecond to pull its output down.
+
+Cause
+-----
+
+The latch nodes carried 45 fF of wiring each against about 50 fF of gate and
+junction, mostly side coupling between Metal3 drops at 0.6 um pitch and between
+Metal2 tracks 0.3 um apart, several of them to the opposite latch node.
+
+Fix
+---
+
+The Metal3 drops moved to a 0.9 um pitch and the channel tracks to 0.7 um spacing.
+The latch nodes now carry 33 fF and their buffers 17 fF (from 28 fF), and every
+comparator decides 6 mV either side of its tap within the window at ss_hot. The slice
+grew from 90.6 to 99.3 um wide.

@@ -1,0 +1,653 @@
+# zebsel core layout
+#
+# Run by make layout in Magic with the kit's rc file. Writes the core's GDS
+# into the folder named by ZEBSEL_LAYOUT_OUT (default build/layout).
+#
+# Every coordinate is in um. A comparator slice holds one preamplifier and its
+# StrongARM latch: PMOS devices in a row above a routing channel, NMOS devices
+# below it, and the preamplifier's rsil loads under them. Each device terminal
+# drops to its net's Metal2 track in the channel on a Metal3 line of its own.
+
+drc off
+snap internal
+set out_dir [expr {[info exists env(ZEBSEL_LAYOUT_OUT)] ? $env(ZEBSEL_LAYOUT_OUT) : "build/layout"}]
+file mkdir $out_dir
+
+# rules used below
+set GAP 0.44      ;# diffusion between gates: contact 0.16 and 0.14 to each gate
+set SLOT 0.9      ;# Metal3 line pitch, 0.6 um apart to keep the latch nodes light
+set TRACK_SPACE 0.7   ;# between channel tracks, for light latch nodes
+
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+set DRAW 1
+proc rect {layer x0 y0 x1 y1} {
+    global DRAW
+    if {!$DRAW} return
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box [q $x0]um [q $y0]um [q $x1]um [q $y1]um
+    paint $layer
+}
+
+proc pin {name layer x y} {
+    box [q $x]um [q $y]um [q $x]um [q $y]um
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+# vias with square landings
+proc via1 {x y} {
+    rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    rect m1 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+}
+proc via2 {x y} {
+    rect via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    rect m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect m3 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+}
+proc via3 {x y} {
+    rect via3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    rect m3 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect m4 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+}
+
+# Metal1 to Metal3 stack with a Metal2 landing above its minimum area
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    rect m2 [expr {$x-0.15}] [expr {$y-0.25}] [expr {$x+0.15}] [expr {$y+0.25}]
+}
+
+# vertical and horizontal wires
+proc vwire {layer x y0 y1 {width 0.3}} {
+    rect $layer [expr {$x-$width/2}] [expr {min($y0,$y1)-0.15}] [expr {$x+$width/2}] [expr {max($y0,$y1)+0.15}]
+}
+proc hwire {layer y x0 x1 {width 0.3}} {
+    rect $layer [expr {min($x0,$x1)-0.15}] [expr {$y-$width/2}] [expr {max($x0,$x1)+0.15}] [expr {$y+$width/2}]
+}
+
+# ---------------------------------------------------------------------------
+# MOSFET
+#
+# Draws nf fingers of width w and length l at (x0, y0). regions names the net
+# of each of the nf+1 source and drain columns, gates the net of each finger,
+# or "dummy" for a finger tied off to its outer column. The first gate net is
+# contacted on the far side and a second one on the near side, which faces the
+# channel. With flip 0 the near side is below (PMOS row), with flip 1 above.
+# Returns the extent and a list of terminals {net x y}.
+proc mos {x0 y0 type nf w l regions gates internal flip} {
+    global GAP SLOT
+    if {[llength $regions] != $nf + 1 || [llength $gates] != $nf} {
+        error "mos: $nf fingers need [expr {$nf+1}] regions and $nf gates"
+    }
+    if {$type eq "p"} { set diff hvpdiff; set cont hvpdc } else { set diff hvndiff; set cont hvndc }
+    set sign [expr {$flip ? -1 : 1}]
+    set pitch [expr {$l + $GAP}]
+    set width [expr {$nf * $pitch + $GAP}]
+
+    # gate nets: far side first, near side second
+    set gate_nets {}
+    foreach g $gates {
+        if {$g ne "dummy" && [lsearch $gate_nets $g] < 0} { lappend gate_nets $g }
+    }
+    if {[llength $gate_nets] > 2} { error "mos: more than two gate nets" }
+
+    # strap nets
+    set strap_nets {}
+    foreach n $regions {
+        if {[lsearch $internal $n] < 0 && [lsearch $strap_nets $n] < 0} { lappend strap_nets $n }
+    }
+    set nslots [expr {[llength $strap_nets] + [llength $gate_nets]}]
+    set extent [expr {max($width, $nslots * $SLOT)}]
+    set slot_pitch [expr {$extent / $nslots}]
+
+    # local (u, v) to layout; v grows towards the far side
+    set Y [list apply {{y0 sign v} { expr {$y0 + $sign * $v} }} $y0 $sign]
+
+    rect $diff $x0 [{*}$Y 0] [expr {$x0 + $width}] [{*}$Y $w]
+
+    # source and drain columns
+    for {set c 0} {$c <= $nf} {incr c} {
+        set u [expr {$x0 + $GAP / 2.0 + $c * $pitch}]
+        rect $cont [expr {$u-0.08}] [{*}$Y 0.07] [expr {$u+0.08}] [{*}$Y [expr {$w-0.07}]]
+        rect m1 [expr {$u-0.11}] [{*}$Y 0.02] [expr {$u+0.11}] [{*}$Y [expr {$w-0.02}]]
+    }
+
+    # gates with a contact on the far or the near side
+    set far_span {}; set near_span {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set g [lindex $gates $i]
+        set gx [expr {$x0 + $GAP + $i * $pitch}]
+        set gc [expr {$gx + $l / 2.0}]
+        if {$g eq [lindex $gate_nets 1]} {
+            rect poly $gx [{*}$Y -0.56] [expr {$gx+$l}] [{*}$Y [expr {$w+0.2}]]
+            rect pc [expr {$gc-0.08}] [{*}$Y -0.46] [expr {$gc+0.08}] [{*}$Y -0.30]
+            rect m1 [expr {$gc-0.13}] [{*}$Y -0.51] [expr {$gc+0.13}] [{*}$Y -0.25]
+            lappend near_span $gc
+        } else {
+            rect poly $gx [{*}$Y -0.2] [expr {$gx+$l}] [{*}$Y [expr {$w+0.56}]]
+            rect pc [expr {$gc-0.08}] [{*}$Y [expr {$w+0.30}]] [expr {$gc+0.08}] [{*}$Y [expr {$w+0.46}]]
+            rect m1 [expr {$gc-0.13}] [{*}$Y [expr {$w+0.25}]] [expr {$gc+0.13}] [{*}$Y [expr {$w+0.51}]]
+            if {$g eq "dummy"} {
+                # tie the dummy to its outer column
+                set c [expr {$i == 0 ? 0 : $nf}]
+                set u [expr {$x0 + $GAP / 2.0 + $c * $pitch}]
+                rect m1 [expr {$u-0.11}] [{*}$Y [expr {$w-0.3}]] [expr {$u+0.11}] [{*}$Y [expr {$w+0.51}]]
+                rect m1 [expr {min($u,$gc)-0.11}] [{*}$Y [expr {$w+0.25}]] [expr {max($u,$gc)+0.11}] [{*}$Y [expr {$w+0.51}]]
+            } else {
+                lappend far_span $gc
+            }
+        }
+    }
+
+    # straps over the device and one slot each
+    set terminals {}
+    set k 0
+    set nstraps [llength $strap_nets]
+    foreach n $strap_nets {
+        set slot [expr {$x0 + ($k + 0.5) * $slot_pitch}]
+        if {$nstraps == 1} {
+            set v [expr {$w / 2.0}]
+        } else {
+            set v [expr {0.165 + $k * ($w - 0.33) / ($nstraps - 1)}]
+        }
+        if {$nstraps > 1 && ($w - 0.33) / ($nstraps - 1) < 0.47} { error "mos: $nstraps straps do not fit in $w um" }
+        set xs [list $slot]
+        for {set c 0} {$c <= $nf} {incr c} {
+            if {[lindex $regions $c] eq $n} {
+                set u [expr {$x0 + $GAP / 2.0 + $c * $pitch}]
+                lappend xs $u
+                rect via1 [expr {$u-0.1}] [expr {[{*}$Y $v]-0.1}] [expr {$u+0.1}] [expr {[{*}$Y $v]+0.1}]
+            }
+        }
+        set xs [lsort -real $xs]
+        # keep the Metal2 minimum area on short straps
+        if {[lindex $xs end] - [lindex $xs 0] < 0.3} {
+            set xs [list [expr {[lindex $xs 0]-0.15}] [expr {[lindex $xs end]+0.15}]]
+        }
+        rect m2 [expr {[lindex $xs 0]-0.15}] [expr {[{*}$Y $v]-0.13}] [expr {[lindex $xs end]+0.15}] [expr {[{*}$Y $v]+0.13}]
+        rect via2 [expr {$slot-0.1}] [expr {[{*}$Y $v]-0.1}] [expr {$slot+0.1}] [expr {[{*}$Y $v]+0.1}]
+        rect m3 [expr {$slot-0.15}] [expr {[{*}$Y $v]-0.15}] [expr {$slot+0.15}] [expr {[{*}$Y $v]+0.15}]
+        lappend terminals [list $n $slot [{*}$Y $v]]
+        incr k
+    }
+    foreach n $gate_nets side {far near} {
+        if {$n eq ""} continue
+        set slot [expr {$x0 + ($k + 0.5) * $slot_pitch}]
+        set span [expr {$side eq "far" ? $far_span : $near_span}]
+        lappend span $slot
+        set span [lsort -real $span]
+        if {$side eq "far"} {
+            set v [expr {$w + 0.38}]; set vpad [expr {$w + 0.48}]
+        } else {
+            set v -0.38; set vpad -0.48
+        }
+        rect m1 [expr {[lindex $span 0]-0.2}] [{*}$Y [expr {$v-0.13}]] [expr {[lindex $span end]+0.2}] [{*}$Y [expr {$v+0.13}]]
+        rect via1 [expr {$slot-0.1}] [expr {[{*}$Y $v]-0.1}] [expr {$slot+0.1}] [expr {[{*}$Y $v]+0.1}]
+        # pad long enough for the Metal2 minimum area
+        set vout [expr {$side eq "far" ? $v + 0.35 : $v - 0.35}]
+        rect m2 [expr {$slot-0.15}] [{*}$Y [expr {$v-0.15*($side eq "far" ? 1 : -1)}]] [expr {$slot+0.15}] [{*}$Y $vout]
+        rect via2 [expr {$slot-0.1}] [expr {[{*}$Y $v]-0.1}] [expr {$slot+0.1}] [expr {[{*}$Y $v]+0.1}]
+        rect m3 [expr {$slot-0.15}] [expr {[{*}$Y $v]-0.15}] [expr {$slot+0.15}] [expr {[{*}$Y $v]+0.15}]
+        lappend terminals [list $n $slot [{*}$Y $v]]
+        incr k
+    }
+    return [list $extent $terminals]
+}
+
+# ---------------------------------------------------------------------------
+# slice routing state
+#
+# drops holds every Metal3 line as {net x ylow yhigh}; a new line must keep
+# one slot pitch from any line of another net that it overlaps in y.
+proc clear_of {drops net x y0 y1} {
+    global SLOT
+    set lo [expr {min($y0,$y1) - 0.5}]
+    set hi [expr {max($y0,$y1) + 0.5}]
+    foreach d $drops {
+        lassign $d dn dx dlo dhi
+        if {$dn eq $net && abs($dx - $x) < 0.001} continue
+        if {abs($dx - $x) < $SLOT - 0.001 && $dlo < $hi && $dhi > $lo} { return 0 }
+    }
+    return 1
+}
+
+# ---------------------------------------------------------------------------
+# rsil pair
+#
+# Two resistors of nseg series segments each, interleaved ABAB so that both
+# see the same gradient. Both ends of each resistor sit at the top. A joins
+# its segments on Metal2 at the heads, B on Metal2 0.8 um beyond them.
+# Returns the terminals {net x y}: start of A, start of B, end of A, end of B.
+proc rsil_pair {x0 ytop nseg lseg pitch netA netB} {
+    set bt [expr {$ytop - 0.35}]
+    set bb [expr {$bt - $lseg}]
+    set yh [expr {$bt + 0.2}]
+    set yl [expr {$bb - 0.2}]
+    for {set i 0} {$i < 2 * $nseg} {incr i} {
+        set u [expr {$x0 + $i * $pitch}]
+        rect nres [expr {$u-0.25}] $bb [expr {$u+0.25}] $bt
+        rect poly [expr {$u-0.25}] $bt [expr {$u+0.25}] [expr {$bt+0.35}]
+        rect poly [expr {$u-0.25}] [expr {$bb-0.35}] [expr {$u+0.25}] $bb
+        rect pc [expr {$u-0.18}] [expr {$bt+0.12}] [expr {$u+0.18}] [expr {$bt+0.28}]
+        rect pc [expr {$u-0.18}] [expr {$bb-0.28}] [expr {$u+0.18}] [expr {$bb-0.12}]
+        rect m1 [expr {$u-0.23}] [expr {$bt+0.095}] [expr {$u+0.23}] [expr {$bt+0.305}]
+        rect m1 [expr {$u-0.23}] [expr {$bb-0.305}] [expr {$u+0.23}] [expr {$bb-0.095}]
+    }
+    foreach offset {0 1} {
+        for {set s 0} {$s < $nseg - 1} {incr s} {
+            set u0 [expr {$x0 + (2 * $s + $offset) * $pitch}]
+            set u1 [expr {$u0 + 2 * $pitch}]
+            set y [expr {$s % 2 == 0 ? $yl : $yh}]
+            if {$offset == 1} {
+                set y2 [expr {$s % 2 == 0 ? $yl - 0.8 : $yh + 0.8}]
+                vwire m1 $u0 $y $y2
+                vwire m1 $u1 $y $y2
+                set y $y2
+            }
+            via1 $u0 $y
+            via1 $u1 $y
+            hwire m2 $y $u0 $u1
+        }
+    }
+    set last [expr {2 * ($nseg - 1)}]
+    return [list [list $netA $x0 $yh] [list $netB [expr {$x0 + $pitch}] $yh] \
+                 [list end [expr {$x0 + $last * $pitch}] $yh] [list end [expr {$x0 + ($last + 1) * $pitch}] $yh]]
+}
+
+# ---------------------------------------------------------------------------
+# comparator slice: preamplifier and StrongARM latch
+#
+# Device rows list {name type fingers width length regions gates internal}.
+# Widths are per finger; the sizes are those of the leaf schematics.
+set slice_prow {
+    {mp0   p 8  3  2   {avdd tail avdd tail avdd tail avdd tail avdd} {vbp vbp vbp vbp vbp vbp vbp vbp} {}}
+    {pair  p 10 12 0.5 {tail tail dn tail dp tail dp tail dn tail tail} {dummy vh vh inn inn inn inn vh vh dummy} {}}
+    {mc1   p 4  12 0.5 {dn outn dn outn dn} {avss avss avss avss} {}}
+    {mc2   p 4  12 0.5 {dp outp dp outp dp} {avss avss avss avss} {}}
+    {mp3   p 1  1  0.5 {outp outn} {eqb} {}}
+    {amp0  p 4  6  0.5 {avdd atail avdd atail avdd} {strobeb strobeb strobeb strobeb} {}}
+    {ampo1 p 1  6  0.5 {avdd set} {setb} {}}
+    {asetp p 2  2  0.5 {avdd setb avdd} {bufn latp} {}}
+    {amp7  p 1  2  0.5 {avdd bufn} {latn} {}}
+    {amp3  p 1  8  0.5 {adp latn} {latp} {}}
+    {apair p 10 6  1   {atail atail adp atail adn atail adn atail adp atail atail} {dummy outp outp outn outn outn outn outp outp dummy} {}}
+    {amp4  p 1  8  0.5 {adn latp} {latn} {}}
+    {amp5  p 1  2  0.5 {avdd bufp} {latp} {}}
+    {arstp p 2  2  0.5 {avdd resetb avdd} {bufp latn} {}}
+    {ampo2 p 1  6  0.5 {avdd reset} {resetb} {}}
+}
+set slice_nrow {
+    {mn3   n 1 1 0.6 {outp outn} {eq} {}}
+    {amno1 n 1 3 0.6 {avss set} {setb} {}}
+    {asetn n 2 4 0.6 {setb nsa avss} {latp bufn} {nsa}}
+    {amn9  n 1 1 0.6 {avss bufn} {latn} {}}
+    {amn6  n 1 1 0.6 {latn avss} {strobeb} {}}
+    {amn3  n 1 1 0.6 {adp avss} {strobeb} {}}
+    {amn12 n 2 4 0.6 {latn avss latp} {latp latn} {}}
+    {amn4  n 1 1 0.6 {adn avss} {strobeb} {}}
+    {amn5  n 1 1 0.6 {latp avss} {strobeb} {}}
+    {amn7  n 1 1 0.6 {avss bufp} {latp} {}}
+    {arstn n 2 4 0.6 {resetb nra avss} {latn bufp} {nra}}
+    {amno2 n 1 3 0.6 {avss reset} {resetb} {}}
+}
+# Channel tracks from the top, with their widths. vh sits between quiet
+# lines and the pair's tail, which follows it, away from the multiplexed input.
+# The latch's nets are in mirror order (setb bufn latn adp, adn latp bufp
+# resetb), so that each side couples to its own half alike. With latn beside
+# adp alone, the extracted latch leaned towards reset by about 60 mV at the
+# input. Gaps keep the preamplifier outputs apart and away from the latch's
+# tail, which jumps by the supply at each strobe.
+set slice_tracks {
+    {vbp 0.3} {vh 0.3} {tail 0.3} {avdd 0.8} {atail 0.3} {eqb 0.3} {dn 0.3} {dp 0.3} {inn 0.3}
+    {gap 1.0} {outp 0.3} {gap 1.0} {outn 0.3} {gap 1.0} {set 0.3} {setb 0.3} {bufn 0.3} {latn 0.3} {adp 0.3}
+    {adn 0.3} {latp 0.3} {bufp 0.3} {resetb 0.3} {reset 0.3} {strobeb 0.3} {eq 0.3} {avss 0.8}
+}
+# exits in this order from the left, so that a quiet one follows vh
+set slice_ports {vh avdd vbp avss inn eq eqb strobeb set reset resetb}
+
+proc row_height {row} {
+    set h 0
+    foreach d $row { set h [expr {max($h, [lindex $d 3])}] }
+    return $h
+}
+
+# place a row from the left, moving each device right until its drops clear
+proc place_row {row y flip x0 track_y drops_name} {
+    global DRAW
+    upvar $drops_name drops
+    set x $x0
+    foreach d $row {
+        lassign $d name type nf w l regions gates internal
+        while 1 {
+            set DRAW 0
+            lassign [mos $x $y $type $nf $w $l $regions $gates $internal $flip] extent terms
+            set DRAW 1
+            set ok 1
+            foreach t $terms {
+                lassign $t net tx ty
+                if {![clear_of $drops $net $tx $ty [dict get $track_y $net]]} { set ok 0; break }
+            }
+            if {$ok} break
+            set x [expr {$x + 0.3}]
+        }
+        mos $x $y $type $nf $w $l $regions $gates $internal $flip
+        foreach t $terms {
+            lassign $t net tx ty
+            lappend drops [list $net $tx [expr {min($ty, [dict get $track_y $net])}] [expr {max($ty, [dict get $track_y $net])}]]
+        }
+        set x [expr {$x + $extent + 1.0}]
+    }
+    return $x
+}
+
+# first free slot of a line from y0 to y1
+proc free_slot {drops net x y0 y1} {
+    while {![clear_of $drops $net $x $y0 $y1]} { set x [expr {$x + 0.3}] }
+    return $x
+}
+
+proc draw_slice {} {
+    global TRACK_SPACE slice_prow slice_nrow slice_tracks slice_ports slice_info
+    load core_slice
+    set drops {}
+
+    # channel tracks below the PMOS row at y = 0
+    set yP 0.0
+    set y [expr {$yP - 1.05}]
+    set track_y [dict create]
+    set track_w [dict create]
+    foreach t $slice_tracks {
+        lassign $t net width
+        if {$net eq "gap"} { set y [expr {$y - $width}]; continue }
+        set y [expr {$y - $width / 2.0}]
+        dict set track_y $net $y
+        dict set track_w $net $width
+        set y [expr {$y - $width / 2.0 - $TRACK_SPACE}]
+    }
+    set yN [expr {$y - 0.75}]
+
+    # PMOS row and its well tie
+    set xP [place_row $slice_prow $yP 0 1.0 $track_y drops]
+    set hP [row_height $slice_prow]
+    set tap_y [expr {$yP + $hP + 1.3}]
+    rect hvnsd 0.5 $tap_y [expr {$xP - 0.5}] [expr {$tap_y + 0.6}]
+    rect hvnsc 0.7 [expr {$tap_y + 0.22}] [expr {$xP - 0.7}] [expr {$tap_y + 0.38}]
+    rect m1 0.6 [expr {$tap_y + 0.12}] [expr {$xP - 0.6}] [expr {$tap_y + 0.48}]
+    rect nwell -0.2 [expr {$yP - 0.9}] [expr {$xP + 0.2}] [expr {$tap_y + 1.3}]
+    set top [expr {$tap_y + 1.8}]
+
+    # rsil loads under the NMOS row, 24 segments of 56 um each
+    set hN [row_height $slice_nrow]
+    set ptap_y [expr {$yN - $hN - 1.9}]
+    set res_top [expr {$ptap_y - 1.5}]
+    set xr 1.0
+    while 1 {
+        set DRAW 0
+        set terms [rsil_pair $xr $res_top 24 56.0 1.0 outn outp]
+        set DRAW 1
+        set ok 1
+        foreach t [lrange $terms 0 1] {
+            lassign $t net tx ty
+            if {![clear_of $drops $net $tx $ty [dict get $track_y $net]]} { set ok 0 }
+        }
+        if {$ok} break
+        set xr [expr {$xr + 0.3}]
+    }
+    set terms [rsil_pair $xr $res_top 24 56.0 1.0 outn outp]
+    foreach t [lrange $terms 0 1] {
+        lassign $t net tx ty
+        stack $tx $ty
+        lappend drops [list $net $tx $ty [dict get $track_y $net]]
+    }
+    foreach t [lrange $terms 2 3] {
+        lassign $t net tx ty
+        vwire m1 $tx $ty [expr {$ptap_y + 0.3}]
+    }
+    set bottom [expr {$res_top - 56.0 - 1.5}]
+
+    # NMOS row and the substrate tie between it and the loads
+    set xN [place_row $slice_nrow $yN 1 1.0 $track_y drops]
+    set width [expr {max($xP, $xN, $xr + 48.0 + 1.0)}]
+    rect hvpsd 0.5 $ptap_y [expr {$width - 0.5}] [expr {$ptap_y + 0.6}]
+    rect hvpsc 0.7 [expr {$ptap_y + 0.22}] [expr {$width - 0.7}] [expr {$ptap_y + 0.38}]
+    rect m1 0.6 [expr {$ptap_y + 0.12}] [expr {$width - 0.6}] [expr {$ptap_y + 0.48}]
+
+    # tie the substrate to the avss track
+    set x [free_slot $drops avss 1.0 [expr {$ptap_y + 0.3}] [dict get $track_y avss]]
+    stack $x [expr {$ptap_y + 0.3}]
+    lappend drops [list avss $x [expr {$ptap_y + 0.3}] [dict get $track_y avss]]
+
+    # ports leave upwards through the PMOS row
+    set exits [dict create]
+    set x 1.0
+    foreach net $slice_ports {
+        set x [free_slot $drops $net $x [dict get $track_y $net] $top]
+        dict set exits $net $x
+        lappend drops [list $net $x [dict get $track_y $net] $top]
+        if {$net eq "avdd"} {
+            stack $x [expr {$tap_y + 0.3}]
+        }
+        set x [expr {$x + 0.6}]
+    }
+
+    # Metal3 drops and Metal2 tracks
+    set spans [dict create]
+    foreach d $drops {
+        lassign $d net x ylo yhi
+        vwire m3 $x $ylo $yhi
+        set ty [dict get $track_y $net]
+        via2 $x $ty
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] lo hi
+            dict set spans $net [list [expr {min($lo,$x)}] [expr {max($hi,$x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    dict for {net span} $spans {
+        lassign $span lo hi
+        hwire m2 [dict get $track_y $net] $lo $hi [dict get $track_w $net]
+    }
+    if {$width > 200} { error "slice: width $width um" }
+
+    set slice_info [dict create width $width top $top bottom $bottom exits $exits]
+    puts "slice: [format %.1f $width] x [format %.1f [expr {$top - $bottom}]] um"
+}
+
+# ---------------------------------------------------------------------------
+# ladder: sixteen 4 um x 4 um rppd segments in one row, a dummy at each end
+#
+# Tap k joins segments k and k+1, on the top heads for odd k and on the bottom
+# heads for even k, so every gap holds one join and its tap rises in the gap.
+proc draw_ladder {} {
+    global ladder_info
+    load core_ladder
+    set pitch 5.0
+    set top_pin 9.0
+    for {set i 0} {$i < 18} {incr i} {
+        set u [expr {2.5 + $i * $pitch}]
+        rect pres [expr {$u-2}] 0 [expr {$u+2}] 4
+        rect poly [expr {$u-2}] 4 [expr {$u+2}] 4.43
+        rect poly [expr {$u-2}] -0.43 [expr {$u+2}] 0
+        rect pc [expr {$u-1.93}] 4.2 [expr {$u+1.93}] 4.36
+        rect pc [expr {$u-1.93}] -0.36 [expr {$u+1.93}] -0.2
+        rect m1 [expr {$u-1.98}] 4.165 [expr {$u+1.98}] 4.395
+        rect m1 [expr {$u-1.98}] -0.395 [expr {$u+1.98}] -0.165
+    }
+
+    # substrate tie under the row
+    set ptap_y -2.4
+    rect hvpsd 0.0 $ptap_y 90.0 [expr {$ptap_y + 0.6}]
+    rect hvpsc 0.2 [expr {$ptap_y + 0.22}] 89.8 [expr {$ptap_y + 0.38}]
+    rect m1 0.1 [expr {$ptap_y + 0.12}] 89.9 [expr {$ptap_y + 0.48}]
+
+    # dummies tied to avss at both heads
+    foreach i {0 17} side {-1 1} {
+        set u [expr {2.5 + $i * $pitch}]
+        set x [expr {$u + $side * 2.4}]
+        hwire m1 4.28 $u $x 0.23
+        hwire m1 -0.28 $u $x 0.23
+        vwire m1 $x [expr {$ptap_y + 0.3}] 4.28
+    }
+
+    # taps between segments
+    set taps [dict create]
+    for {set k 1} {$k <= 15} {incr k} {
+        set u0 [expr {2.5 + $k * $pitch}]
+        set x [expr {$u0 + $pitch / 2.0}]
+        set y [expr {$k % 2 ? 4.28 : -0.28}]
+        hwire m1 $y $u0 [expr {$u0 + $pitch}] 0.23
+        stack $x $y
+        vwire m3 $x $y $top_pin
+        dict set taps t$k $x
+    }
+
+    # reference ends on the bottom heads of segments 1 and 16
+    foreach net {vrefn vrefp} k {1 16} side {-1 1} {
+        set u [expr {2.5 + $k * $pitch}]
+        set x [expr {$u + $side * $pitch / 2.0}]
+        hwire m1 -0.28 $u $x 0.23
+        stack $x -0.28
+        vwire m3 $x -0.28 $top_pin
+        dict set taps $net $x
+    }
+
+    # avss from the tie
+    set x 0.6
+    stack $x [expr {$ptap_y + 0.3}]
+    set ladder_info [dict create width 90.0 top $top_pin bottom [expr {$ptap_y - 0.5}] pins $taps avss $x avss_y [expr {$ptap_y + 0.3}]]
+}
+
+# ---------------------------------------------------------------------------
+# core: ladder, six slices and the bus above them
+#
+# vh runs on a 1.2 um Metal4 line between two avss lines. The taps, the
+# references, the fine inputs and the latch outputs leave on Metal3 at the
+# top edge, where the multiplexers and the SR latches sit.
+set coarse_map {vh vh eq sample_a eqb sample_ab vbp vbp strobeb cstrobe_ab avdd avdd avss avss}
+set fine_map   {vh vh eq connectb eqb connect vbp vbp strobeb fstrobe_ab avdd avdd avss avss}
+# Bus lines from the slices upwards, {net width}; a gap entry adds space. The
+# phase lines are spread between avss shields, because 0.4 um apart their
+# neighbours coupled 70 fF into each other.
+set bus_lines {
+    {avss 2.0} {avdd 2.0} {sample_a 0.4} {shield 0.4} {sample_ab 0.4} {shield 0.4}
+    {connectb 0.4} {shield 0.4} {connect 0.4} {shield 0.4} {cstrobe_ab 0.4} {shield 0.4}
+    {fstrobe_ab 0.4} {shield 0.4} {vbp 0.4} {t4 0.4} {t8 0.4} {t12 0.4} {shield 0.4}
+    {gap 0.4} {vh 1.2} {gap 0.4} {shield 0.6}
+}
+
+proc draw_core {} {
+    global slice_info ladder_info coarse_map fine_map bus_lines
+    draw_slice
+    draw_ladder
+    load zebsel_core
+
+    set sw [dict get $slice_info width]
+    set stop [dict get $slice_info top]
+    set sbottom [dict get $slice_info bottom]
+
+    # bus lines above the slices, whose tops are at y = 0
+    set y 1.0
+    set lines {}
+    set line_y [dict create]
+    set shield_n 0
+    foreach line $bus_lines {
+        lassign $line net width
+        if {$net eq "gap"} { set y [expr {$y + $width}]; continue }
+        if {$net eq "shield"} { set net shield[incr shield_n] }
+        set y [expr {$y + $width / 2.0}]
+        dict set line_y $net $y
+        lappend lines [list $net $width]
+        set y [expr {$y + $width / 2.0 + 0.8}]
+    }
+    set core_top [expr {$y + 0.5}]
+
+    # ladder at the top left, its pins on the top edge
+    set lx 1.0
+    set ly [expr {$core_top - [dict get $ladder_info top]}]
+    box [q $lx]um [q [expr {$ly + [dict get $ladder_info bottom]}]]um [q $lx]um [q [expr {$ly + [dict get $ladder_info bottom]}]]um
+    getcell core_ladder child 0 [q [dict get $ladder_info bottom]]um parent [q $lx]um [q [expr {$ly + [dict get $ladder_info bottom]}]]um
+    identify xladder
+    dict for {net x} [dict get $ladder_info pins] {
+        vwire m3 [expr {$lx + $x}] [expr {$core_top - 1.0}] [expr {$core_top - 0.15}]
+        pin $net m3 [expr {$lx + $x}] [expr {$core_top - 0.2}]
+    }
+    set x0 [expr {$lx + [dict get $ladder_info width] + 3.0}]
+
+    # six slices in a row, the fine ones beside the ladder and its multiplexers
+    set names {f1 f2 f3 c0 c1 c2}
+    set ends [dict create]
+    for {set i 0} {$i < 6} {incr i} {
+        set name [lindex $names $i]
+        set sx [expr {$x0 + $i * ($sw + 3.0)}]
+        set sy [expr {-$stop}]
+        getcell core_slice child 0 0 parent [q $sx]um [q $sy]um
+        identify xslice_$name
+        set k [string index $name 1]
+        if {[string index $name 0] eq "c"} {
+            set map [concat $coarse_map inn t[expr {4 * ($k + 1)}] set s$k reset r$k resetb rb$k]
+            dict set ends t[expr {4 * ($k + 1)}] [expr {$sx + $sw}]
+        } else {
+            set map [concat $fine_map inn fin$k set fs[expr {$k-1}] reset fr[expr {$k-1}] resetb frb[expr {$k-1}]]
+        }
+        dict for {port x} [dict get $slice_info exits] {
+            set net [dict get $map $port]
+            set ex [expr {$sx + $x}]
+            if {[dict exists $line_y $net]} {
+                vwire m3 $ex 0 [dict get $line_y $net]
+                via3 $ex [dict get $line_y $net]
+            } else {
+                vwire m3 $ex 0 [expr {$core_top - 0.15}]
+                pin $net m3 $ex [expr {$core_top - 0.2}]
+            }
+        }
+        set last [expr {$sx + $sw}]
+    }
+    set right [expr {$last + 3.0}]
+
+    # bus lines: taps from the ladder, the rest across the slices
+    set top_shield shield$shield_n
+    foreach line $lines {
+        lassign $line net width
+        set ly_net [dict get $line_y $net]
+        if {[regexp {^t[0-9]+$} $net]} {
+            set tx [expr {$lx + [dict get $ladder_info pins $net]}]
+            via3 $tx $ly_net
+            hwire m4 $ly_net $tx [dict get $ends $net] $width
+        } elseif {[string match shield* $net]} {
+            hwire m4 $ly_net $x0 $right $width
+        } else {
+            hwire m4 $ly_net $x0 $right $width
+            pin $net m4 [expr {$right - 0.5}] $ly_net
+        }
+    }
+
+    # shields tied to avss at the right end
+    set sx [expr {$right - 1.5}]
+    vwire m3 $sx [dict get $line_y avss] [dict get $line_y $top_shield]
+    via3 $sx [dict get $line_y avss]
+    dict for {net y} $line_y {
+        if {[string match shield* $net]} { via3 $sx $y }
+    }
+
+    # ladder tie to the top shield
+    set ax [expr {$lx + [dict get $ladder_info avss]}]
+    set ay [expr {$ly + [dict get $ladder_info avss_y]}]
+    vwire m3 $ax $ay [dict get $line_y $top_shield]
+    via3 $ax [dict get $line_y $top_shield]
+    hwire m4 [dict get $line_y $top_shield] $ax $x0 0.6
+
+    set width [expr {$right + 0.5}]
+    set height [expr {$core_top - ($sbottom - $stop)}]
+    puts "core: [format %.1f $width] x [format %.1f $height] um"
+}
+
+# ---------------------------------------------------------------------------
+draw_core
+load zebsel_core
+select top cell
+gds write $out_dir/zebsel_core.gds
+quit -noprompt
