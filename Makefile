@@ -6,13 +6,14 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
 CELLS := zebsel_track zebsel_ladder zebsel_preamp zebsel_strongarm zebsel_srlatch zebsel_select \
-         zebsel_tgate zebsel_preset zebsel_upshift zebsel_strobeshift zebsel_downshift zebsel_bias
+         zebsel_tgate zebsel_preset zebsel_upshift zebsel_strobeshift zebsel_downshift zebsel_bias \
+         zebsel_core
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN_CELLS := zebsel_preamp zebsel_strongarm zebsel_track zebsel_upshift zebsel_strobeshift \
                zebsel_bias zebsel_downshift zebsel_preset zebsel_tgate zebsel_srlatch \
-               zebsel_select zebsel_ladder
+               zebsel_select zebsel_ladder zebsel_core
 XSCHEM_SHARE := $(abspath $(dir $(shell command -v xschem))../share/xschem)
 LOGIC_NETLIST := build/logic/zebsel_control.spice
 LOGIC_RTL_VIEW := spice/zebsel_control_rtl.spice
@@ -30,21 +31,25 @@ logic: $(LOGIC_NETLIST) $(LOGIC_RTL_VIEW) cosim
 
 cosim: $(COSIM)
 
-# netlist a leaf cell as a subcircuit
-# xschem exits without a netlist where HOME has no .xschem, so give it a home of its own
+# netlist a cell as a subcircuit
+# xschem exits without a netlist where HOME has no .xschem, so give it a home of its own.
+# The kit's xschemrc appends XSCHEM_USER_LIBRARY_PATH, which is how the core finds the leaf symbols.
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
-	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the core's netlist carries its leaf cells, which signoff needs with it
+build/xschem/zebsel_core.spice: $(foreach cell,zebsel_ladder zebsel_preamp zebsel_strongarm,cells/$(cell).sym cells/$(cell).sch)
 
 # compare drawn cells with their reference netlists and check their wiring
 # run with CHECK_FLAGS=--update to rewrite the references after an intended change
 check-schematics: $(DRAWN_CELLS:%=build/xschem/%.spice)
 	python3 cells/check_schematics.py --netlists build/xschem \
 	  --library $(PDK_ROOT)/$(PDK)/libs.tech/xschem \
-	  --library $(XSCHEM_SHARE)/xschem_library $(CHECK_FLAGS) $(DRAWN_CELLS)
+	  --library $(XSCHEM_SHARE)/xschem_library --library cells $(CHECK_FLAGS) $(DRAWN_CELLS)
 
 # synthesise the control logic to kit cells
 $(LOGIC_NETLIST): rtl/zebsel_control.sv logic/synth.sh $(wildcard logic/*.py logic/*.ys)

@@ -1,4 +1,8 @@
 zebsel comparator input offset
+
+* leaf cells, which signoff supplies only inside zebsel_core
+.include $ROOT/build/xschem/zebsel_preamp.spice
+.include $ROOT/build/xschem/zebsel_strongarm.spice
 .include $ROOT/spice/zebsel_comparator.spice
 
 .param vdiff=0

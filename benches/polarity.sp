@@ -1,7 +1,6 @@
 zebsel comparator polarity at the logic inputs
 
 .include $ROOT/spice/zebsel.spice
-.include $ROOT/spice/zebsel_comparator.spice
 .include $ROOT/spice/zebsel_mux4.spice
 .include $ROOT/build/logic/zebsel_control.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -1,5 +1,9 @@
 zebsel preamplifier characterisation
 
+* leaf cells, which signoff supplies only inside zebsel_core
+.include $ROOT/build/xschem/zebsel_preamp.spice
+.include $ROOT/build/xschem/zebsel_strongarm.spice
+
 .param step=5m eq_level={vdd} strobe_level=0
 .csparam input_step = {step}
 

@@ -1,7 +1,6 @@
 zebsel ramp, 128 conversions at 80 MS/s
 
 .include $ROOT/spice/zebsel.spice
-.include $ROOT/spice/zebsel_comparator.spice
 .include $ROOT/spice/zebsel_mux4.spice
 .include $ROOT/spice/zebsel_control_rtl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

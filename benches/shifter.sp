@@ -1,5 +1,8 @@
 * zebsel level shifter delays and power
 
+* leaf cells, which signoff supplies only inside zebsel_core
+.include $ROOT/build/xschem/zebsel_preamp.spice
+.include $ROOT/build/xschem/zebsel_strongarm.spice
 .include $ROOT/spice/zebsel_mux4.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

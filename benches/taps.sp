@@ -1,10 +1,15 @@
 zebsel fine tap selection over every pair of quarters
 
 .include $ROOT/spice/zebsel.spice
-.include $ROOT/spice/zebsel_comparator.spice
 .include $ROOT/spice/zebsel_mux4.spice
 .include $ROOT/spice/zebsel_control_rtl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* leaf cells of the spare preamp, which signoff supplies only inside zebsel_core
+* On the schematic the core's netlist defines both already, and ngspice keeps that
+* first definition and ignores these with a warning.
+.include $ROOT/build/xschem/zebsel_preamp.spice
+.include $ROOT/build/xschem/zebsel_strongarm.spice
 
 .param tclk={12.5n/3}
 .param trelease=10n
@@ -46,8 +51,8 @@ set wr_vecnames
 * itself by about 20 mV at each hold.
 save vin_s xdut.vh xdut.sample_a xdut.cstrobe_ab xdut.fstrobe_ab xdut.connect
 + xdut.fin1 xdut.fin2 xdut.fin3
-+ xdut.xfine1.pre_p xdut.xfine1.pre_n xdut.xfine2.pre_p xdut.xfine2.pre_n xdut.xfine3.pre_p xdut.xfine3.pre_n
-+ xdut.xcoarse0.pre_p xdut.xcoarse0.pre_n xdut.xcoarse1.pre_p xdut.xcoarse1.pre_n xdut.xcoarse2.pre_p xdut.xcoarse2.pre_n
++ xdut.xcore.pref1_p xdut.xcore.pref1_n xdut.xcore.pref2_p xdut.xcore.pref2_n xdut.xcore.pref3_p xdut.xcore.pref3_n
++ xdut.xcore.prec0_p xdut.xcore.prec0_n xdut.xcore.prec1_p xdut.xcore.prec1_n xdut.xcore.prec2_p xdut.xcore.prec2_n
 + gop gon dout3 dout2 dout1 dout0 drdy
 + xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8
 + xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
@@ -55,8 +60,8 @@ save vin_s xdut.vh xdut.sample_a xdut.cstrobe_ab xdut.fstrobe_ab xdut.connect
 tran 50p 350n
 wrdata taps.dat v(vin_s) v(xdut.vh) v(xdut.sample_a) v(xdut.cstrobe_ab) v(xdut.fstrobe_ab)
 + v(xdut.connect) v(xdut.fin1) v(xdut.fin2) v(xdut.fin3)
-+ v(xdut.xfine1.pre_p)-v(xdut.xfine1.pre_n) v(xdut.xfine2.pre_p)-v(xdut.xfine2.pre_n) v(xdut.xfine3.pre_p)-v(xdut.xfine3.pre_n)
-+ v(xdut.xcoarse0.pre_p)-v(xdut.xcoarse0.pre_n) v(xdut.xcoarse1.pre_p)-v(xdut.xcoarse1.pre_n) v(xdut.xcoarse2.pre_p)-v(xdut.xcoarse2.pre_n)
++ v(xdut.xcore.pref1_p)-v(xdut.xcore.pref1_n) v(xdut.xcore.pref2_p)-v(xdut.xcore.pref2_n) v(xdut.xcore.pref3_p)-v(xdut.xcore.pref3_n)
++ v(xdut.xcore.prec0_p)-v(xdut.xcore.prec0_n) v(xdut.xcore.prec1_p)-v(xdut.xcore.prec1_n) v(xdut.xcore.prec2_p)-v(xdut.xcore.prec2_n)
 + v(gop)-v(gon) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
 + v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8)
 + v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)

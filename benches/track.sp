@@ -1,6 +1,5 @@
 * zebsel track-and-hold settling and pedestal
 
-.include $ROOT/spice/zebsel_comparator.spice
 .include $ROOT/spice/zebsel_mux4.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -25,28 +24,31 @@ xup sample_d sample_db sample sampleb avdd 0 zebsel_upshift
 vinput vin_src 0 pwl(0 0.2 12.45n 0.2 12.55n 1.0 24.95n 1.0 25.05n 0.2)
 rinput vin_src vin 50
 
-* track-and-hold and ladder
+* track-and-hold and bias
 xtrack vin vh sample sampleb avdd 0 zebsel_track
-xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 zebsel_ladder
 xbias ibias vbp avdd 0 zebsel_bias
 
-* coarse comparators, equalized while sampling, strobes in reset
-xcoarse0 vh t4 avdd sample sampleb vbp c0b s0 r0 avdd 0 zebsel_comparator
-xcoarse1 vh t8 avdd sample sampleb vbp c1b s1 r1 avdd 0 zebsel_comparator
-xcoarse2 vh t12 avdd sample sampleb vbp c2b s2 r2 avdd 0 zebsel_comparator
+* comparator core, coarse preamplifiers equalized while sampling, fine ones equalized
+* with connect low, strobes in reset
+xcore vh vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 fin1 fin2 fin3 vbp
++ sample sampleb 0 avdd avdd avdd s0 r0 rb0 s1 r1 rb1 s2 r2 rb2
++ fs0 fr0 frb0 fs1 fr1 frb1 fs2 fr2 frb2 avdd 0 zebsel_core
+
+* SR latches of the decisions
+xsr_c0 s0 rb0 c0b avdd 0 zebsel_srlatch
+xsr_c1 s1 rb1 c1b avdd 0 zebsel_srlatch
+xsr_c2 s2 rb2 c2b avdd 0 zebsel_srlatch
+xsr_f0 fs0 frb0 f0b avdd 0 zebsel_srlatch
+xsr_f1 fs1 frb1 f1b avdd 0 zebsel_srlatch
+xsr_f2 fs2 frb2 f2b avdd 0 zebsel_srlatch
 
 * no quarter selected, presets on vin
 xmux1 t1 t5 t9 t13 0 avdd 0 avdd 0 avdd 0 avdd sample sampleb vin fin1 avdd 0 zebsel_mux4
 xmux2 t2 t6 t10 t14 0 avdd 0 avdd 0 avdd 0 avdd sample sampleb vin fin2 avdd 0 zebsel_mux4
 xmux3 t3 t7 t11 t15 0 avdd 0 avdd 0 avdd 0 avdd sample sampleb vin fin3 avdd 0 zebsel_mux4
 
-* fine comparators, equalized until connect rises
-xfine1 vh fin1 avdd avdd 0 vbp f0b fs0 fr0 avdd 0 zebsel_comparator
-xfine2 vh fin2 avdd avdd 0 vbp f1b fs1 fr1 avdd 0 zebsel_comparator
-xfine3 vh fin3 avdd avdd 0 vbp f2b fs2 fr2 avdd 0 zebsel_comparator
-
-* wire loads
-xw_vh vh 0 cparasitic c=60f
+* wire loads, vh only outside the core as in the converter
+xw_vh vh 0 cparasitic c=30f
 xw_sa sample 0 cparasitic c=60f
 xw_sab sampleb 0 cparasitic c=60f
 xw_vin vin 0 cparasitic c=10f

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Leaf-cell schematic check"""
+"""Drawn-cell schematic check"""
 
 import argparse
 import re
@@ -32,10 +32,12 @@ def read_netlist(path, cell):
         fail(f"no netlist {path}")
     lines = path.read_text().splitlines()
 
-    # join continuation lines
+    # join continuation lines, of the pin list too
     joined = []
     for line in lines:
-        if line.startswith("+") and joined:
+        if line.startswith("*+") and joined and joined[-1].startswith("*.PININFO"):
+            joined[-1] += " " + line[2:].strip()
+        elif line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line.strip())
@@ -44,11 +46,21 @@ def read_netlist(path, cell):
     pininfo = None
     devices = []
     inside = False
+    leaf = False
     for line in joined:
         if not line:
             continue
         fields = line.split()
         keyword = fields[0].lower()
+
+        # skip the drawn cells that xschem appends below a hierarchical cell, which are checked on their own
+        if leaf:
+            leaf = keyword != ".ends"
+            continue
+        if keyword == ".subckt" and header is not None and not inside and (ROOT / "cells" / f"{fields[1]}.sch").is_file():
+            leaf = True
+            continue
+
         if keyword == ".subckt":
             if inside or header is not None:
                 fail(f"{path}: more than one subcircuit")

@@ -34,11 +34,11 @@ SLOT_CHARACTERS = 20000
 TOLERANCE = 0.12
 
 BLOCKS = (
-    ("preamp", r"x(coarse|fine)\w*\.xpre"),
-    ("latch", r"x(coarse|fine)\w*\.(xarm|xsr)"),
+    ("preamp", r"xcore\.xpre\w*"),
+    ("latch", r"(xcore\.xarm|xsr_)\w*"),
     ("upshift", r"x(up|inv)_\w+"),
     ("select", r"xselect"),
-    ("ladder", r"xladder"),
+    ("ladder", r"xcore\.xladder"),
     ("bias", r"xbias"),
     ("track", r"xtrack"),
     ("mux", r"xmux\w*"),
@@ -53,7 +53,7 @@ class PowerError(Exception):
 
 
 def block_of(path):
-    """Block of a device path such as xdut.xcoarse0.xpre.xmn1, or other."""
+    """Block of a device path such as xdut.xcore.xprec0.xmn1, or other."""
     prefix = TOP + "."
     if not path.startswith(prefix):
         return "other"

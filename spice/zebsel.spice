@@ -2,17 +2,25 @@
 
 .subckt zebsel vin vrefp vrefn ibias clk rst_n dout3 dout2 dout1 dout0 drdy avdd dvdd vss
 
-* reference ladder and bias
-xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss zebsel_ladder
+* bias
 xbias ibias vbp avdd vss zebsel_bias
 
 * track and hold
 xtrack vin vh sample_a sample_ab avdd vss zebsel_track
 
-* coarse comparators on taps 4, 8 and 12, equalized while sampling
-xcoarse0 vh t4 cstrobe_ab sample_a sample_ab vbp c0b s0 r0 avdd vss zebsel_comparator
-xcoarse1 vh t8 cstrobe_ab sample_a sample_ab vbp c1b s1 r1 avdd vss zebsel_comparator
-xcoarse2 vh t12 cstrobe_ab sample_a sample_ab vbp c2b s2 r2 avdd vss zebsel_comparator
+* comparator core: ladder, coarse comparators on taps 4, 8 and 12 equalized while
+* sampling, fine comparators equalized until connect rises
+xcore vh vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 fin1 fin2 fin3 vbp
++ sample_a sample_ab connect connectb cstrobe_ab fstrobe_ab s0 r0 rb0 s1 r1 rb1 s2 r2 rb2
++ fs0 fr0 frb0 fs1 fr1 frb1 fs2 fr2 frb2 avdd vss zebsel_core
+
+* SR latches of the coarse and fine decisions
+xsr_c0 s0 rb0 c0b avdd vss zebsel_srlatch
+xsr_c1 s1 rb1 c1b avdd vss zebsel_srlatch
+xsr_c2 s2 rb2 c2b avdd vss zebsel_srlatch
+xsr_f0 fs0 frb0 f0b avdd vss zebsel_srlatch
+xsr_f1 fs1 frb1 f1b avdd vss zebsel_srlatch
+xsr_f2 fs2 frb2 f2b avdd vss zebsel_srlatch
 
 * one-hot quarter selects and connect, straight from the coarse decisions
 xselect s0 r0 s1 r1 s2 r2 connect connectb
@@ -22,11 +30,6 @@ xselect s0 r0 s1 r1 s2 r2 connect connectb
 xmux1 t1 t5 t9 t13 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_ab vin fin1 avdd vss zebsel_mux4
 xmux2 t2 t6 t10 t14 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_ab vin fin2 avdd vss zebsel_mux4
 xmux3 t3 t7 t11 t15 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_ab vin fin3 avdd vss zebsel_mux4
-
-* fine comparators, equalized until connect rises
-xfine1 vh fin1 fstrobe_ab connectb connect vbp f0b fs0 fr0 avdd vss zebsel_comparator
-xfine2 vh fin2 fstrobe_ab connectb connect vbp f1b fs1 fr1 avdd vss zebsel_comparator
-xfine3 vh fin3 fstrobe_ab connectb connect vbp f2b fs2 fr2 avdd vss zebsel_comparator
 
 * fine strobe delay
 * Delay the fine strobe by one delay cell, about 0.4 ns at typical and 0.7 ns at the slow
@@ -62,29 +65,14 @@ xbuf_f2 f2_d f2_s dvdd vss sg13g2_buf_1
 xcontrol clk rst_n c0_d c1_d c2_d f0_d f1_d f2_d sample_d cstrobe_d fstrobe_d
 + dout3 dout2 dout1 dout0 drdy dvdd vss zebsel_control
 
-* wire loads, 300 um: held input and phases
-xw_vh vh vss cparasitic c=60f
+* wire loads, 300 um: phases
 xw_sa sample_a vss cparasitic c=60f
 xw_sab sample_ab vss cparasitic c=60f
 xw_cab cstrobe_ab vss cparasitic c=60f
 xw_fab fstrobe_ab vss cparasitic c=60f
 
-* wire loads, 150 um: taps, selects and connect
-xw_t1 t1 vss cparasitic c=30f
-xw_t2 t2 vss cparasitic c=30f
-xw_t3 t3 vss cparasitic c=30f
-xw_t4 t4 vss cparasitic c=30f
-xw_t5 t5 vss cparasitic c=30f
-xw_t6 t6 vss cparasitic c=30f
-xw_t7 t7 vss cparasitic c=30f
-xw_t8 t8 vss cparasitic c=30f
-xw_t9 t9 vss cparasitic c=30f
-xw_t10 t10 vss cparasitic c=30f
-xw_t11 t11 vss cparasitic c=30f
-xw_t12 t12 vss cparasitic c=30f
-xw_t13 t13 vss cparasitic c=30f
-xw_t14 t14 vss cparasitic c=30f
-xw_t15 t15 vss cparasitic c=30f
+* wire loads, 150 um: held input to the core, selects and connect
+xw_vh vh vss cparasitic c=30f
 xw_sel0 sel0 vss cparasitic c=30f
 xw_sel0b sel0b vss cparasitic c=30f
 xw_sel1 sel1 vss cparasitic c=30f
@@ -96,21 +84,50 @@ xw_sel3b sel3b vss cparasitic c=30f
 xw_na connect vss cparasitic c=30f
 xw_nab connectb vss cparasitic c=30f
 
-* wire loads, 50 um: other nets between blocks
+* wire loads, 50 um: taps from the core edge to the multiplexers
+xw_t1 t1 vss cparasitic c=10f
+xw_t2 t2 vss cparasitic c=10f
+xw_t3 t3 vss cparasitic c=10f
+xw_t4 t4 vss cparasitic c=10f
+xw_t5 t5 vss cparasitic c=10f
+xw_t6 t6 vss cparasitic c=10f
+xw_t7 t7 vss cparasitic c=10f
+xw_t8 t8 vss cparasitic c=10f
+xw_t9 t9 vss cparasitic c=10f
+xw_t10 t10 vss cparasitic c=10f
+xw_t11 t11 vss cparasitic c=10f
+xw_t12 t12 vss cparasitic c=10f
+xw_t13 t13 vss cparasitic c=10f
+xw_t14 t14 vss cparasitic c=10f
+xw_t15 t15 vss cparasitic c=10f
+
+* wire loads, 50 um: comparator outputs and other nets between blocks
 xw_vin vin vss cparasitic c=10f
 xw_vbp vbp vss cparasitic c=10f
 xw_fin1 fin1 vss cparasitic c=10f
 xw_fin2 fin2 vss cparasitic c=10f
 xw_fin3 fin3 vss cparasitic c=10f
+xw_s0 s0 vss cparasitic c=10f
+xw_r0 r0 vss cparasitic c=10f
+xw_rb0 rb0 vss cparasitic c=10f
+xw_s1 s1 vss cparasitic c=10f
+xw_r1 r1 vss cparasitic c=10f
+xw_rb1 rb1 vss cparasitic c=10f
+xw_s2 s2 vss cparasitic c=10f
+xw_r2 r2 vss cparasitic c=10f
+xw_rb2 rb2 vss cparasitic c=10f
+xw_fs0 fs0 vss cparasitic c=10f
+xw_fr0 fr0 vss cparasitic c=10f
+xw_frb0 frb0 vss cparasitic c=10f
+xw_fs1 fs1 vss cparasitic c=10f
+xw_fr1 fr1 vss cparasitic c=10f
+xw_frb1 frb1 vss cparasitic c=10f
+xw_fs2 fs2 vss cparasitic c=10f
+xw_fr2 fr2 vss cparasitic c=10f
+xw_frb2 frb2 vss cparasitic c=10f
 xw_c0b c0b vss cparasitic c=10f
 xw_c1b c1b vss cparasitic c=10f
 xw_c2b c2b vss cparasitic c=10f
-xw_s0 s0 vss cparasitic c=10f
-xw_r0 r0 vss cparasitic c=10f
-xw_s1 s1 vss cparasitic c=10f
-xw_r1 r1 vss cparasitic c=10f
-xw_s2 s2 vss cparasitic c=10f
-xw_r2 r2 vss cparasitic c=10f
 xw_f0b f0b vss cparasitic c=10f
 xw_f1b f1b vss cparasitic c=10f
 xw_f2b f2b vss cparasitic c=10f

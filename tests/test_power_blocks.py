@@ -12,8 +12,8 @@ SCRIPT = ROOT / "meas" / "power_blocks.py"
 AVDD = 3.3
 DVDD = 1.2
 DEVICES = [
-    ("xdut.xcoarse0.xpre.xmp1", "sg13_hv_pmos", ("xdut.xcoarse0.pre_p", "xdut.vbp", "avdd", "avdd"), 4e-6, 0.5e-6),
-    ("xdut.xfine2.xarm.xmp1", "sg13_hv_pmos", ("xdut.xfine2.arm_p", "xdut.fstrobe_a", "avdd", "avdd"), 2e-6, 0.5e-6),
+    ("xdut.xcore.xprec0.xmp1", "sg13_hv_pmos", ("xdut.xcore.prec0_p", "xdut.vbp", "avdd", "avdd"), 4e-6, 0.5e-6),
+    ("xdut.xcore.xarmf2.xmp1", "sg13_hv_pmos", ("xdut.xcore.xarmf2.arm_p", "xdut.fstrobe_a", "avdd", "avdd"), 2e-6, 0.5e-6),
     ("xdut.xup_sample.xmp1", "sg13_hv_pmos", ("xdut.xup_sample.latchb", "xdut.xup_sample.latch", "avdd", "avdd"), 4e-6, 0.5e-6),
     ("xdut.xcontrol.x1.xp0", "sg13_lv_pmos", ("xdut.xcontrol.n19", "xdut.sample_core", "dvdd", "dvdd"), 1e-6, 0.13e-6),
     ("xdut.xcontrol.x1.xn0", "sg13_lv_nmos", ("xdut.xcontrol.n19", "xdut.sample_core", "0", "0"), 1e-6, 0.13e-6),
@@ -23,10 +23,10 @@ DEVICES = [
 # PSP reports a PMOS current with the sign of an NMOS one, so a PMOS that draws
 # current from its supply reports a negative source current
 AVERAGES = {
-    "@n.xdut.xcoarse0.xpre.xmp1.nsg13_hv_pmos[ise]": -100e-6,
-    "@n.xdut.xcoarse0.xpre.xmp1.nsg13_hv_pmos[ibe]": -1e-6,
-    "@n.xdut.xfine2.xarm.xmp1.nsg13_hv_pmos[ise]": -50e-6,
-    "@n.xdut.xfine2.xarm.xmp1.nsg13_hv_pmos[ibe]": 0.0,
+    "@n.xdut.xcore.xprec0.xmp1.nsg13_hv_pmos[ise]": -100e-6,
+    "@n.xdut.xcore.xprec0.xmp1.nsg13_hv_pmos[ibe]": -1e-6,
+    "@n.xdut.xcore.xarmf2.xmp1.nsg13_hv_pmos[ise]": -50e-6,
+    "@n.xdut.xcore.xarmf2.xmp1.nsg13_hv_pmos[ibe]": 0.0,
     "@n.xdut.xup_sample.xmp1.nsg13_hv_pmos[ise]": -200e-6,
     "@n.xdut.xup_sample.xmp1.nsg13_hv_pmos[ibe]": 0.0,
     "@n.xdut.xcontrol.x1.xp0.nsg13_lv_pmos[ise]": -20e-6,
@@ -50,12 +50,16 @@ def devices(tmp_path):
 
 def test_block_names():
     print("instance paths map to blocks")
-    assert block_of("xdut.xcoarse2.xpre.xmn1") == "preamp"
-    assert block_of("xdut.xfine1.xsr.xmp3") == "latch"
+    assert block_of("xdut.xcore.xprec2.xmn1") == "preamp"
+    assert block_of("xdut.xcore.xpref3.xmp1") == "preamp"
+    assert block_of("xdut.xcore.xarmc0.xmn1") == "latch"
+    assert block_of("xdut.xsr_f1.xmp3") == "latch"
+    assert block_of("xdut.xcore.xladder.xr1") == "ladder"
     assert block_of("xdut.xinv_cstrobe.xp0") == "upshift"
     assert block_of("xdut.xselect.xdone.xmn1") == "select"
     assert block_of("xdut.xbuf_f2.x1") == "downshift"
-    assert block_of("xdut.xcoarse2.xextra.xmn1") == "other"
+    assert block_of("xdut.xcore.xextra.xmn1") == "other"
+    assert block_of("xdut.xsrc.xm1") == "other"
     assert block_of("xdut.xprecharge.xm1") == "other"
 
 
