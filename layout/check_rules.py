@@ -170,10 +170,29 @@ def check_wide_metal(shapes):
     return violations
 
 
+def extracted_devices(path, name):
+    """Device count of subcircuit name in an extracted netlist."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise RuleError(f"cannot read the netlist {path}: {error.strerror}") from error
+    devices = None
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            devices = 0
+        elif devices is not None and words and words[0].lower() == ".ends":
+            return devices
+        elif devices is not None and words and words[0][0].lower() in "xm":
+            devices += 1
+    raise RuleError(f"the netlist {path} holds no subcircuit {name}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Count LU.b and wide-metal spacing violations in a GDS cell.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", help="cell to check, flattened (default: the single top cell)")
+    parser.add_argument("--netlist", help="extracted netlist that must hold the same cell")
     arguments = parser.parse_args()
 
     try:
@@ -181,6 +200,14 @@ def main():
     except RuleError as error:
         sys.exit(f"check_rules: {error}")
     print(f"checking cell {cell.name} of {arguments.gds}", flush=True)
+
+    # Tie the figures to the circuit under sign-off: its extraction must come from this cell.
+    if arguments.netlist:
+        try:
+            devices = extracted_devices(arguments.netlist, cell.name)
+        except RuleError as error:
+            sys.exit(f"check_rules: {error}")
+        print(f"netlist {arguments.netlist} holds {cell.name} with {devices} devices", flush=True)
     shapes = Shapes(layout, cell)
     if shapes.empty():
         sys.exit(f"check_rules: cell {cell.name} holds no shapes on the checked layers")

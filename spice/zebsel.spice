@@ -84,29 +84,30 @@ xw_sel3b sel3b vss cparasitic c=30f
 xw_na connect vss cparasitic c=30f
 xw_nab connectb vss cparasitic c=30f
 
-* wire loads, 50 um: taps from the core edge to the multiplexers
+* wire loads, 50 um: fine taps from the core edge to the multiplexers
+* Taps 4, 8 and 12 feed only the coarse comparators, inside the core.
 xw_t1 t1 vss cparasitic c=10f
 xw_t2 t2 vss cparasitic c=10f
 xw_t3 t3 vss cparasitic c=10f
-xw_t4 t4 vss cparasitic c=10f
 xw_t5 t5 vss cparasitic c=10f
 xw_t6 t6 vss cparasitic c=10f
 xw_t7 t7 vss cparasitic c=10f
-xw_t8 t8 vss cparasitic c=10f
 xw_t9 t9 vss cparasitic c=10f
 xw_t10 t10 vss cparasitic c=10f
 xw_t11 t11 vss cparasitic c=10f
-xw_t12 t12 vss cparasitic c=10f
 xw_t13 t13 vss cparasitic c=10f
 xw_t14 t14 vss cparasitic c=10f
 xw_t15 t15 vss cparasitic c=10f
 
+* wire loads, fine inputs from the multiplexers above the ladder to the fine
+* slices' pins on the core's top edge, 50, 150 and 250 um
+xw_fin1 fin1 vss cparasitic c=10f
+xw_fin2 fin2 vss cparasitic c=30f
+xw_fin3 fin3 vss cparasitic c=50f
+
 * wire loads, 50 um: comparator outputs and other nets between blocks
 xw_vin vin vss cparasitic c=10f
 xw_vbp vbp vss cparasitic c=10f
-xw_fin1 fin1 vss cparasitic c=10f
-xw_fin2 fin2 vss cparasitic c=10f
-xw_fin3 fin3 vss cparasitic c=10f
 xw_s0 s0 vss cparasitic c=10f
 xw_r0 r0 vss cparasitic c=10f
 xw_rb0 rb0 vss cparasitic c=10f

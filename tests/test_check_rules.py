@@ -167,3 +167,22 @@ def test_unreadable_file(tmp_path):
     assert result.returncode != 0
     assert "cannot read" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_netlist_of_the_cell(tmp_path):
+    print("a netlist that holds the measured cell is accepted")
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".subckt top a b\nX0 a b a a sg13_hv_nmos w=1u l=1u\nCw0 a b 1f\n.ends\n")
+    result = run_rules(write_gds(tmp_path / "case.gds", tie(0, 0)), "--netlist", str(netlist))
+    assert result.returncode == 0
+    assert "holds top with 1 devices" in result.stdout
+
+
+def test_netlist_of_another_cell(tmp_path):
+    print("a netlist of another cell fails")
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a b\n.ends\n")
+    result = run_rules(write_gds(tmp_path / "case.gds", tie(0, 0)), "--netlist", str(netlist))
+    assert result.returncode != 0
+    assert "no subcircuit top" in result.stderr
+    assert " = " not in result.stdout
