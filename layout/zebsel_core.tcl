@@ -73,11 +73,12 @@ proc hwire {layer y x0 x1 {width 0.3}} {
 #
 # Draws nf fingers of width w and length l at (x0, y0). regions names the net
 # of each of the nf+1 source and drain columns, gates the net of each finger,
-# or "dummy" for a finger tied off to its outer column. The first gate net is
+# or "dummy" for a finger tied off to its outer column. order, if given, lists
+# the nets from left to right in the device's slots. The first gate net is
 # contacted on the far side and a second one on the near side, which faces the
 # channel. With flip 0 the near side is below (PMOS row), with flip 1 above.
 # Returns the extent and a list of terminals {net x y}.
-proc mos {x0 y0 type nf w l regions gates internal flip} {
+proc mos {x0 y0 type nf w l regions gates internal flip {order {}}} {
     global GAP SLOT
     if {[llength $regions] != $nf + 1 || [llength $gates] != $nf} {
         error "mos: $nf fingers need [expr {$nf+1}] regions and $nf gates"
@@ -146,8 +147,16 @@ proc mos {x0 y0 type nf w l regions gates internal flip} {
     set terminals {}
     set k 0
     set nstraps [llength $strap_nets]
+    set slot_index [dict create]
+    foreach kind {strap gate} nets [list $strap_nets $gate_nets] {
+        foreach n $nets {
+            set index [expr {$order eq {} ? [dict size $slot_index] : [lsearch $order $n]}]
+            if {$index < 0} { error "mos: net $n is missing from the slot order $order" }
+            dict set slot_index $kind:$n $index
+        }
+    }
     foreach n $strap_nets {
-        set slot [expr {$x0 + ($k + 0.5) * $slot_pitch}]
+        set slot [expr {$x0 + ([dict get $slot_index strap:$n] + 0.5) * $slot_pitch}]
         if {$nstraps == 1} {
             set v [expr {$w / 2.0}]
         } else {
@@ -175,7 +184,7 @@ proc mos {x0 y0 type nf w l regions gates internal flip} {
     }
     foreach n $gate_nets side {far near} {
         if {$n eq ""} continue
-        set slot [expr {$x0 + ($k + 0.5) * $slot_pitch}]
+        set slot [expr {$x0 + ([dict get $slot_index gate:$n] + 0.5) * $slot_pitch}]
         set span [expr {$side eq "far" ? $far_span : $near_span}]
         lappend span $slot
         set span [lsort -real $span]
@@ -260,27 +269,30 @@ proc rsil_pair {x0 ytop nseg lseg pitch netA netB} {
 # ---------------------------------------------------------------------------
 # comparator slice: preamplifier and StrongARM latch
 #
-# Device rows list {name type fingers width length regions gates internal}.
-# Widths are per finger; the sizes are those of the leaf schematics.
+# Device rows list {name type fingers width length regions gates internal
+# order}. Widths are per finger; the sizes are those of the leaf schematics. The
+# input pairs and the equalizers order their slots symmetrically, so that each
+# output couples to its own side's lines alike; with the equalizer's gate beside
+# outn alone, the connect edge kicked one preamplifier output.
 set slice_prow {
     {mp0   p 8  3  2   {avdd tail avdd tail avdd tail avdd tail avdd} {vbp vbp vbp vbp vbp vbp vbp vbp} {}}
-    {pair  p 10 12 0.5 {tail tail dn tail dp tail dp tail dn tail tail} {dummy vh vh inn inn inn inn vh vh dummy} {}}
+    {pair  p 10 12 0.5 {tail tail dn tail dp tail dp tail dn tail tail} {dummy vh vh inn inn inn inn vh vh dummy} {} {dn vh tail inn dp}}
     {mc1   p 4  12 0.5 {dn outn dn outn dn} {avss avss avss avss} {}}
     {mc2   p 4  12 0.5 {dp outp dp outp dp} {avss avss avss avss} {}}
-    {mp3   p 1  1  0.5 {outp outn} {eqb} {}}
+    {mp3   p 1  1  0.5 {outp outn} {eqb} {} {outp eqb outn}}
     {amp0  p 4  6  0.5 {avdd atail avdd atail avdd} {strobeb strobeb strobeb strobeb} {}}
     {ampo1 p 1  6  0.5 {avdd set} {setb} {}}
     {asetp p 2  2  0.5 {avdd setb avdd} {bufn latp} {}}
     {amp7  p 1  2  0.5 {avdd bufn} {latn} {}}
     {amp3  p 1  8  0.5 {adp latn} {latp} {}}
-    {apair p 10 6  1   {atail atail adp atail adn atail adn atail adp atail atail} {dummy outp outp outn outn outn outn outp outp dummy} {}}
+    {apair p 10 6  1   {atail atail adp atail adn atail adn atail adp atail atail} {dummy outp outp outn outn outn outn outp outp dummy} {} {adp outp atail outn adn}}
     {amp4  p 1  8  0.5 {adn latp} {latn} {}}
     {amp5  p 1  2  0.5 {avdd bufp} {latp} {}}
     {arstp p 2  2  0.5 {avdd resetb avdd} {bufp latn} {}}
     {ampo2 p 1  6  0.5 {avdd reset} {resetb} {}}
 }
 set slice_nrow {
-    {mn3   n 1 1 0.6 {outp outn} {eq} {}}
+    {mn3   n 1 1 0.6 {outp outn} {eq} {} {outp eq outn}}
     {amno1 n 1 3 0.6 {avss set} {setb} {}}
     {asetn n 2 4 0.6 {setb nsa avss} {latp bufn} {nsa}}
     {amn9  n 1 1 0.6 {avss bufn} {latn} {}}
@@ -320,10 +332,10 @@ proc place_row {row y flip x0 track_y drops_name} {
     upvar $drops_name drops
     set x $x0
     foreach d $row {
-        lassign $d name type nf w l regions gates internal
+        lassign $d name type nf w l regions gates internal order
         while 1 {
             set DRAW 0
-            lassign [mos $x $y $type $nf $w $l $regions $gates $internal $flip] extent terms
+            lassign [mos $x $y $type $nf $w $l $regions $gates $internal $flip $order] extent terms
             set DRAW 1
             set ok 1
             foreach t $terms {
@@ -333,7 +345,7 @@ proc place_row {row y flip x0 track_y drops_name} {
             if {$ok} break
             set x [expr {$x + 0.3}]
         }
-        mos $x $y $type $nf $w $l $regions $gates $internal $flip
+        mos $x $y $type $nf $w $l $regions $gates $internal $flip $order
         foreach t $terms {
             lassign $t net tx ty
             lappend drops [list $net $tx [expr {min($ty, [dict get $track_y $net])}] [expr {max($ty, [dict get $track_y $net])}]]
@@ -526,16 +538,18 @@ proc draw_ladder {} {
 #
 # vh runs on a 1.2 um Metal4 line between two avss lines. The taps, the
 # references, the fine inputs and the latch outputs leave on Metal3 at the
-# top edge, where the multiplexers and the SR latches sit.
+# top edge, where the multiplexers and the SR latches sit. The bus lines pass
+# over the ladder.
 set coarse_map {vh vh eq sample_a eqb sample_ab vbp vbp strobeb cstrobe_ab avdd avdd avss avss}
 set fine_map   {vh vh eq connectb eqb connect vbp vbp strobeb fstrobe_ab avdd avdd avss avss}
-# Bus lines from the slices upwards, {net width}; a gap entry adds space. The
-# phase lines are spread between avss shields, because 0.4 um apart their
-# neighbours coupled 70 fF into each other.
+# Bus lines from the slices upwards, {net width}; a gap entry adds space. A
+# line named fine|coarse carries the fine slices' net over the fine slices and
+# the coarse slices' net over the coarse ones, so that each phase line is only
+# as long as its slices. The phase lines lie between avss shields, because
+# 0.4 um apart their neighbours coupled 70 fF into each other.
 set bus_lines {
-    {avss 2.0} {avdd 2.0} {sample_a 0.4} {shield 0.4} {sample_ab 0.4} {shield 0.4}
-    {connectb 0.4} {shield 0.4} {connect 0.4} {shield 0.4} {cstrobe_ab 0.4} {shield 0.4}
-    {fstrobe_ab 0.4} {shield 0.4} {vbp 0.4} {t4 0.4} {t8 0.4} {t12 0.4} {shield 0.4}
+    {avss 2.0} {avdd 2.0} {connectb|sample_a 0.4} {shield 0.4} {connect|sample_ab 0.4} {shield 0.4}
+    {fstrobe_ab|cstrobe_ab 0.4} {shield 0.4} {vbp 0.4} {t4 0.4} {t8 0.4} {t12 0.4} {shield 0.4}
     {gap 0.4} {vh 1.2} {gap 0.4} {shield 0.6}
 }
 
@@ -559,32 +573,40 @@ proc draw_core {} {
         if {$net eq "gap"} { set y [expr {$y + $width}]; continue }
         if {$net eq "shield"} { set net shield[incr shield_n] }
         set y [expr {$y + $width / 2.0}]
-        dict set line_y $net $y
+        foreach part [split $net |] { dict set line_y $part $y }
         lappend lines [list $net $width]
         set y [expr {$y + $width / 2.0 + 0.8}]
     }
     set core_top [expr {$y + 0.5}]
 
-    # ladder at the top left, its pins on the top edge
-    set lx 1.0
-    set ly [expr {$core_top - [dict get $ladder_info top]}]
-    box [q $lx]um [q [expr {$ly + [dict get $ladder_info bottom]}]]um [q $lx]um [q [expr {$ly + [dict get $ladder_info bottom]}]]um
-    getcell core_ladder child 0 [q [dict get $ladder_info bottom]]um parent [q $lx]um [q [expr {$ly + [dict get $ladder_info bottom]}]]um
-    identify xladder
-    dict for {net x} [dict get $ladder_info pins] {
-        vwire m3 [expr {$lx + $x}] [expr {$core_top - 1.0}] [expr {$core_top - 0.15}]
-        pin $net m3 [expr {$lx + $x}] [expr {$core_top - 0.2}]
-    }
-    set x0 [expr {$lx + [dict get $ladder_info width] + 3.0}]
-
-    # six slices in a row, the fine ones beside the ladder and its multiplexers
-    set names {f1 f2 f3 c0 c1 c2}
+    # The ladder sits at the top between the first two fine slices, with the first
+    # slice mirrored, so that the multiplexers above the ladder reach two fine inputs
+    # within 50 um and the third within 150 um.
+    set names {f1 ladder f2 f3 c0 c1 c2}
+    set extent [dict create]
+    set x0 1.0
+    set sx $x0
     set ends [dict create]
-    for {set i 0} {$i < 6} {incr i} {
-        set name [lindex $names $i]
-        set sx [expr {$x0 + $i * ($sw + 3.0)}]
+    foreach name $names {
+        if {$name eq "ladder"} {
+            set lx [expr {$sx - 1.0}]
+            set ly [expr {$core_top - [dict get $ladder_info top]}]
+            getcell core_ladder child 0 0 parent [q $lx]um [q $ly]um
+            identify xladder
+            dict for {net x} [dict get $ladder_info pins] {
+                vwire m3 [expr {$lx + $x}] [expr {$core_top - 1.0}] [expr {$core_top - 0.15}]
+                pin $net m3 [expr {$lx + $x}] [expr {$core_top - 0.2}]
+            }
+            set sx [expr {$lx + [dict get $ladder_info width] + 2.0}]
+            continue
+        }
         set sy [expr {-$stop}]
-        getcell core_slice child 0 0 parent [q $sx]um [q $sy]um
+        set mirrored [expr {$name eq "f1"}]
+        if {$mirrored} {
+            getcell core_slice h child 0 0 parent [q [expr {$sx + $sw}]]um [q $sy]um
+        } else {
+            getcell core_slice child 0 0 parent [q $sx]um [q $sy]um
+        }
         identify xslice_$name
         set k [string index $name 1]
         if {[string index $name 0] eq "c"} {
@@ -595,7 +617,7 @@ proc draw_core {} {
         }
         dict for {port x} [dict get $slice_info exits] {
             set net [dict get $map $port]
-            set ex [expr {$sx + $x}]
+            set ex [expr {$mirrored ? $sx + $sw - $x : $sx + $x}]
             if {[dict exists $line_y $net]} {
                 vwire m3 $ex 0 [dict get $line_y $net]
                 via3 $ex [dict get $line_y $net]
@@ -605,23 +627,35 @@ proc draw_core {} {
             }
         }
         set last [expr {$sx + $sw}]
+        set group [expr {[string index $name 0] eq "c" ? "coarse" : "fine"}]
+        if {![dict exists $extent $group]} { dict set extent $group [list $sx $last] }
+        dict set extent $group [list [lindex [dict get $extent $group] 0] $last]
+        set sx [expr {$last + 3.0}]
     }
     set right [expr {$last + 3.0}]
 
-    # bus lines: taps from the ladder, the rest across the slices
+    # bus lines: taps from the ladder, phases over their own slices, the rest across
     set top_shield shield$shield_n
     foreach line $lines {
         lassign $line net width
-        set ly_net [dict get $line_y $net]
+        set y [dict get $line_y [lindex [split $net |] 0]]
         if {[regexp {^t[0-9]+$} $net]} {
             set tx [expr {$lx + [dict get $ladder_info pins $net]}]
-            via3 $tx $ly_net
-            hwire m4 $ly_net $tx [dict get $ends $net] $width
+            via3 $tx $y
+            hwire m4 $y $tx [dict get $ends $net] $width
+        } elseif {[string match *|* $net]} {
+            lassign [split $net |] fine coarse
+            lassign [dict get $extent fine] left right_fine
+            hwire m4 $y $left $right_fine $width
+            pin $fine m4 [expr {$left + 0.5}] $y
+            lassign [dict get $extent coarse] left_coarse right_coarse
+            hwire m4 $y $left_coarse $right_coarse $width
+            pin $coarse m4 [expr {$right_coarse - 0.5}] $y
         } elseif {[string match shield* $net]} {
-            hwire m4 $ly_net $x0 $right $width
+            hwire m4 $y $x0 $right $width
         } else {
-            hwire m4 $ly_net $x0 $right $width
-            pin $net m4 [expr {$right - 0.5}] $ly_net
+            hwire m4 $y $x0 $right $width
+            pin $net m4 [expr {$right - 0.5}] $y
         }
     }
 
@@ -638,7 +672,6 @@ proc draw_core {} {
     set ay [expr {$ly + [dict get $ladder_info avss_y]}]
     vwire m3 $ax $ay [dict get $line_y $top_shield]
     via3 $ax [dict get $line_y $top_shield]
-    hwire m4 [dict get $line_y $top_shield] $ax $x0 0.6
 
     set width [expr {$right + 0.5}]
     set height [expr {$core_top - ($sbottom - $stop)}]

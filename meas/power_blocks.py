@@ -47,6 +47,13 @@ BLOCKS = (
 )
 SUPPLIES = ("avdd", "dvdd")
 
+# The extracted core is flat, so its devices are told apart by the nets they touch
+CORE_DEVICE = r"xcore\.x\d+"
+CORE_NETS = (
+    ("latch", r"(xarm\w*|f?(s|r|rb)\d)"),
+    ("preamp", r"(xpre\w*|pre[cf]\d_[pn])"),
+)
+
 
 class PowerError(Exception):
     pass
@@ -62,6 +69,23 @@ def block_of(path):
         if re.match(pattern + r"(\.|$)", inner):
             return name
     return "other"
+
+
+def core_block(nodes):
+    """Block of a device of the extracted core from the nets at its terminals, or other."""
+    names = [node.rsplit(".", 1)[-1] for node in nodes]
+    for name, pattern in CORE_NETS:
+        if any(re.fullmatch(pattern, node) for node in names):
+            return name
+    return "other"
+
+
+def device_block(device):
+    """Block of a device, by its path or, inside the extracted core, by its nets."""
+    inner = device.path[len(TOP) + 1:] if device.path.startswith(TOP + ".") else ""
+    if re.fullmatch(CORE_DEVICE, inner):
+        return core_block(device.nodes)
+    return block_of(device.path)
 
 
 def supply_terminals(devices, supplies):
@@ -132,9 +156,15 @@ def block_shares(devices, averages, totals, voltages):
         if vector not in averages:
             raise PowerError(f"no average for {vector}")
 
-        # PSP reports a PMOS current with the sign of an NMOS one
-        drawn = device.polarity * averages[vector]
-        shares[block_of(device.path)] += 1e3 * voltages[node] * drawn
+        # PSP reports the channel current with the sign of an NMOS that conducts from
+        # its drain terminal, whichever terminal acts as the drain, and an extraction
+        # names drain and source in no fixed order. A supply is the highest node of its
+        # domain, so a drain or source on it draws the magnitude.
+        if terminal in ("d", "s"):
+            drawn = abs(averages[vector])
+        else:
+            drawn = device.polarity * averages[vector]
+        shares[device_block(device)] += 1e3 * voltages[node] * drawn
 
     # add the feeds that only one block draws from
     for key in ("total_mw", "ref_mw", "bias_mw"):

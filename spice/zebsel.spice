@@ -100,10 +100,10 @@ xw_t14 t14 vss cparasitic c=10f
 xw_t15 t15 vss cparasitic c=10f
 
 * wire loads, fine inputs from the multiplexers above the ladder to the fine
-* slices' pins on the core's top edge, 50, 150 and 250 um
+* slices' pins on the core's top edge, 50, 50 and 150 um
 xw_fin1 fin1 vss cparasitic c=10f
-xw_fin2 fin2 vss cparasitic c=30f
-xw_fin3 fin3 vss cparasitic c=50f
+xw_fin2 fin2 vss cparasitic c=10f
+xw_fin3 fin3 vss cparasitic c=30f
 
 * wire loads, 50 um: comparator outputs and other nets between blocks
 xw_vin vin vss cparasitic c=10f

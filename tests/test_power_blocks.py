@@ -3,7 +3,7 @@
 import pytest
 
 from listing import write_listing
-from meas.power_blocks import PowerError, block_of, block_shares, read_pairs, supply_terminals, write_saves
+from meas.power_blocks import PowerError, block_of, block_shares, core_block, read_pairs, supply_terminals, write_saves
 from meas.devices import read_listing
 from postscript import figures, run_script
 from conftest import ROOT
@@ -21,7 +21,8 @@ DEVICES = [
 ]
 
 # PSP reports a PMOS current with the sign of an NMOS one, so a PMOS that draws
-# current from its supply reports a negative source current
+# current from its supply reports a negative source current; its drain and source
+# terminals count by magnitude
 AVERAGES = {
     "@n.xdut.xcore.xprec0.xmp1.nsg13_hv_pmos[ise]": -100e-6,
     "@n.xdut.xcore.xprec0.xmp1.nsg13_hv_pmos[ibe]": -1e-6,
@@ -82,12 +83,25 @@ def test_known_shares(devices):
     assert shares["unaccounted"] == pytest.approx(0.0, abs=1e-12)
 
 
-def test_swapped_sign_is_caught(devices):
-    print("a PMOS current with the wrong sign leaves a large rest")
-    flipped = {name: -value for name, value in AVERAGES.items()}
-    shares = block_shares(devices, flipped, totals(known_total()), {"avdd": AVDD, "dvdd": DVDD})
-    assert shares["preamp"] < 0
-    assert abs(shares["unaccounted"]) > 1.0
+def test_exchanged_drain_and_source(tmp_path):
+    print("a PMOS listed with its drain on the supply draws the same share")
+    exchanged = [(name, model, (nodes[2], nodes[1], nodes[0], nodes[3]), width, length)
+                 for name, model, nodes, width, length in DEVICES[:1]]
+    devices = read_listing(write_listing(tmp_path / "exchanged.lst", exchanged))
+    averages = {"@n.xdut.xcore.xprec0.xmp1.nsg13_hv_pmos[ide]": 100e-6,
+                "@n.xdut.xcore.xprec0.xmp1.nsg13_hv_pmos[ibe]": -1e-6}
+    shares = block_shares(devices, averages, totals(1.0), {"avdd": AVDD, "dvdd": DVDD})
+    assert shares["preamp"] == pytest.approx(1e3 * AVDD * 101e-6)
+
+
+def test_extracted_core_devices():
+    print("devices of the flat extracted core map to blocks by their nets")
+    assert core_block(("xdut.xcore.xarmc0_latn", "xdut.xcore.xarmc0_latp", "avdd", "avdd")) == "latch"
+    assert core_block(("xdut.r0", "xdut.rb0", "avdd", "avdd")) == "latch"
+    assert core_block(("xdut.xcore.xarmf1_dp", "xdut.xcore.pref1_p", "xdut.xcore.xarmf1_tail", "avdd")) == "latch"
+    assert core_block(("avdd", "xdut.vbp", "xdut.xcore.xprec0_tail", "avdd")) == "preamp"
+    assert core_block(("xdut.xcore.prec2_p", "xdut.sample_a", "xdut.xcore.prec2_n", "0")) == "preamp"
+    assert core_block(("xdut.xcore.net_12", "xdut.vbp", "avdd", "avdd")) == "other"
 
 
 def test_missing_average_fails(devices):

@@ -151,11 +151,12 @@ reference in cells/reference and checks its wiring, and `make test` runs it.
 
 | folder | contents |
 |---|---|
-| cells | leaf cells as xschem schematics, their reference netlists and the schematic check |
+| cells | leaf cells and the comparator core as xschem schematics, their reference netlists and the schematic check |
+| layout | Magic script of the drawn core, its GDS marker repair, the layout plot and the latch-up and wide-metal rule script |
 | spice | comparator, multiplexer and converter as hand-written SPICE, and the generated RTL view of the control logic |
 | rtl, logic | control logic in SystemVerilog, its synthesis script, the RTL view generator and the view comparison |
 | benches | ngspice testbenches |
 | meas | DNL, INL, SNDR, taps, power share, device voltage and reset measurement code |
-| tests | pytest tests of the measurement code, and the planted fault in tests/cases |
+| tests | pytest tests of the measurement code and the rule script, and the planted faults in tests/cases |
 | signoff | sign-off configuration, the specification's limits and the pending list |
 | doc | design review, design notes and plots |
