@@ -271,12 +271,11 @@ proc rsil_pair {x0 ytop nseg lseg pitch netA netB} {
 #
 # Device rows list {name type fingers width length regions gates internal
 # order}. Widths are per finger; the sizes are those of the leaf schematics. The
-# input pairs and the equalizers order their slots symmetrically, so that each
-# output couples to its own side's lines alike; with the equalizer's gate beside
-# outn alone, the connect edge kicked one preamplifier output.
+# equalizers put their gate's slot between the two outputs, because with it
+# beside outn alone the connect edge kicked one preamplifier output.
 set slice_prow {
     {mp0   p 8  3  2   {avdd tail avdd tail avdd tail avdd tail avdd} {vbp vbp vbp vbp vbp vbp vbp vbp} {}}
-    {pair  p 10 12 0.5 {tail tail dn tail dp tail dp tail dn tail tail} {dummy vh vh inn inn inn inn vh vh dummy} {} {dn vh tail inn dp}}
+    {pair  p 10 12 0.5 {tail tail dn tail dp tail dp tail dn tail tail} {dummy vh vh inn inn inn inn vh vh dummy} {}}
     {mc1   p 4  12 0.5 {dn outn dn outn dn} {avss avss avss avss} {}}
     {mc2   p 4  12 0.5 {dp outp dp outp dp} {avss avss avss avss} {}}
     {mp3   p 1  1  0.5 {outp outn} {eqb} {} {outp eqb outn}}
@@ -285,7 +284,7 @@ set slice_prow {
     {asetp p 2  2  0.5 {avdd setb avdd} {bufn latp} {}}
     {amp7  p 1  2  0.5 {avdd bufn} {latn} {}}
     {amp3  p 1  8  0.5 {adp latn} {latp} {}}
-    {apair p 10 6  1   {atail atail adp atail adn atail adn atail adp atail atail} {dummy outp outp outn outn outn outn outp outp dummy} {} {adp outp atail outn adn}}
+    {apair p 10 6  1   {atail atail adp atail adn atail adn atail adp atail atail} {dummy outp outp outn outn outn outn outp outp dummy} {}}
     {amp4  p 1  8  0.5 {adn latp} {latn} {}}
     {amp5  p 1  2  0.5 {avdd bufp} {latp} {}}
     {arstp p 2  2  0.5 {avdd resetb avdd} {bufp latn} {}}

@@ -35,3 +35,14 @@ preamplifier outputs, to which it had coupled 3.7 fF on one side and 1.1 fF on t
 other. In the extraction latn and latp now carry 32.7 and 33.3 fF, and each
 coupling has its mirror within 0.6 fF. The decision bench then decides every case
 right at tt and ss_hot on the extraction.
+
+A later step ordered the slots of both input pairs symmetrically as well (drain, gate,
+tail, gate, drain), so that each pair's two gate lines would sit between like
+neighbours. The core decision bench at ss_hot then set every comparator with vh 6 mV
+below its tap, while the previous order decided every case right
+(``signoff sim signoff/zebsel_core.toml decision --corner ss_hot``). In that order the
+latch's outp gate line runs from the far side of the pair over the whole device,
+between the rising drain and tail lines, while outn leaves from the near side, so the
+strobe edge reached the two inputs unequally. The pairs keep their first order. Only
+the equalizers put their gate's slot between the two outputs, which leaves the connect
+edge's kick on both preamplifier outputs equal (0.7 fF each).

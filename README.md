@@ -98,6 +98,54 @@ The plot shows the taps bench at tt from sign-off run 4: each fine input is pres
 input while sampling and moves to the tap that the coarse decisions select as soon as
 they are made.
 
+## Drawn core
+
+![drawn core](doc/core_layout.png)
+
+The ladder, the six preamplifiers and the six StrongARM latches are drawn as one cell,
+zebsel_core, by the Magic script layout/zebsel_core.tcl (`make layout`, which writes
+build/layout/zebsel_core.gds). The core is 706.5 um wide and 134.3 um high
+(0.095 mm2). Each comparator is a slice of its own:
+
+- The PMOS devices sit in one row in an n-well with its tie along the top.
+- Below them a channel of Metal2 tracks holds one track for each net. Every device
+  terminal drops to its track on a Metal3 line of its own.
+- The NMOS devices and a substrate tie follow, and the preamplifier's two rsil loads
+  lie at the bottom.
+
+Each input pair is a common centroid of four fingers a side (AABBBBAA) with a
+dummy finger at each end, 12 um fingers in the preamplifier and 6 um fingers in the
+latch. The two rsil loads are interleaved segment by segment, 24 segments of 56 um
+each. The latch's tracks are in mirror order, so that both of its sides see the same
+wiring.
+
+The ladder's sixteen segments lie in one row with a dummy at each end, at the top edge
+between the first two fine slices, and its taps leave on Metal3 at that edge, where the
+multiplexers sit. The fine slices are placed on either side of it, the first one
+mirrored, so that two fine inputs run about 50 um outside the core and the third about
+150 um. vh runs on a 1.2 um Metal4 line between two avss lines over all six slices.
+Each phase line runs only over the slices that use it, between avss shields.
+
+Nets inside the core carry their extracted capacitance. Nets that leave the core keep
+an estimated load for their part outside it: the fine taps 10 fF each, vh 30 fF, the
+fine inputs 10, 10 and 30 fF, the phase lines 60 fF and the latch outputs 10 fF each.
+Taps 4, 8 and 12 feed only the coarse comparators and carry no estimate.
+
+The core has a sign-off configuration of its own, signoff/zebsel_core.toml. It runs
+the kit's DRC, LVS with Magic and netgen, and the capacitance extraction, and it judges
+three rows on the core alone:
+
+| row | what it measures |
+|---|---|
+| core_decision | every extracted comparator with vh 6 mV above and below its tap, read at the end of a 2.08 ns strobe, at tt, ss_hot and ff_cold |
+| latch_up_tie_distance | LU.b, N+ areas outside a well farther than 20 um from a substrate tie, by layout/check_rules.py |
+| wide_metal_spacing | spacing beside wide Metal1 to Metal5 and TopMetal2 lines, by the same script |
+
+Magic writes the rppd resistors without the EXTBlock marker, without which the kit's
+extraction sees no device, so layout/add_extblock.py adds it to the GDS. The planted
+layout fault (tests/cases/core_vh_via_missing.patch) leaves the vh drops off their
+track, and LVS of the core fails on it as it must.
+
 ## Ports
 
 | port | direction | domain | use |
