@@ -103,7 +103,11 @@ here are listed in the results table of the README.
      - One core cell holding the ladder, six preamplifiers, six latches and
        their routing is drawn, checked and extracted. A net loses its
        estimated load only when its own wire is in the extraction.
-     - Not built yet. Listed as open with the drawn core.
+     - Covered. zebsel_core holds the ladder, the six preamplifiers and the
+       six StrongARM latches with their tap, vh and preamplifier-to-latch
+       wiring, is clean in DRC and LVS, and every converter bench except
+       offset and shifter simulates its extraction in sign-off run 5. Nets
+       that leave the core keep an estimate for their part outside it.
    * - 11
      - The corners move AVDD and DVDD together, so the up-shifter is never run
        with slow devices at -40 C, AVDD 3.6 V and DVDD 1.08 V, where its NMOS

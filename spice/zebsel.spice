@@ -32,10 +32,12 @@ xmux2 t2 t6 t10 t14 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_
 xmux3 t3 t7 t11 t15 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_ab vin fin3 avdd vss zebsel_mux4
 
 * fine strobe delay
-* Delay the fine strobe by one delay cell, about 0.4 ns at typical and 0.7 ns at the slow
+* Delay the fine strobe by two delay cells, about 0.8 ns at typical and 1.4 ns at the slow
 * corner, because the fine taps connect only once the coarse decisions are made and need
-* that time most where the coarse latches are slowest.
-xdly_fstrobe fstrobe_dl fstrobe_d dvdd vss sg13g2_dlygate4sd3_1
+* that time most where the coarse latches are slowest. The drawn latches decide about
+* 0.65 ns later than the schematic ones.
+xdly_fstrobe1 fstrobe_dm fstrobe_d dvdd vss sg13g2_dlygate4sd3_1
+xdly_fstrobe fstrobe_dl fstrobe_dm dvdd vss sg13g2_dlygate4sd3_1
 xbuf_fstrobe fstrobe_dd fstrobe_dl dvdd vss sg13g2_buf_4
 
 * phase up-shifters
