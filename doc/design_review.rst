@@ -25,9 +25,9 @@ here are listed in the results table of the README.
        their window opens. The planned 150 ohm gates kicked the ladder by up to
        0.5 V when a select switched, so the gates are 4 um (about 1.35 kohm at
        ss_hot) and each tap carries 0.5 pF.
-     - taps bench (tap_error_mv, decision_error_mv) at every corner. At tt every
-       code is right and the tap error is 19 mV, so tap_settling is open. The
-       extracted core is still to come.
+     - taps bench (tap_error_mv, decision_error_mv) at every corner on the
+       extracted core: 5.15, 2.73, 1.69 and 2.95 mV at tt, ss_hot, ss_cold and
+       ff_cold in sign-off run 6, so tap_settling is met.
    * - 2
      - Without the preset, switching the fine taps after hold kicks vh by 24 to
        47 mV, only in conversions whose quarter changed.
@@ -81,7 +81,7 @@ here are listed in the results table of the README.
        full-rail VGS or VDS, and a datasheet statement.
      - stress bench at ff_cold lists every hv device's worst VGS, VDS and VGD
        with its W and L, and the row hv_length_rule counts the devices above
-       3.3 V with a length below the rule: 0 in sign-off run 4. The largest
+       3.3 V with a length below the rule: 0 in sign-off run 6. The largest
        transient |VGS| is 4.4 V, on the coarse preamplifiers' equalizer NMOS as
        the StrongARM kicks their outputs, and the up-shifter keepers see 4.1 V
        (`signoff sim signoff/zebsel.toml stress --corner ff_cold`). Both have
@@ -106,7 +106,7 @@ here are listed in the results table of the README.
      - Covered. zebsel_core holds the ladder, the six preamplifiers and the
        six StrongARM latches with their tap, vh and preamplifier-to-latch
        wiring, is clean in DRC and LVS, and every converter bench except
-       offset and shifter simulates its extraction in sign-off run 5. Nets
+       offset and shifter simulates its extraction in sign-off run 6. Nets
        that leave the core keep an estimate for their part outside it.
    * - 11
      - The corners move AVDD and DVDD together, so the up-shifter is never run
@@ -161,7 +161,7 @@ here are listed in the results table of the README.
      - high
      - Segments of about 277 ohm, connect raised by the coarse decisions
        themselves, half-size channel-charge dummies on every multiplexer gate,
-       the fine strobe delayed by one delay cell, and taps bench inputs 20 mV
+       the fine strobe delayed by two delay cells, and taps bench inputs 20 mV
        inside the top and the bottom of each quarter.
      - taps bench at every corner with those inputs, and at the two corner
        crossings.

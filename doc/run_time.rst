@@ -270,12 +270,16 @@ step does not shorten a run, because the step is set by the local truncation err
 Whole run
 ---------
 
-The whole `signoff run signoff/zebsel.toml` of `.ci/run` on a clean clone (sign-off run 4,
-2026-12-25) took 1079 s on 8 cores, with the fault run included. The table gives each
-bench's wall time in that run, from the start of its deck to the end of its
-post-script, with every other bench of the run on the machine. The benches run 350 ns
-of taps, 190 ns of the decision bench and 80 ns of the reset bench since the fine path
-was closed.
+The whole `signoff run signoff/zebsel.toml` of `.ci/run` on a clean clone (sign-off run 6,
+2026-12-25) took 2968 s on 8 cores, with the fault run included, and the core's own
+configuration 136 s more. The whole `.ci/run`, with the build and the tests, took 52 minutes,
+over the 45 minutes that a whole run may take. The fault run alone took 728 s, because the
+planted fault reruns the decision bench at every corner. Every converter bench
+except offset and shifter now simulates the extracted core, whose 4,300 coupling
+capacitors about double the ramp's time against sign-off run 4 (663 s at tt then). The
+polarity, decision and reset benches also run at reltol 1e-4 for their operating point at
+ss_hot. The table gives each bench's wall time in that run, from the start of its deck to
+the end of its post-script, with every other bench of the run on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -287,73 +291,73 @@ was closed.
      - ff_cold
      - ``minutes``
    * - ramp
-     - 663 s
-     - 521 s
-     - 624 s
-     - 718 s
-     - 30
+     - 1503 s
+     - 1208 s
+     - 1413 s
+     - 1692 s
+     - 70
    * - ramp100
-     - 537 s
+     - 1426 s
+     -
+     -
+     -
+     - 60
+   * - taps
+     - 337 s
+     - 270 s
+     - 297 s
+     - 384 s
+     - 20
+   * - power
+     - 435 s
      -
      -
      -
      - 20
-   * - taps
-     - 159 s
-     - 126 s
-     - 141 s
-     - 172 s
-     - 10
-   * - power
-     - 260 s
-     -
-     -
-     -
-     - 10
    * - polarity
-     - 193 s
-     - 165 s
-     - 190 s
-     - 214 s
-     - 10
+     - 729 s
+     - 613 s
+     - 702 s
+     - 831 s
+     - 30
    * - decision
-     - 187 s
-     - 160 s
-     - 159 s
-     - 184 s
-     - 10
+     - 686 s
+     - 597 s
+     - 647 s
+     - 733 s
+     - 30
    * - reset
-     - 55 s
-     - 53 s
-     - 53 s
-     - 60 s
-     - 6
+     - 251 s
+     - 211 s
+     - 204 s
+     - 220 s
+     - 15
    * - stress
      -
      -
      -
-     - 86 s
-     - 6
-   * - offset, 30 samples side by side
-     - 46 s
-     - 66 s
-     - 56 s
-     - 54 s
-     - 5
+     - 172 s
+     - 10
    * - track
-     - 8 s
-     - 9 s
-     - 8 s
-     - 7 s
+     - 24 s
+     - 19 s
+     - 22 s
+     - 21 s
      - 5
    * - shifter
-     - 4 s
-     - 4 s
+     - 3 s
      - 4 s
      - 5 s
+     - 4 s
      - 5
 
-Every ``minutes`` is at least twice the longest time of its bench in that run. The
-ramp's 24 minutes, set before the run, were only just twice its 718 s at ff_cold, so
-the ramp now has 30, and the taps bench, whose 5 minutes were under twice its 172 s,
-has 10.
+In sign-off run 6 the ``minutes`` of ramp100 (50), polarity and decision (15) and reset
+(10) were less than twice these times, although every bench finished within them. They
+were raised to the values in the table after the run, which no whole run has covered
+yet. The ramp's 1692 s at ff_cold is over twice the 12 minutes a ramp run that the plan's
+run-time budget allows, so that budget no longer holds with the extracted core.
+
+The operating point of the reset bench at ss_hot also converges at reltol 1e-3 with the
+100 Mohm shunt alone (an operating-point run of its deck), which would bring the polarity,
+decision and reset benches and the fault run back to about their times at reltol 1e-3.
+That change has not been made or run as a whole yet.

@@ -34,3 +34,14 @@ up-shifters' 1.55 mW about 1.8 pF for the three with their phase lines and gate 
 a lower supply for the latches and shifters, which the specification's single analog
 supply does not give, or fewer latches that strobe each conversion, which is a change of
 the architecture. The ladder (0.59 mW) is set by the fine-tap settling at ss_hot.
+
+Drawn core
+----------
+
+With the core's extraction in the power bench the total at tt is 6.57 mW (sign-off run
+6). The latches take 2.59 mW against 1.95 mW on the schematic, because their nodes and
+outputs now carry 17 to 45 fF of wiring each, and the up-shifters 1.77 mW against
+1.55 mW for the phase lines over the slices. The phase lines run only over the slices
+that use them, which saved about 0.2 mW against full-length lines on the first
+drawn core (6.78 mW, `signoff sim signoff/zebsel.toml power --corner tt`). The limit stays
+out of reach for the reasons above.

@@ -36,50 +36,78 @@ that feed the logic are set by the same outputs.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/zebsel.toml` of `.ci/run` on
-a clean clone on 2026-12-25 (sign-off run 4), on the schematic with estimated wire loads.
-No layout is drawn yet, so no figure is extracted, although the specification states
-no_missing_codes, dnl, inl and tap_settling on the extracted core. The run ended SIGNOFF
-OPEN: every row that it missed is listed with its reason in signoff/pending.
+a clean clone on 2026-12-25 (sign-off run 6). The comparator core (ladder, preamplifiers
+and StrongARM latches) is simulated from its extraction in every bench except offset and
+shifter, whose rows are stated on the schematic and which build the comparator from its
+leaf cells. The rest of the converter is schematic with estimated wire loads. The view
+column says which. The run ended SIGNOFF OPEN: every row that it missed is listed with its
+reason in signoff/pending. signoff prints "on the schematic" for every row of this
+configuration, because most of its cells are schematic.
 
-| row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|
-| conversion_tt, codes seen (16) | 16 | | | | met |
-| no_missing_codes, codes seen (16) | 16 | 16 | 16 | 16 | met on the schematic |
-| dnl, largest abs. DNL (0.5 LSB) | 0.33 | 0.47 | 0.33 | 0.33 | met on the schematic |
-| inl, largest abs. INL (0.5 LSB) | 0.20 | 0.43 | 0.20 | 0.19 | met on the schematic |
-| offset_sigma, 30 samples (6 mV) | 4.02 | 3.08 | 3.13 | 5.53 | met |
-| tap_settling (12.5 mV) | 0.90 | 2.14 | 1.11 | 0.35 | met on the schematic |
-| track_settling (12.5 mV) | 5.22 | 8.83 | 4.38 | 6.62 | met |
-| power (4.5 mW) | 5.65 | | | | open |
-| comparator_polarity, wrong levels (0) | 0 | 0 | 0 | 0 | met |
-| slow_decision_gates, two selects closed (0) | 0 | 0 | 0 | 0 | met |
-| slow_decision_code, code error (1 LSB) | 0 | 0 | 0 | 0 | met |
-| reset_one_hot, cycles out of order (0) | 0 | 0 | 0 | 0 | met |
-| reset_first_code, first code error (0 LSB) | 0 | 0 | 0 | 0 | met |
-| hv_length_rule, short devices above 3.3 V (0) | | | | 0 | met |
-| upshift_delay (0.6 ns) | 0.92 | 1.45 | 1.12 | 0.63 | open |
-| upshift_delay_crossing, ss_cold at AVDD 3.6 V (0.6 ns) | | | 1.02 | | open |
-| upshift_delay_fast_crossing, ff_cold at 125 C, AVDD 3.0 V, DVDD 1.08 V (0.6 ns) | | | | 1.10 | open |
-| fast_codes, 100 MS/s, stretch (16) | 16 | | | | met on the schematic |
-| fast_dnl and fast_inl, stretch (0.5 LSB) | 0.46 and 0.27 | | | | met on the schematic |
+| row (limit) | view | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| conversion_tt, codes seen (16) | extracted core | 16 | | | | met |
+| no_missing_codes, codes seen (16) | extracted core | 16 | 16 | 16 | 16 | met |
+| dnl, largest abs. DNL (0.5 LSB) | extracted core | 0.32 | 0.47 | 0.19 | 0.19 | met |
+| inl, largest abs. INL (0.5 LSB) | extracted core | 0.20 | 0.47 | 0.19 | 0.15 | met |
+| offset_sigma, 30 samples (6 mV) | schematic | 4.02 | 3.08 | 3.13 | 5.53 | met |
+| tap_settling (12.5 mV) | extracted core | 5.15 | 2.73 | 1.69 | 2.95 | met |
+| track_settling (12.5 mV) | extracted core | 5.04 | 9.23 | 4.25 | 6.30 | met |
+| power (4.5 mW) | extracted core | 6.57 | | | | open |
+| comparator_polarity, wrong levels (0) | extracted core | 0 | 0 | 0 | 0 | met |
+| slow_decision_gates, two selects closed (0) | extracted core | 0 | 0 | 0 | 0 | met |
+| slow_decision_code, code error (1 LSB) | extracted core | 0 | 1 | 0 | 0 | met |
+| reset_one_hot, cycles out of order (0) | extracted core | 0 | 0 | 0 | 0 | met |
+| reset_first_code, first code error (0 LSB) | extracted core | 0 | 0 | 0 | 0 | met |
+| hv_length_rule, short devices above 3.3 V (0) | extracted core | | | | 0 | met |
+| upshift_delay (0.6 ns) | schematic | 0.92 | 1.45 | 1.12 | 0.63 | open |
+| upshift_delay_crossing, ss_cold at AVDD 3.6 V (0.6 ns) | schematic | | | 1.02 | | open |
+| upshift_delay_fast_crossing, ff_cold at 125 C, AVDD 3.0 V, DVDD 1.08 V (0.6 ns) | schematic | | | | 1.10 | open |
+| fast_codes, 100 MS/s, stretch (16) | extracted core | 16 | | | | met |
+| fast_dnl and fast_inl, stretch (0.5 LSB) | extracted core | 0.46 and 0.27 | | | | met |
+
+Sign-off run 5, the first clean-clone run with the drawn core, ended SIGNOFF FAIL. The ramp at
+ss_hot read a DNL of 0.60 LSB (design note "First code of a quarter narrow on the extracted
+core"), and the operating point of the polarity and reset benches at ss_hot did not
+converge. The fine strobe now passes a second delay cell, and the decks that pair the
+extracted core with the synthesised logic run at reltol 1e-4 with a 100 Mohm shunt. signoff
+notes that in the polarity, decision and reset benches the operating point converged only by
+ngspice's transient fallback. Those benches start with rst_n low and judge conversions after
+its release, when the latches have been strobed.
+
+The drawn core's own configuration, signoff/zebsel_core.toml, ran in the same `.ci/run`:
+
+| row (limit) | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|
+| core_decision, wrong decisions 6 mV either side of each tap (0) | 0 | 0 | 0 | met |
+| latch_up_tie_distance, LU.b violations (0) | 0 | | | met |
+| wide_metal_spacing, violations (0) | 0 | | | met |
+
+DRC and LVS of the core are clean (234 devices and 48 ports match), it ended SIGNOFF PASS,
+and the planted layout fault fails LVS as it must. The rule rows are measured once on the
+drawn shapes and printed at each corner.
 
 The model rows (sndr, model_agreement), the logic rows (logic_bench, logic_reset) and the
 flow rows are not built yet and are listed as open. The planted fault, which swaps the
 middle comparator's outputs at the select decode, fails slow_decision_code as it must.
 
 The power bench at tt gives each block's share from the kit's device terminal currents:
-preamplifiers 1.27 mW, StrongARM and SR latches 1.95 mW, up-shifters with their drivers
-1.55 mW, select 0.37 mW, ladder 0.59 mW, bias 0.07 mW, logic 0.19 mW, multiplexers
-0.05 mW, down-shifters and the fine strobe's delay cell 0.03 mW. The shares add up to
-6.08 mW against the 5.65 mW that the supplies deliver, because the terminal currents leave
-out the charge of fast edges (design note "Power above the limit").
-The taps bench at ss_hot also counts 10 coarse
-decisions of the quarter below for inputs 3 mV above a coarse tap, because the
+preamplifiers 1.28 mW, StrongARM and SR latches 2.59 mW, up-shifters with their drivers
+1.77 mW, select 0.52 mW, ladder 0.59 mW, bias 0.07 mW, logic 0.19 mW, multiplexers
+0.05 mW, down-shifters 0.02 mW and the rest, the fine strobe's delay cells among it,
+0.01 mW. The shares add up to 7.10 mW against the 6.57 mW that the supplies deliver,
+because the terminal currents leave out the charge of fast edges (design note "Power above
+the limit"). Against the schematic (5.65 mW in sign-off run 4) the drawn core adds most to
+the latches, whose nodes and outputs now carry their wiring.
+
+The taps bench counts 8 conversions at tt, 7 at ss_hot, 11 at ss_cold and 8 at ff_cold in
+which an input 3 mV above a coarse tap is decided into the quarter below, because the
 track-and-hold leaves vh a few millivolts below vin after a step there. Each such
 conversion reads one code low, which the converter's transfer allows.
 
 The shortest bench of each block was also run at the two crossings of the
-specification's ranges, each with `signoff sim` on the final circuit:
+specification's ranges, each with `signoff sim`, on the schematic before the core was
+drawn. These runs were not repeated on the extracted core.
 
 | bench, figure | slow devices, -40 C, AVDD 3.6 V, DVDD 1.08 V | fast devices, 125 C, AVDD 3.0 V, DVDD 1.08 V |
 |---|---|---|
@@ -94,7 +122,7 @@ Only the up-shifter misses there, and both crossings are rows of their own.
 
 ![taps transient at tt](doc/taps_transient.png)
 
-The plot shows the taps bench at tt from sign-off run 4: each fine input is preset to the
+The plot shows the taps bench at tt from sign-off run 4, on the schematic: each fine input is preset to the
 input while sampling and moves to the tap that the coarse decisions select as soon as
 they are made.
 
@@ -166,12 +194,12 @@ from a 240 MHz clock. Latency is one conversion.
 |---|---|---|---|
 | sample | start of A | start of B | the track-and-hold follows vin, the fine inputs are preset to vin, the coarse preamplifiers are equalized |
 | coarse strobe | middle of B | end of C | the coarse StrongARMs decide, and their outputs close one gate on each fine input |
-| fine strobe | middle of C, one delay cell later | end of C | the fine StrongARMs decide |
+| fine strobe | middle of C, two delay cells later | end of C, two delay cells later | the fine StrongARMs decide |
 | output register | start of the next B | | dout and drdy take the conversion |
 
-The fine strobe passes one sg13g2_dlygate4sd3_1 more than the other phases, about 0.4 ns at
-typical and 0.7 ns at the slow corner, to give the fine inputs more time where the coarse
-decisions are slowest.
+The fine strobe passes two sg13g2_dlygate4sd3_1 more than the other phases, about 0.8 ns at
+typical and 1.4 ns at the slow corner, to give the fine inputs more time where the coarse
+decisions are slowest (design note "First code of a quarter narrow on the extracted core").
 
 ## Using the repository
 
