@@ -39,10 +39,9 @@ def main():
         if bodies.is_empty():
             continue
         resistors = (db.Region(cell.shapes(poly)) + bodies).merged().interacting(bodies)
-        missing = resistors.sized(margin) - db.Region(cell.shapes(extblock))
-        if missing.is_empty():
-            continue
         markers = resistors.sized(margin).merged()
+        if (markers - db.Region(cell.shapes(extblock))).is_empty():
+            continue
         cell.shapes(extblock).insert(markers)
         added += markers.count()
         print(f"add_extblock: {cell.name}: {markers.count()} resistor markers added")

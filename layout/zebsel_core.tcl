@@ -188,11 +188,7 @@ proc mos {x0 y0 type nf w l regions gates internal flip {order {}}} {
         set span [expr {$side eq "far" ? $far_span : $near_span}]
         lappend span $slot
         set span [lsort -real $span]
-        if {$side eq "far"} {
-            set v [expr {$w + 0.38}]; set vpad [expr {$w + 0.48}]
-        } else {
-            set v -0.38; set vpad -0.48
-        }
+        set v [expr {$side eq "far" ? $w + 0.38 : -0.38}]
         rect m1 [expr {[lindex $span 0]-0.2}] [{*}$Y [expr {$v-0.13}]] [expr {[lindex $span end]+0.2}] [{*}$Y [expr {$v+0.13}]]
         rect via1 [expr {$slot-0.1}] [expr {[{*}$Y $v]-0.1}] [expr {$slot+0.1}] [expr {[{*}$Y $v]+0.1}]
         # pad long enough for the Metal2 minimum area
@@ -201,7 +197,6 @@ proc mos {x0 y0 type nf w l regions gates internal flip {order {}}} {
         rect via2 [expr {$slot-0.1}] [expr {[{*}$Y $v]-0.1}] [expr {$slot+0.1}] [expr {[{*}$Y $v]+0.1}]
         rect m3 [expr {$slot-0.15}] [expr {[{*}$Y $v]-0.15}] [expr {$slot+0.15}] [expr {[{*}$Y $v]+0.15}]
         lappend terminals [list $n $slot [{*}$Y $v]]
-        incr k
     }
     return [list $extent $terminals]
 }
@@ -361,7 +356,7 @@ proc free_slot {drops net x y0 y1} {
 }
 
 proc draw_slice {} {
-    global TRACK_SPACE slice_prow slice_nrow slice_tracks slice_ports slice_info
+    global DRAW TRACK_SPACE slice_prow slice_nrow slice_tracks slice_ports slice_info
     load core_slice
     set drops {}
 
