@@ -48,7 +48,7 @@ and the taps bench at the same corner.
      - 0.60 LSB
      - 4.3 mV
    * - phase lines only over their own slices (connect from 134 to 79 fF) and the
-       equalizers' gate slots between the outputs (first clean-clone run)
+       equalizers' gate slots between the outputs (sign-off run 5)
      - 0.60 LSB
      - 5.4 mV
    * - a second sg13g2_dlygate4sd3_1 in the fine strobe, about 0.4 ns more at tt and
