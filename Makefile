@@ -86,9 +86,10 @@ $(COSIM): rtl/zebsel_control.sv
 	printf '`timescale 1ps/1ps\n' > $(@D)/timescale.v
 	iverilog -g2012 -o $@ $(@D)/timescale.v $<
 
-# compare the codes of both logic views on the taps bench at tt
-logic-views: cells logic
-	python3 logic/compare_views.py
+# compare the codes of both logic views on the taps bench at three corners
+VIEW_CORNERS := tt ss_hot ff_cold
+logic-views: cells logic layout
+	@for corner in $(VIEW_CORNERS); do python3 logic/compare_views.py --corner $$corner || exit 1; done
 
 # run the Icarus bench of the control logic
 logic-bench:
@@ -98,8 +99,8 @@ logic-bench:
 flow:
 	bash flow/run_flow.sh
 
-# run the ramp at the typical corner
-ramp: cells logic
+# run the ramp at the typical corner, on the drawn core's extraction
+ramp: cells logic layout
 	signoff sim signoff/zebsel.toml ramp --corner tt
 
 pytest:

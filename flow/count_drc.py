@@ -33,9 +33,12 @@ def main():
         name = category.findtext("name")
         if name is not None:
             rules[name] = category.findtext("description") or ""
-    counts = {}
+    # A report that lost its items section says nothing of the markers, so it fails.
     items = root.find("items")
-    for item in items if items is not None else []:
+    if items is None:
+        sys.exit("count_drc: the report has no items section")
+    counts = {}
+    for item in items:
         rule = (item.findtext("category") or "").strip("'")
         if rule not in rules:
             sys.exit(f"count_drc: marker of unknown rule {rule!r}")

@@ -102,7 +102,7 @@ def plot(records, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    signals = ["v(xdut.sample_a)", "v(xdut.cstrobe_a)", "v(xdut.fstrobe_a)", "v(xdut.connect_a)", "v(drdy)",
+    signals = ["v(xdut.sample_a)", "v(xdut.cstrobe_ab)", "v(xdut.fstrobe_ab)", "v(xdut.connect)", "v(drdy)",
                "v(dout3)", "v(dout2)", "v(dout1)", "v(dout0)"]
     figure, axes = plt.subplots(len(signals), 1, figsize=(12, 14), sharex=True)
     for view, (names, table) in records.items():

@@ -36,9 +36,9 @@ xmux3 t3 t7 t11 t15 sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sample_a sample_
 * corner, because the fine taps connect only once the coarse decisions are made and need
 * that time most where the coarse latches are slowest. The drawn latches decide about
 * 0.65 ns later than the schematic ones.
-xdly_fstrobe1 fstrobe_dm fstrobe_d dvdd vss sg13g2_dlygate4sd3_1
-xdly_fstrobe fstrobe_dl fstrobe_dm dvdd vss sg13g2_dlygate4sd3_1
-xbuf_fstrobe fstrobe_dd fstrobe_dl dvdd vss sg13g2_buf_4
+xdly_fstrobe1 fstrobe_delay1 fstrobe_d dvdd vss sg13g2_dlygate4sd3_1
+xdly_fstrobe fstrobe_delay2 fstrobe_delay1 dvdd vss sg13g2_dlygate4sd3_1
+xbuf_fstrobe fstrobe_dd fstrobe_delay2 dvdd vss sg13g2_buf_4
 
 * phase up-shifters
 xinv_sample sample_db sample_d dvdd vss sg13g2_inv_16
@@ -83,8 +83,8 @@ xw_sel2 sel2 vss cparasitic c=30f
 xw_sel2b sel2b vss cparasitic c=30f
 xw_sel3 sel3 vss cparasitic c=30f
 xw_sel3b sel3b vss cparasitic c=30f
-xw_na connect vss cparasitic c=30f
-xw_nab connectb vss cparasitic c=30f
+xw_connect connect vss cparasitic c=30f
+xw_connectb connectb vss cparasitic c=30f
 
 * wire loads, 50 um: fine taps from the core edge to the multiplexers
 * Taps 4, 8 and 12 feed only the coarse comparators, inside the core.

@@ -52,3 +52,31 @@ def test_silent_output_fails(tmp_path):
     write_table(path, HEADER, [GRID, pulses([1e-9], 2e-9)] + [zeros] * 10)
     with pytest.raises(TimingError, match="never crosses"):
         output_timing(path, 1.2)
+
+
+def record_edges(path, dout3_edges, dout1_edges):
+    """dout3 and dout1 each high from a delay after clock edge 3 to a delay after edge 6."""
+    edges = 1e-9 + PERIOD * np.arange(9)
+    clock = pulses(edges, PERIOD / 2)
+    columns = {}
+    for name, (rise_delay, fall_delay) in (("dout3", dout3_edges), ("dout1", dout1_edges)):
+        start = edges[3] + rise_delay
+        columns[name] = pulses([start], edges[6] + fall_delay - start)
+    drdy = pulses([edges[3] + 0.2e-9], PERIOD)
+    zeros = np.zeros_like(GRID)
+    write_table(path, HEADER, [GRID, clock, zeros, zeros, zeros, zeros, zeros,
+                               columns["dout3"], zeros, columns["dout1"], zeros, drdy])
+
+
+@pytest.mark.parametrize("dout3_edges, dout1_edges", [
+    ((0.22e-9, 0.40e-9), (0.27e-9, 0.31e-9)),
+    ((0.40e-9, 0.22e-9), (0.31e-9, 0.27e-9)),
+    ((0.22e-9, 0.31e-9), (0.27e-9, 0.40e-9)),
+    ((0.31e-9, 0.27e-9), (0.40e-9, 0.22e-9)),
+])
+def test_unequal_delays_within_the_outputs(tmp_path, dout3_edges, dout1_edges):
+    path = tmp_path / "reset.dat"
+    record_edges(path, dout3_edges, dout1_edges)
+    shortest, longest = output_timing(path, 1.2)["dout"]
+    assert shortest == pytest.approx(0.22e-9, abs=10e-12)
+    assert longest == pytest.approx(0.40e-9, abs=10e-12)
