@@ -265,39 +265,49 @@ proc rsil_pair {x0 ytop nseg lseg pitch netA netB} {
 # comparator slice: preamplifier and StrongARM latch
 #
 # Device rows list {name type fingers width length regions gates internal
-# order}. Widths are per finger; the sizes are those of the leaf schematics. The
-# equalizers put their gate's slot between the two outputs, because with it
-# beside outn alone the connect edge kicked one preamplifier output.
-set slice_prow {
-    {mp0   p 8  3  2   {avdd tail avdd tail avdd tail avdd tail avdd} {vbp vbp vbp vbp vbp vbp vbp vbp} {}}
-    {pair  p 10 12 0.5 {tail tail dn tail dp tail dp tail dn tail tail} {dummy vh vh inn inn inn inn vh vh dummy} {}}
-    {mc1   p 4  12 0.5 {dn outn dn outn dn} {avss avss avss avss} {}}
-    {mc2   p 4  12 0.5 {dp outp dp outp dp} {avss avss avss avss} {}}
-    {mp3   p 1  1  0.5 {outp outn} {eqb} {} {outp eqb outn}}
-    {amp0  p 4  6  0.5 {avdd atail avdd atail avdd} {strobeb strobeb strobeb strobeb} {}}
-    {ampo1 p 1  6  0.5 {avdd set} {setb} {}}
-    {asetp p 2  2  0.5 {avdd setb avdd} {bufn latp} {}}
-    {amp7  p 1  2  0.5 {avdd bufn} {latn} {}}
-    {amp3  p 1  8  0.5 {adp latn} {latp} {}}
-    {apair p 10 6  1   {atail atail adp atail adn atail adn atail adp atail atail} {dummy outp outp outn outn outn outn outp outp dummy} {}}
-    {amp4  p 1  8  0.5 {adn latp} {latn} {}}
-    {amp5  p 1  2  0.5 {avdd bufp} {latp} {}}
-    {arstp p 2  2  0.5 {avdd resetb avdd} {bufp latn} {}}
-    {ampo2 p 1  6  0.5 {avdd reset} {resetb} {}}
+# order}, each named after its devices in the preamplifier or StrongARM
+# schematic. Widths are per finger and the sizes are those of the leaf
+# schematics. The equalizers put their gate's slot between the two outputs,
+# because with it beside outn alone the connect edge kicked one preamplifier
+# output.
+set preamp_prow {
+    {preamp.MP0     p 8  3  2   {avdd tail avdd tail avdd tail avdd tail avdd} {vbp vbp vbp vbp vbp vbp vbp vbp} {}}
+    {preamp.MP1/MP2 p 10 12 0.5 {tail tail dn tail dp tail dp tail dn tail tail} {dummy vh vh inn inn inn inn vh vh dummy} {}}
+    {preamp.MC1     p 4  12 0.5 {dn outn dn outn dn} {avss avss avss avss} {}}
+    {preamp.MC2     p 4  12 0.5 {dp outp dp outp dp} {avss avss avss avss} {}}
+    {preamp.MP3     p 1  1  0.5 {outp outn} {eqb} {} {outp eqb outn}}
 }
-set slice_nrow {
-    {mn3   n 1 1 0.6 {outp outn} {eq} {} {outp eq outn}}
-    {amno1 n 1 3 0.6 {avss set} {setb} {}}
-    {asetn n 2 4 0.6 {setb nsa avss} {latp bufn} {nsa}}
-    {amn9  n 1 1 0.6 {avss bufn} {latn} {}}
-    {amn6  n 1 1 0.6 {latn avss} {strobeb} {}}
-    {amn3  n 1 1 0.6 {adp avss} {strobeb} {}}
-    {amn12 n 2 4 0.6 {latn avss latp} {latp latn} {}}
-    {amn4  n 1 1 0.6 {adn avss} {strobeb} {}}
-    {amn5  n 1 1 0.6 {latp avss} {strobeb} {}}
-    {amn7  n 1 1 0.6 {avss bufp} {latp} {}}
-    {arstn n 2 4 0.6 {resetb nra avss} {latn bufp} {nra}}
-    {amno2 n 1 3 0.6 {avss reset} {resetb} {}}
+set preamp_nrow {
+    {preamp.MN3     n 1 1 0.6 {outp outn} {eq} {} {outp eq outn}}
+}
+
+# The StrongARM is one group, its PMOS devices over its NMOS devices, with
+# the reset side on the left of the pair and the set side on the right. Each
+# latch node then reaches only the pair's far device and its own half.
+set arm_prow {
+    {strongarm.MP0       p 4  6  0.5 {avdd atail avdd atail avdd} {strobeb strobeb strobeb strobeb} {}}
+    {strongarm.MPO2      p 1  6  0.5 {avdd reset} {resetb} {}}
+    {strongarm.MPA3/MPA4 p 2  2  0.5 {avdd resetb avdd} {bufp latn} {}}
+    {strongarm.MP7       p 1  2  0.5 {avdd bufn} {latn} {}}
+    {strongarm.MP3       p 1  8  0.5 {adp latn} {latp} {}}
+    {strongarm.MP1/MP2   p 10 6  1   {atail atail adp atail adn atail adn atail adp atail atail} {dummy outp outp outn outn outn outn outp outp dummy} {}}
+    {strongarm.MP4       p 1  8  0.5 {adn latp} {latn} {}}
+    {strongarm.MP5       p 1  2  0.5 {avdd bufp} {latp} {}}
+    {strongarm.MPA1/MPA2 p 2  2  0.5 {avdd setb avdd} {bufn latp} {}}
+    {strongarm.MPO1      p 1  6  0.5 {avdd set} {setb} {}}
+}
+set arm_nrow {
+    {strongarm.MNO2      n 1 3 0.6 {avss reset} {resetb} {}}
+    {strongarm.MNA3/MNA4 n 2 4 0.6 {resetb nra avss} {latn bufp} {nra}}
+    {strongarm.MN9       n 1 1 0.6 {avss bufn} {latn} {}}
+    {strongarm.MN6       n 1 1 0.6 {latn avss} {strobeb} {}}
+    {strongarm.MN3       n 1 1 0.6 {adp avss} {strobeb} {}}
+    {strongarm.MN1/MN2   n 2 4 0.6 {latn avss latp} {latp latn} {}}
+    {strongarm.MN4       n 1 1 0.6 {adn avss} {strobeb} {}}
+    {strongarm.MN5       n 1 1 0.6 {latp avss} {strobeb} {}}
+    {strongarm.MN7       n 1 1 0.6 {avss bufp} {latp} {}}
+    {strongarm.MNA1/MNA2 n 2 4 0.6 {setb nsa avss} {latp bufn} {nsa}}
+    {strongarm.MNO1      n 1 3 0.6 {avss set} {setb} {}}
 }
 # Channel tracks from the top, with their widths. vh sits between quiet
 # lines and the pair's tail, which follows it, away from the multiplexed input.
@@ -311,13 +321,29 @@ set slice_tracks {
     {gap 1.0} {outp 0.3} {gap 1.0} {outn 0.3} {gap 1.0} {set 0.3} {setb 0.3} {bufn 0.3} {latn 0.3} {adp 0.3}
     {adn 0.3} {latp 0.3} {bufp 0.3} {resetb 0.3} {reset 0.3} {strobeb 0.3} {eq 0.3} {avss 0.8}
 }
-# exits in this order from the left, so that a quiet one follows vh
-set slice_ports {vh avdd vbp avss inn eq eqb strobeb set reset resetb}
+# exits in this order from the left, so that a quiet one follows vh, the
+# StrongARM's reset side at its left end and set at its right end
+set slice_ports {vh avdd vbp avss inn eq eqb}
+set arm_ports {reset resetb strobeb}
 
 proc row_height {row} {
     set h 0
     foreach d $row { set h [expr {max($h, [lindex $d 3])}] }
     return $h
+}
+
+# width of a row placed without clearance moves
+proc row_width {row} {
+    global DRAW
+    set x 0.0
+    foreach d $row {
+        lassign $d name type nf w l regions gates internal order
+        set DRAW 0
+        set extent [lindex [mos 0 0 $type $nf $w $l $regions $gates $internal 0 $order] 0]
+        set DRAW 1
+        set x [expr {$x + $extent + 1.0}]
+    }
+    return [expr {$x - 1.0}]
 }
 
 # place a row from the left, moving each device right until its drops clear
@@ -340,6 +366,7 @@ proc place_row {row y flip x0 track_y drops_name} {
             set x [expr {$x + 0.3}]
         }
         mos $x $y $type $nf $w $l $regions $gates $internal $flip $order
+        puts "device: $name [format %.2f $x] [format %.2f $extent]"
         foreach t $terms {
             lassign $t net tx ty
             lappend drops [list $net $tx [expr {min($ty, [dict get $track_y $net])}] [expr {max($ty, [dict get $track_y $net])}]]
@@ -356,7 +383,7 @@ proc free_slot {drops net x y0 y1} {
 }
 
 proc draw_slice {} {
-    global DRAW TRACK_SPACE slice_prow slice_nrow slice_tracks slice_ports slice_info
+    global DRAW TRACK_SPACE preamp_prow preamp_nrow arm_prow arm_nrow slice_tracks slice_ports arm_ports slice_info
     load core_slice
     set drops {}
 
@@ -375,9 +402,10 @@ proc draw_slice {} {
     }
     set yN [expr {$y - 0.75}]
 
-    # PMOS row and its well tie
-    set xP [place_row $slice_prow $yP 0 1.0 $track_y drops]
-    set hP [row_height $slice_prow]
+    # PMOS row and its well tie, the StrongARM's group right of the preamplifier
+    set xArm [place_row $preamp_prow $yP 0 1.0 $track_y drops]
+    set xP [place_row $arm_prow $yP 0 $xArm $track_y drops]
+    set hP [row_height [concat $preamp_prow $arm_prow]]
     set tap_y [expr {$yP + $hP + 1.3}]
     rect hvnsd 0.5 $tap_y [expr {$xP - 0.5}] [expr {$tap_y + 0.6}]
     rect hvnsc 0.7 [expr {$tap_y + 0.22}] [expr {$xP - 0.7}] [expr {$tap_y + 0.38}]
@@ -386,7 +414,7 @@ proc draw_slice {} {
     set top [expr {$tap_y + 1.8}]
 
     # rsil loads under the NMOS row, 24 segments of 56 um each
-    set hN [row_height $slice_nrow]
+    set hN [row_height [concat $preamp_nrow $arm_nrow]]
     set ptap_y [expr {$yN - $hN - 1.9}]
     set res_top [expr {$ptap_y - 1.5}]
     set xr 1.0
@@ -415,7 +443,10 @@ proc draw_slice {} {
     set bottom [expr {$res_top - 56.0 - 1.5}]
 
     # NMOS row and the substrate tie between it and the loads
-    set xN [place_row $slice_nrow $yN 1 1.0 $track_y drops]
+    # NMOS row, the StrongARM's group centred under its PMOS group
+    set xN [place_row $preamp_nrow $yN 1 1.0 $track_y drops]
+    set armN [expr {$xP - 1.0 - $xArm - [row_width $arm_nrow]}]
+    set xN [place_row $arm_nrow $yN 1 [expr {max($xN, $xArm + $armN / 2.0)}] $track_y drops]
     set width [expr {max($xP, $xN, $xr + 48.0 + 1.0)}]
     rect hvpsd 0.5 $ptap_y [expr {$width - 0.5}] [expr {$ptap_y + 0.6}]
     rect hvpsc 0.7 [expr {$ptap_y + 0.22}] [expr {$width - 0.7}] [expr {$ptap_y + 0.38}]
@@ -428,15 +459,17 @@ proc draw_slice {} {
 
     # ports leave upwards through the PMOS row
     set exits [dict create]
-    set x 1.0
-    foreach net $slice_ports {
-        set x [free_slot $drops $net $x [dict get $track_y $net] $top]
-        dict set exits $net $x
-        lappend drops [list $net $x [dict get $track_y $net] $top]
-        if {$net eq "avdd"} {
-            stack $x [expr {$tap_y + 0.3}]
+    set setX [expr {$xP - 1.0 - [lindex [lindex $arm_prow end] 3]}]
+    foreach ports [list $slice_ports $arm_ports {set}] x [list 1.0 $xArm $setX] {
+        foreach net $ports {
+            set x [free_slot $drops $net $x [dict get $track_y $net] $top]
+            dict set exits $net $x
+            lappend drops [list $net $x [dict get $track_y $net] $top]
+            if {$net eq "avdd"} {
+                stack $x [expr {$tap_y + 0.3}]
+            }
+            set x [expr {$x + 0.6}]
         }
-        set x [expr {$x + 0.6}]
     }
 
     # Metal3 drops and Metal2 tracks
@@ -539,10 +572,11 @@ set fine_map   {vh vh eq connectb eqb connect vbp vbp strobeb fstrobe_ab avdd av
 # Bus lines from the slices upwards, {net width}; a gap entry adds space. A
 # line named fine|coarse carries the fine slices' net over the fine slices and
 # the coarse slices' net over the coarse ones, so that each phase line is only
-# as long as its slices. The phase lines lie between avss shields, because
-# 0.4 um apart their neighbours coupled 70 fF into each other.
+# as long as its slices. The phase lines keep 2.8 um from each other, which
+# couples less than an avss shield between them would add to each line (0.4 um
+# apart they coupled 70 fF into each other). A shield keeps the strobes off vbp.
 set bus_lines {
-    {avss 2.0} {avdd 2.0} {connectb|sample_a 0.4} {shield 0.4} {connect|sample_ab 0.4} {shield 0.4}
+    {avss 2.0} {avdd 2.0} {connectb|sample_a 0.4} {gap 2.0} {connect|sample_ab 0.4} {gap 2.0}
     {fstrobe_ab|cstrobe_ab 0.4} {shield 0.4} {vbp 0.4} {t4 0.4} {t8 0.4} {t12 0.4} {shield 0.4}
     {gap 0.4} {vh 1.2} {gap 0.4} {shield 0.6}
 }
