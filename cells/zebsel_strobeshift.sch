@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {zebsel strobe up-shifter} 0 -420 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 -220 0 1 {name=MP1 w=6e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.74e-12 ad=1.74e-12 ps=1.258e-05 pd=1.258e-05
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -220 0 1 {name=MP1 w=5e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.45e-12 ad=1.45e-12 ps=1.058e-05 pd=1.058e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 -100 0 1 {name=MS1 w=6e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.74e-12 ad=1.74e-12 ps=1.258e-05 pd=1.258e-05
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -100 0 1 {name=MS1 w=5e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.45e-12 ad=1.45e-12 ps=1.058e-05 pd=1.058e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 150 0 1 {name=MN1 w=3e-05 l=6e-07 ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=8.7e-12 ad=8.7e-12 ps=6.058e-05 pd=6.058e-05
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 150 0 1 {name=MN1 w=2.4e-05 l=6e-07 ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.96e-12 ad=6.96e-12 ps=4.858e-05 pd=4.858e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -100 0 1 {name=MK1 w=5e-07 l=1e-06 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.45e-13 ad=1.45e-13 ps=1.58e-06 pd=1.58e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -34,11 +34,11 @@ C {devices/lab_pin.sym} 240 -100 0 1 {name=l3 lab=latch}
 C {devices/lab_pin.sym} 440 -100 0 0 {name=l4 lab=outb}
 N 440 150 500 150 {lab=in}
 C {devices/ipin.sym} 500 150 2 0 {name=p5 lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -220 0 0 {name=MP2 w=6e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.74e-12 ad=1.74e-12 ps=1.258e-05 pd=1.258e-05
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -220 0 0 {name=MP2 w=5e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.45e-12 ad=1.45e-12 ps=1.058e-05 pd=1.058e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -100 0 0 {name=MS2 w=6e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.74e-12 ad=1.74e-12 ps=1.258e-05 pd=1.258e-05
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -100 0 0 {name=MS2 w=5e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.45e-12 ad=1.45e-12 ps=1.058e-05 pd=1.058e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 150 0 0 {name=MN2 w=3e-05 l=6e-07 ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=8.7e-12 ad=8.7e-12 ps=6.058e-05 pd=6.058e-05
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 150 0 0 {name=MN2 w=2.4e-05 l=6e-07 ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.96e-12 ad=6.96e-12 ps=4.858e-05 pd=4.858e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 -100 0 0 {name=MK2 w=5e-07 l=1e-06 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.45e-13 ad=1.45e-13 ps=1.58e-06 pd=1.58e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -69,9 +69,9 @@ N 520 -40 800 -40 {lab=latch}
 N 760 -220 680 -220 {lab=latchb}
 N 680 -220 680 40 {lab=latchb}
 N 680 40 400 40 {lab=latchb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -150 0 0 {name=MB1P w=4e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.16e-12 ad=1.16e-12 ps=8.58e-06 pd=8.58e-06
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -150 0 0 {name=MB1P w=2.5e-06 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=7.25e-13 ad=7.25e-13 ps=5.58e-06 pd=5.58e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 150 0 0 {name=MB1N w=2e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=5.8e-13 ad=5.8e-13 ps=4.58e-06 pd=4.58e-06
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 150 0 0 {name=MB1N w=1.8e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=5.22e-13 ad=5.22e-13 ps=4.18e-06 pd=4.18e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 1300 -300 1300 -180 {lab=avdd}
 N 1300 -150 1340 -150 {lab=avdd}
@@ -81,11 +81,11 @@ N 1300 150 1340 150 {lab=avss}
 N 1340 150 1340 300 {lab=avss}
 N 1300 -120 1300 120 {lab=driveb}
 N 1260 -150 1260 150 {lab=latchb}
-T {about twice MB1N} 1360 -175 0 0 0.25 0.25 {}
-T {small, to load latchb lightly} 1360 125 0 0 0.25 0.25 {}
+T {small, only the strobeb fall waits for it} 1360 -175 0 0 0.25 0.25 {}
+T {pulls driveb down on the slow strobeb rise} 1360 125 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -150 0 0 {name=MB2P w=1e-05 l=5e-07 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.9e-12 ad=2.9e-12 ps=2.058e-05 pd=2.058e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 150 0 0 {name=MB2N w=8e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.32e-12 ad=2.32e-12 ps=1.658e-05 pd=1.658e-05
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 150 0 0 {name=MB2N w=4e-06 l=6e-07 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.16e-12 ad=1.16e-12 ps=8.58e-06 pd=8.58e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 1640 -300 1640 -180 {lab=avdd}
 N 1640 -150 1680 -150 {lab=avdd}
@@ -95,8 +95,8 @@ N 1640 150 1680 150 {lab=avss}
 N 1680 150 1680 300 {lab=avss}
 N 1640 -120 1640 120 {lab=outb}
 N 1600 -150 1600 150 {lab=driveb}
-T {for the reset edge} 1700 -175 0 0 0.25 0.25 {}
-T {pulls strobeb down for the StrongARM tails} 1700 125 0 0 0.25 0.25 {}
+T {for the reset edge, the slow one} 1700 -175 0 0 0.25 0.25 {}
+T {pulls strobeb down for the StrongARM tails, fast path} 1700 125 0 0 0.25 0.25 {}
 N 1300 0 1600 0 {lab=driveb}
 C {devices/lab_wire.sym} 1450 0 0 0 {name=l11 lab=driveb}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l12 lab=latchb}
@@ -125,11 +125,11 @@ N 0 -300 2060 -300 {lab=avdd}
 C {devices/iopin.sym} 0 -300 2 0 {name=p16 lab=avdd}
 N 0 300 2060 300 {lab=avss}
 C {devices/iopin.sym} 0 300 2 0 {name=p17 lab=avss}
-T {MN1, MN2: 30 um, because they fight only the keepers
+T {MN1, MN2: 24 um, because they fight only the keepers
 and their drains set the latch node load} 380 200 0 0 0.25 0.25 {}
 T {MK1, MK2: 0.5/1 um keepers, weak enough
 to lose to MN at the slow corners} 100 -270 0 0 0.25 0.25 {}
-T {MP, MS: 6 um each; MS opens once the
+T {MP, MS: 5 um each; MS opens once the
 node's delayed copy is high, so MP
 never fights MN} 420 -380 0 0 0.25 0.25 {}
 T {Only the inverted output is built, because the StrongARM tails and reset devices take strobeb alone.} 0 380 0 0 0.25 0.25 {}
