@@ -104,8 +104,9 @@ Constraints
 -----------
 
 The clock is constrained at 3.333 ns (300 MHz), the fastest clock supported. Port
-delays count from the mean clock arrival at the registers (``at_mean_arrival`` from
-/opt/signoff/sdc.tcl), so the clock tree's insertion delay is not charged to the ports.
+delays count from the mean clock arrival at the registers (``at_mean_arrival``, the
+constraint helper that the signoff tool provides, described by ``signoff help timing``),
+so the clock tree's insertion delay is not charged to the ports.
 The SDC also sets the 5% derate (``set_timing_derate -early 0.95 -late 1.05``), so that
 the flow repairs the same timing that is reported.
 

@@ -137,36 +137,59 @@ Run
 
    make logic-views
 
-or ``python3 logic/compare_views.py --corner tt --plot taps_views.png``. The script
-writes the taps deck once with each view (build/views), runs both with
-``signoff sim`` at the corner, and compares the drdy pulses and the dout codes
-conversion by conversion. It exits non-zero on any difference in count or code, or
-on a drdy shift above 0.3 ns.
+or ``python3 logic/compare_views.py --corner tt --plot taps_views.png`` for one corner.
+``make logic-views`` compares the views at tt, ss_hot and ff_cold, one corner after
+the other. The script writes the taps deck once with each view (build/views), runs both
+with ``signoff sim`` at the corner, and compares the drdy pulses and the dout codes
+conversion by conversion. It exits non-zero on any difference in count or code, or on
+a drdy shift above 0.3 ns.
 
-The figures below come from ``python3 logic/compare_views.py --plot
-/tmp/runs/runtime/views_tt.png``, which is what ``make logic-views`` runs without the
-plot. At tt both views gave the same 17 conversions with the same codes (0, 0, 4, 0, 8, 0,
-12, 4, 4, 8, 4, 12, 8, 8, 12, 12, 0). The RTL view's drdy rose 107 ps later, which is
-the added buf_1. The up-shifted phases crossed AVDD/2 within 30 ps of the synthesised
-view on both edges (sample 9 ps later, the strobes 10 to 14 ps earlier on the rising
-edge and 16 to 19 ps later on the falling edge, connect 13 to 23 ps later).
+The converter of sign-off run 10 (commit 5f65b9a, extracted core) was compared at all
+three corners with ``python3 logic/compare_views.py --corner CORNER``, which is what
+``make logic-views`` runs. Both views gave the same 25 conversions with the same codes at
+each corner. The RTL view's drdy rose later by at most 107 ps at tt, 142 ps at ss_hot
+and 85 ps at ff_cold, which is the added buf_1 on each output.
 
-The taps post-script, run by hand on both records, read 17 codes right in each and
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - conversions, RTL / gates
+     - codes that differ
+     - largest drdy shift
+   * - tt
+     - 25 / 25
+     - 0
+     - 107 ps
+   * - ss_hot
+     - 25 / 25
+     - 0
+     - 142 ps
+   * - ff_cold
+     - 25 / 25
+     - 0
+     - 85 ps
+
+When the RTL view was first built, on the first cut of sign-off runs 2 and 3 (schematic
+core), the comparison at tt gave the same 17 conversions
+with the same codes in both views, and the up-shifted phases crossed AVDD/2 within
+30 ps of the synthesised view on both edges (sample 9 ps later, the strobes 10 to 14 ps
+earlier on the rising edge and 16 to 19 ps later on the falling edge, connect 13 to
+23 ps later). The taps post-script, run on both records, read 17 codes right in each and
 gave a tap error of 20.73 mV with the RTL view against 20.49 mV with the synthesised
 view, a decision error near the tap of 23.28 mV against 23.19 mV, and a largest vh
-change of 12.82 mV against 12.85 mV. The small differences follow the phase edges
-above.
-
-The whole benches at tt, run with ``signoff sim signoff/zebsel.toml BENCH --corner
-tt``, gave the figures of the synthesised view in the results table of the README:
-ramp DNL 0.61 LSB and INL 0.37 LSB with 16 codes in 133 conversions, ramp100 DNL
-0.74 LSB and INL 0.50 LSB with 16 codes.
+change of 12.82 mV against 12.85 mV. The whole benches at tt of that first cut, run with
+``signoff sim signoff/zebsel.toml BENCH --corner tt`` and the RTL view, gave the
+figures that sign-off run 2 had given with the synthesised view: ramp DNL 0.61 LSB and
+INL 0.37 LSB with 16 codes in 133 conversions, ramp100 DNL 0.74 LSB and INL 0.50 LSB
+with 16 codes.
 
 Bench times
 -----------
 
-Every time below is the wall time of one ``signoff sim signoff/zebsel.toml BENCH
---corner CORNER`` from the project root, with the RTL view in ramp, ramp100 and taps.
+Every time below was measured on the first cut of sign-off runs 2 and 3, before the
+drawn core, as the wall time of one ``signoff sim signoff/zebsel.toml BENCH --corner
+CORNER`` from the project root, with the RTL view in ramp, ramp100 and taps.
 Three to five simulations shared the machine during each run. The offset bench runs
 its 30 mismatch samples side by side, so its time is that of the 30 samples together.
 
@@ -248,8 +271,8 @@ ff_cold, which was not timed. With this estimate one ramp takes about 10 minutes
 whole run, against 20 to 30 minutes with the synthesised logic. The other corners of
 taps, power, polarity, offset, track and shifter were not timed, and their slow
 corners ran faster than tt in the ramp. The ramp at ss_hot gave DNL 0.74 LSB and INL
-0.47 LSB and at ss_cold 0.48 LSB and 0.28 LSB, the figures of the synthesised view in
-the README.
+0.47 LSB and at ss_cold 0.48 LSB and 0.28 LSB, the figures that sign-off run 2 had given
+with the synthesised view.
 
 Saving fewer nodes was not tried further. The ramp benches already save only the
 seven vectors that the post-script reads, and the taps post-script reads every saved
@@ -529,6 +552,6 @@ run 10, measured as in run 7, and every ``minutes`` is at least twice it.
      -
      - 5
 
-The plan's budget of 12 minutes a ramp and 15 minutes for the model bench with its own
+The design's run-time budget of 12 minutes a ramp and 15 minutes for the model bench with its own
 ramp no longer holds with the extracted core, whose ramp takes 19 to 27 minutes on the
 loaded machine even with KLU.
