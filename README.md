@@ -33,6 +33,32 @@ closes on each fine input, and none closes on a stale quarter. The coarse strobe
 the end of the fine cycle, so the StrongARM outputs hold the selection, and the SR latches
 that feed the logic are set by the same outputs.
 
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), ngspice, xschem,
+Magic, netgen, KLayout with its Python module, Yosys, Icarus Verilog, OpenROAD with
+the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with
+numpy, matplotlib and pytest, and the `signoff` tool on the path. From a fresh clone,
+
+    make
+
+netlists the cells, synthesises the control logic, draws the comparator core and
+runs the 128-conversion ramp at tt on the core's extraction. It prints the codes seen,
+DNL and INL, and takes about 15 to 20 minutes on one core. Then
+
+    make test
+
+runs the schematic check, the pytest tests and the whole sign-off of every
+configuration in signoff/, which takes about 45 minutes on 8 cores.
+
+You run one bench at one corner while you work with
+
+    signoff sim signoff/zebsel.toml taps --corner ss_hot
+
+where the bench names are those of signoff/zebsel.toml. `--schematic` simulates the
+core's schematic instead of its extraction, `--samples 300` draws more mismatch
+samples for the offset bench, and `--at vdd=3.6` moves a supply or the temperature.
+
 ## Results
 
 The datasheet (doc/datasheet.rst) is written for the engineer who integrates the macro.
@@ -142,10 +168,13 @@ decisions select as soon as they are made.
 
 model/zebsel_model.py is a sampled-data model of the converter, written as its equations
 (doc/model.rst). Its inputs come at each corner from block decks that the model bench
-runs with the extracted core: the taps, the pedestal and the kick on vh, the residue of
-the fine inputs and each comparator's offset in place from a levels deck, six mismatch
-draws of the six comparators and of the ladder, the preamplifier's noise from .noise (an
-estimate), kT/C of the hold capacitor and the track time constant. It gives the SNDR for
+runs. The levels deck (the taps deck with the input placed on both sides of each
+transition) and the track deck run with the extracted core, and give the taps, the
+pedestal and the kick on vh, the residue of the fine inputs, each comparator's offset in
+place and the track time constant. The mismatch deck (six draws of the six comparators
+and of the ladder) and the preamplifier's .noise deck (an estimate) build the
+comparator from its leaf schematics, on which the specification states the offset, and
+kT/C comes from the hold capacitor of the track-and-hold's schematic. It gives the SNDR for
 a 39.98 MHz sine over 4096 conversions, and it is compared with its own 128-conversion
 transistor ramp at each corner and, in the sine bench, with a 64-conversion transistor
 sine at 38.75 MHz at ss_hot, code by code.
