@@ -242,282 +242,318 @@ C {devices/iopin.sym} -200 -420 2 0 {name=p17 lab=avdd sim_pinnumber=17}
 C {devices/iopin.sym} -200 500 2 0 {name=p18 lab=avss sim_pinnumber=18}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -250 0 0 {name=MPS0A
 l=0.5u
-w=2u
+w=1.5u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=4.35e-13
+ad=4.35e-13
+ps=3.58e-06
+pd=3.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -250 0 0 {name=MPS0B
 l=0.5u
-w=2u
+w=1.5u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=4.35e-13
+ad=4.35e-13
+ps=3.58e-06
+pd=3.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 30 0 0 {name=MNS0A
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 150 0 0 {name=MNS0B
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -250 0 0 {name=MPO0
 l=0.5u
-w=12u
+w=6u
 ng=1
 m=1
-as=3.48e-12
-ad=3.48e-12
-ps=2.458e-05
-pd=2.458e-05
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 30 0 0 {name=MNO0
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -250 0 0 {name=MPN0
 l=0.5u
-w=6u
+w=3u
 ng=1
 m=1
-as=1.74e-12
-ad=1.74e-12
-ps=1.258e-05
-pd=1.258e-05
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1050 30 0 0 {name=MNN0
 l=0.6u
-w=3u
+w=2u
 ng=1
 m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -250 0 0 {name=MPS1A
 l=0.5u
-w=2u
+w=1.5u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=4.35e-13
+ad=4.35e-13
+ps=3.58e-06
+pd=3.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -250 0 0 {name=MPS1B
 l=0.5u
-w=2u
+w=1.5u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=4.35e-13
+ad=4.35e-13
+ps=3.58e-06
+pd=3.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 30 0 0 {name=MNS1A
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 150 0 0 {name=MNS1B
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -250 0 0 {name=MPO1
 l=0.5u
-w=12u
+w=6u
 ng=1
 m=1
-as=3.48e-12
-ad=3.48e-12
-ps=2.458e-05
-pd=2.458e-05
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 30 0 0 {name=MNO1
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2450 -250 0 0 {name=MPN1
 l=0.5u
-w=6u
+w=3u
 ng=1
 m=1
-as=1.74e-12
-ad=1.74e-12
-ps=1.258e-05
-pd=1.258e-05
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2450 30 0 0 {name=MNN1
 l=0.6u
-w=3u
+w=2u
 ng=1
 m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -250 0 0 {name=MPS2A
 l=0.5u
-w=2u
+w=1.5u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=4.35e-13
+ad=4.35e-13
+ps=3.58e-06
+pd=3.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -250 0 0 {name=MPS2B
 l=0.5u
-w=2u
+w=1.5u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=4.35e-13
+ad=4.35e-13
+ps=3.58e-06
+pd=3.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2900 30 0 0 {name=MNS2A
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2900 150 0 0 {name=MNS2B
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -250 0 0 {name=MPO2
 l=0.5u
-w=12u
+w=6u
 ng=1
 m=1
-as=3.48e-12
-ad=3.48e-12
-ps=2.458e-05
-pd=2.458e-05
+as=1.74e-12
+ad=1.74e-12
+ps=1.258e-05
+pd=1.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 30 0 0 {name=MNO2
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3850 -250 0 0 {name=MPN2
 l=0.5u
-w=6u
+w=3u
 ng=1
 m=1
-as=1.74e-12
-ad=1.74e-12
-ps=1.258e-05
-pd=1.258e-05
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3850 30 0 0 {name=MNN2
 l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -250 0 0 {name=MPS3A
+l=0.5u
+w=1.5u
+ng=1
+m=1
+as=4.35e-13
+ad=4.35e-13
+ps=3.58e-06
+pd=3.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -250 0 0 {name=MPS3B
+l=0.5u
+w=1.5u
+ng=1
+m=1
+as=4.35e-13
+ad=4.35e-13
+ps=3.58e-06
+pd=3.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 30 0 0 {name=MNS3A
+l=0.6u
 w=3u
 ng=1
 m=1
@@ -528,79 +564,19 @@ pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -250 0 0 {name=MPS3A
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -250 0 0 {name=MPS3B
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 30 0 0 {name=MNS3A
-l=0.6u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4300 150 0 0 {name=MNS3B
 l=0.6u
-w=4u
+w=3u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -250 0 0 {name=MPO3
-l=0.5u
-w=12u
-ng=1
-m=1
-as=3.48e-12
-ad=3.48e-12
-ps=2.458e-05
-pd=2.458e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4900 30 0 0 {name=MNO3
-l=0.6u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5250 -250 0 0 {name=MPN3
 l=0.5u
 w=6u
 ng=1
@@ -612,7 +588,7 @@ pd=1.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5250 30 0 0 {name=MNN3
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 30 0 0 {name=MNO3
 l=0.6u
 w=3u
 ng=1
@@ -621,6 +597,30 @@ as=8.7e-13
 ad=8.7e-13
 ps=6.58e-06
 pd=6.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5250 -250 0 0 {name=MPN3
+l=0.5u
+w=3u
+ng=1
+m=1
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5250 30 0 0 {name=MNN3
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -674,61 +674,61 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5700 30 0 0 {name=MNC0
 l=0.6u
-w=3u
+w=2u
 ng=1
 m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5700 150 0 0 {name=MNC1
 l=0.6u
-w=3u
+w=2u
 ng=1
 m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5700 270 0 0 {name=MNC2
 l=0.6u
-w=3u
+w=2u
 ng=1
 m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5700 390 0 0 {name=MNC3
 l=0.6u
-w=3u
+w=2u
 ng=1
 m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6900 -250 0 0 {name=MPB
 l=0.5u
-w=4u
+w=2u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -744,21 +744,29 @@ pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-T {NAND2, parallel pull-up} 490 -400 0 0 0.25 0.25 {}
-T {series NMOS, the closing
-edge} 190 10 0 0 0.25 0.25 {}
-T {drives three 4 um
-gates and 30 fF} 790 -275 0 0 0.25 0.25 {}
+T {NAND2, 1.5 um parallel pull-ups
+that open the select at reset} 490 -400 0 0 0.25 0.25 {}
+T {series NMOS, 3 um, the
+closing edge} 190 10 0 0 0.25 0.25 {}
+T {6 um drives three 4 um
+gates and 30 fF; the 3 um
+NMOS opens them at reset} 790 -275 0 0 0.25 0.25 {}
 T {sel_b follows sel, so the
 dummies give back their charge
 just after the gates close; it
 drives three 1 um PMOS, six 2
-um dummies and 30 fF} 1140 -400 0 0 0.25 0.25 {}
+um dummies and 30 fF, falling
+through 2 um and rising at
+reset through 3 um} 1140 -400 0 0 0.25 0.25 {}
 T {NAND4: connect rises
-with any select} 6690 -400 0 0 0.25 0.25 {}
+with any select; 2 um
+series NMOS, because
+connect falls only at reset} 6690 -400 0 0 0.25 0.25 {}
 T {drives three fine
 equalizers and 30 fF
-of wire} 6990 -275 0 0 0.25 0.25 {}
+of wire; 2 um PMOS,
+because connectb rises
+only at reset} 6990 -275 0 0 0.25 0.25 {}
 T {Each select is the AND of the two coarse StrongARM outputs that name its quarter. set and reset of one
 StrongARM are never high together and stay low until it decides, so at most one select closes, never on a
 stale quarter, and the coarse strobe, held to the end of C, keeps it closed.} -200 -600 0 0 0.25 0.25 {}

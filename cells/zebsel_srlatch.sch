@@ -43,25 +43,25 @@ C {devices/iopin.sym} -100 -300 2 0 {name=p4 lab=avdd sim_pinnumber=4}
 C {devices/iopin.sym} -100 300 2 0 {name=p5 lab=avss sim_pinnumber=5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -150 0 0 {name=MP1
 l=0.5u
-w=4u
+w=1.5u
 ng=1
 m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
+as=4.35e-13
+ad=4.35e-13
+ps=3.58e-06
+pd=3.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 150 0 0 {name=MN1
 l=0.6u
-w=3u
+w=1u
 ng=1
 m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -114,11 +114,12 @@ model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 T {pulls qb high in one gate
-delay} 190 -240 0 0 0.25 0.25 {}
+delay; 1.5 um, light on resetb} 190 -240 0 0 0.25 0.25 {}
 T {pulls qb low in one gate
-delay; 3 um for the decode,
-the down-shifter and 10 fF of
-wire} 190 195 0 0 0.25 0.25 {}
+delay; 1 um for the down-
+shifter, the keeper and 10 fF
+of wire, which the logic reads
+5 ns later} 190 195 0 0 0.25 0.25 {}
 T {keeper inverter} 470 -240 0 0 0.25 0.25 {}
 T {weak feedback, long so
 that MN1 and MP1

@@ -276,114 +276,30 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -250 0 0 {name=MP7
 l=0.5u
-w=2u
+w=1u
 ng=1
 m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 30 0 0 {name=MN9
 l=0.6u
-w=1u
+w=0.5u
 ng=1
 m=1
-as=2.9e-13
-ad=2.9e-13
-ps=2.58e-06
-pd=2.58e-06
+as=1.45e-13
+ad=1.45e-13
+ps=1.58e-06
+pd=1.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -250 0 0 {name=MPA2
 l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -250 0 0 {name=MPA1
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 30 0 0 {name=MNA1
-l=0.6u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 150 0 0 {name=MNA2
-l=0.6u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -250 0 0 {name=MPO1
-l=0.5u
-w=6u
-ng=1
-m=1
-as=1.74e-12
-ad=1.74e-12
-ps=1.258e-05
-pd=1.258e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 30 0 0 {name=MNO1
-l=0.6u
-w=3u
-ng=1
-m=1
-as=8.7e-13
-ad=8.7e-13
-ps=6.58e-06
-pd=6.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -250 0 0 {name=MP5
-l=0.5u
-w=2u
-ng=1
-m=1
-as=5.8e-13
-ad=5.8e-13
-ps=4.58e-06
-pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 30 0 0 {name=MN7
-l=0.6u
 w=1u
 ng=1
 m=1
@@ -391,11 +307,23 @@ as=2.9e-13
 ad=2.9e-13
 ps=2.58e-06
 pd=2.58e-06
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -250 0 0 {name=MPA4
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -250 0 0 {name=MPA1
 l=0.5u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 30 0 0 {name=MNA1
+l=0.6u
 w=2u
 ng=1
 m=1
@@ -403,11 +331,11 @@ as=5.8e-13
 ad=5.8e-13
 ps=4.58e-06
 pd=4.58e-06
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -250 0 0 {name=MPA3
-l=0.5u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 150 0 0 {name=MNA2
+l=0.6u
 w=2u
 ng=1
 m=1
@@ -415,47 +343,11 @@ as=5.8e-13
 ad=5.8e-13
 ps=4.58e-06
 pd=4.58e-06
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 30 0 0 {name=MNA3
-l=0.6u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 150 0 0 {name=MNA4
-l=0.6u
-w=4u
-ng=1
-m=1
-as=1.16e-12
-ad=1.16e-12
-ps=8.58e-06
-pd=8.58e-06
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -250 0 0 {name=MPO2
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -250 0 0 {name=MPO1
 l=0.5u
-w=6u
-ng=1
-m=1
-as=1.74e-12
-ad=1.74e-12
-ps=1.258e-05
-pd=1.258e-05
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 30 0 0 {name=MNO2
-l=0.6u
 w=3u
 ng=1
 m=1
@@ -463,6 +355,114 @@ as=8.7e-13
 ad=8.7e-13
 ps=6.58e-06
 pd=6.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 30 0 0 {name=MNO1
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -250 0 0 {name=MP5
+l=0.5u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 30 0 0 {name=MN7
+l=0.6u
+w=0.5u
+ng=1
+m=1
+as=1.45e-13
+ad=1.45e-13
+ps=1.58e-06
+pd=1.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -250 0 0 {name=MPA4
+l=0.5u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -250 0 0 {name=MPA3
+l=0.5u
+w=1u
+ng=1
+m=1
+as=2.9e-13
+ad=2.9e-13
+ps=2.58e-06
+pd=2.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 30 0 0 {name=MNA3
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 150 0 0 {name=MNA4
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -250 0 0 {name=MPO2
+l=0.5u
+w=3u
+ng=1
+m=1
+as=8.7e-13
+ad=8.7e-13
+ps=6.58e-06
+pd=6.58e-06
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 30 0 0 {name=MNO2
+l=0.6u
+w=2u
+ng=1
+m=1
+as=5.8e-13
+ad=5.8e-13
+ps=4.58e-06
+pd=4.58e-06
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -490,16 +490,20 @@ T {matched to MN7} 1490 5 0 0 0.25 0.25 {}
 T {NAND: setb falls only once
 latp is high and latn low, so
 setb and resetb are never low
-together} 1990 -400 0 0 0.25 0.25 {}
-T {series pair, 4 um, so setb
+together; 1 um pull-ups} 1990 -400 0 0 0.25 0.25 {}
+T {series pair, 2 um, so setb
 falls soon after latp crosses
-mid-rail} 1990 5 0 0 0.25 0.25 {}
-T {set and reset drive the select
-decode, the SR latch and 10 fF
-of wire} 2390 -275 0 0 0.25 0.25 {}
+mid-rail into the 3 um inverter} 1990 5 0 0 0.25 0.25 {}
+T {3 um: set and reset drive up to
+two select NAND2 inputs, the SR
+latch and 10 fF of wire; the 2 um
+NMOS pulls them low at reset,
+which opens the select} 2390 -275 0 0 0.25 0.25 {}
 T {gives both latch nodes the
 same load whatever the SR
-latch holds} 2790 -275 0 0 0.25 0.25 {}
+latch holds; 1 um over 0.5 um
+keeps the switching point high
+and the latch load light} 2790 -275 0 0 0.25 0.25 {}
 T {minimum load on the latch
 node} 2790 5 0 0 0.25 0.25 {}
 T {matched to MPA1} 3290 -400 0 0 0.25 0.25 {}
