@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -248,9 +249,14 @@ def report(folder, case):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=".")
+    parser.add_argument("folder", nargs="?", help="run folder, by default $SIGNOFF_DIR")
     parser.add_argument("--case", choices=sorted(CASES), default="small_change")
     args = parser.parse_args(argv)
+    if args.folder is None:
+        args.folder = os.environ.get("SIGNOFF_DIR")
+        if not args.folder:
+            print("charge_table: error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+            return 1
     print(f"charge_table: reading {args.folder} for {args.case}", flush=True)
     try:
         rows, text = report(args.folder, args.case)

@@ -97,3 +97,10 @@ def test_missing_folder_fails(tmp_path, capsys):
     print("an empty run folder ends with an error")
     assert main([str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_no_folder_fails(monkeypatch, capsys):
+    print("no folder and no SIGNOFF_DIR is an error")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
