@@ -157,17 +157,26 @@ proc mos {x0 y0 type nf w l regions gates internal flip {order {}}} {
     }
     foreach n $strap_nets {
         set slot [expr {$x0 + ([dict get $slot_index strap:$n] + 0.5) * $slot_pitch}]
+        set below 0
         if {$nstraps == 1} {
             set v [expr {$w / 2.0}]
+        } elseif {$nstraps == 2 && $w < 0.8 && [llength $near_span] == 0} {
+            # Two straps do not fit on a narrow device, so the second one lies
+            # beyond the diffusion on the near side, which no gate contact uses.
+            set v [expr {$k == 0 ? $w / 2.0 : -0.45}]
+            set below [expr {$k == 1}]
         } else {
             set v [expr {0.165 + $k * ($w - 0.33) / ($nstraps - 1)}]
+            if {($w - 0.33) / ($nstraps - 1) < 0.47} { error "mos: $nstraps straps do not fit in $w um" }
         }
-        if {$nstraps > 1 && ($w - 0.33) / ($nstraps - 1) < 0.47} { error "mos: $nstraps straps do not fit in $w um" }
         set xs [list $slot]
         for {set c 0} {$c <= $nf} {incr c} {
             if {[lindex $regions $c] eq $n} {
                 set u [expr {$x0 + $GAP / 2.0 + $c * $pitch}]
                 lappend xs $u
+                if {$below} {
+                    rect m1 [expr {$u-0.11}] [{*}$Y -0.6] [expr {$u+0.11}] [{*}$Y 0.1]
+                }
                 rect via1 [expr {$u-0.1}] [expr {[{*}$Y $v]-0.1}] [expr {$u+0.1}] [expr {[{*}$Y $v]+0.1}]
             }
         }
@@ -286,28 +295,28 @@ set preamp_nrow {
 # latch node then reaches only the pair's far device and its own half.
 set arm_prow {
     {strongarm.MP0       p 4  6  0.5 {avdd atail avdd atail avdd} {strobeb strobeb strobeb strobeb} {}}
-    {strongarm.MPO2      p 1  6  0.5 {avdd reset} {resetb} {}}
-    {strongarm.MPA3/MPA4 p 2  2  0.5 {avdd resetb avdd} {bufp latn} {}}
-    {strongarm.MP7       p 1  2  0.5 {avdd bufn} {latn} {}}
+    {strongarm.MPO2      p 1  3  0.5 {avdd reset} {resetb} {}}
+    {strongarm.MPA3/MPA4 p 2  1  0.5 {avdd resetb avdd} {bufp latn} {}}
+    {strongarm.MP7       p 1  1  0.5 {avdd bufn} {latn} {}}
     {strongarm.MP3       p 1  8  0.5 {adp latn} {latp} {}}
     {strongarm.MP1/MP2   p 10 6  1   {atail atail adp atail adn atail adn atail adp atail atail} {dummy outp outp outn outn outn outn outp outp dummy} {}}
     {strongarm.MP4       p 1  8  0.5 {adn latp} {latn} {}}
-    {strongarm.MP5       p 1  2  0.5 {avdd bufp} {latp} {}}
-    {strongarm.MPA1/MPA2 p 2  2  0.5 {avdd setb avdd} {bufn latp} {}}
-    {strongarm.MPO1      p 1  6  0.5 {avdd set} {setb} {}}
+    {strongarm.MP5       p 1  1  0.5 {avdd bufp} {latp} {}}
+    {strongarm.MPA1/MPA2 p 2  1  0.5 {avdd setb avdd} {bufn latp} {}}
+    {strongarm.MPO1      p 1  3  0.5 {avdd set} {setb} {}}
 }
 set arm_nrow {
-    {strongarm.MNO2      n 1 3 0.6 {avss reset} {resetb} {}}
-    {strongarm.MNA3/MNA4 n 2 4 0.6 {resetb nra avss} {latn bufp} {nra}}
-    {strongarm.MN9       n 1 1 0.6 {avss bufn} {latn} {}}
+    {strongarm.MNO2      n 1 2 0.6 {avss reset} {resetb} {}}
+    {strongarm.MNA3/MNA4 n 2 2 0.6 {resetb nra avss} {latn bufp} {nra}}
+    {strongarm.MN9       n 1 0.5 0.6 {avss bufn} {latn} {}}
     {strongarm.MN6       n 1 1 0.6 {latn avss} {strobeb} {}}
     {strongarm.MN3       n 1 1 0.6 {adp avss} {strobeb} {}}
     {strongarm.MN1/MN2   n 2 4 0.6 {latn avss latp} {latp latn} {}}
     {strongarm.MN4       n 1 1 0.6 {adn avss} {strobeb} {}}
     {strongarm.MN5       n 1 1 0.6 {latp avss} {strobeb} {}}
-    {strongarm.MN7       n 1 1 0.6 {avss bufp} {latp} {}}
-    {strongarm.MNA1/MNA2 n 2 4 0.6 {setb nsa avss} {latp bufn} {nsa}}
-    {strongarm.MNO1      n 1 3 0.6 {avss set} {setb} {}}
+    {strongarm.MN7       n 1 0.5 0.6 {avss bufp} {latp} {}}
+    {strongarm.MNA1/MNA2 n 2 2 0.6 {setb nsa avss} {latp bufn} {nsa}}
+    {strongarm.MNO1      n 1 2 0.6 {avss set} {setb} {}}
 }
 # Channel tracks from the top, with their widths. vh sits between quiet
 # lines and the pair's tail, which follows it, away from the multiplexed input.
