@@ -57,6 +57,7 @@ save vin_s xdut.vh xdut.sample_a xdut.cstrobe_ab xdut.fstrobe_ab xdut.connect
 + xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8
 + xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
 + xdut.c0b xdut.c1b xdut.c2b
++ xdut.fs0 xdut.fr0 xdut.fs1 xdut.fr1 xdut.fs2 xdut.fr2
 tran 50p 350n
 wrdata taps.dat v(vin_s) v(xdut.vh) v(xdut.sample_a) v(xdut.cstrobe_ab) v(xdut.fstrobe_ab)
 + v(xdut.connect) v(xdut.fin1) v(xdut.fin2) v(xdut.fin3)
@@ -66,5 +67,6 @@ wrdata taps.dat v(vin_s) v(xdut.vh) v(xdut.sample_a) v(xdut.cstrobe_ab) v(xdut.f
 + v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8)
 + v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 + v(xdut.c0b) v(xdut.c1b) v(xdut.c2b)
++ v(xdut.fs0) v(xdut.fr0) v(xdut.fs1) v(xdut.fr1) v(xdut.fs2) v(xdut.fr2)
 .endc
 .end

@@ -35,6 +35,7 @@ COLUMNS = (
     "dout3", "dout2", "dout1", "dout0", "drdy",
     *(f"t{k}" for k in range(1, TAPS + 1)),
     "c0b", "c1b", "c2b",
+    *(f"{output}{k}" for k in (1, 2, 3) for output in ("fset", "freset")),
 )
 COARSE_TAPS = (4, 8, 12)
 MIN_CONVERSIONS = 25
@@ -46,6 +47,11 @@ SETTLED_BEFORE = 0.5e-9
 # inputs this close above a coarse tap are the ones whose vh change is compared
 # between previous quarters, because that change depends on the place in the quarter
 NEAR_COARSE_TAP = 0.01
+
+# A code one low is counted apart for an input at most this far above its transition,
+# where the converter's transfer allows it. The bench sets its inputs to the microvolt,
+# so the window is widened by that much against rounding.
+LOW_CODE_WINDOW = 3e-3 + 1e-6
 
 
 class TapsError(Exception):
@@ -78,6 +84,12 @@ class Conversion:
 
     def selected_tap(self, fine):
         return 4 * self.selected + fine
+
+    @property
+    def low_at_transition(self):
+        """Read one code low with the input just above the transition into its ideal code."""
+        above = self.held - (RANGE_LOW_V + LSB_V * self.ideal)
+        return self.code == self.ideal - 1 and above <= LOW_CODE_WINDOW
 
 
 def load(path):
@@ -194,6 +206,42 @@ def decision_errors(record, conversions, gain):
     return errors, inputs
 
 
+def fine_decisions(record, conversions, avdd):
+    """Delay from the fine strobe to the first fine set or reset through mid-rail, one row a conversion.
+
+    The fine strobe instant is fstrobeb falling through mid-rail, and the search ends at the
+    next hold, because the outputs are reset long before it."""
+    level = 0.5 * avdd
+    time = record["time"]
+    delays = np.empty((len(conversions), 3))
+    for row, conversion in enumerate(conversions):
+        limit = conversions[row + 1].hold if row + 1 < len(conversions) else time[-1]
+        for fine in (1, 2, 3):
+            outputs = (f"fset{fine}", f"freset{fine}")
+
+            # check that both outputs are low at the strobe
+            for name in outputs:
+                if at(record, name, conversion.fine) >= level:
+                    raise TapsError(
+                        f"{name} is already above {level:g} V at the fine strobe of conversion {row + 1}"
+                    )
+
+            # take the first output to rise after the strobe
+            first = np.inf
+            for name in outputs:
+                rises = crossings(time, record[name], level, "rise")
+                later = rises[(rises > conversion.fine) & (rises < limit)]
+                if later.size:
+                    first = min(first, float(later[0]))
+            if not np.isfinite(first):
+                raise TapsError(
+                    f"fine comparator {fine} raises neither set nor reset through {level:g} V "
+                    f"after the fine strobe of conversion {row + 1}"
+                )
+            delays[row, fine - 1] = first - conversion.fine
+    return delays
+
+
 def vh_changes(record, conversions):
     """Mean change of vh from hold to fine strobe for each pair of previous and current quarter."""
     sums = {}
@@ -245,7 +293,7 @@ def conversion_lines(conversions):
     return lines
 
 
-def report(record, conversions, gain):
+def report(record, conversions, gain, avdd):
     lines = conversion_lines(conversions)
 
     # locate the worst tap and decision
@@ -263,6 +311,11 @@ def report(record, conversions, gain):
         f"{1e3 * inputs[row, column]:.1f} mV from its tap"
     )
 
+    # locate the slowest fine decision
+    delays = fine_decisions(record, conversions, avdd)
+    row, column = worst(delays)
+    lines.append(f"slowest fine decision at conversion {row + 1}, fine comparator {column + 1}")
+
     # A preamp far from its tap compresses, so the comparators within one LSB of their tap,
     # whose decisions can go wrong, get a decision figure of their own.
     near = np.abs(inputs) <= LSB_V
@@ -273,6 +326,7 @@ def report(record, conversions, gain):
     width = spread(changes)
     read = [conversion for conversion in conversions if conversion.code is not None]
     right = sum(1 for conversion in read if conversion.code == conversion.ideal)
+    low = sum(1 for conversion in read if conversion.low_at_transition)
     flips = sum(1 for conversion in conversions if conversion.selected != conversion.quarter)
 
     # list the figures, naming those that cannot be computed
@@ -281,6 +335,7 @@ def report(record, conversions, gain):
         ("coarse_flips", flips, ""),
         ("decision_error_mv", 1e3 * float(np.max(np.abs(decisions))), ""),
         ("decision_error_near_mv", near_error, "no comparator lies within one LSB of its tap"),
+        ("fine_decision_ns", 1e9 * float(np.max(delays)), ""),
         ("preamp_gain", gain, ""),
     ]
     for (previous, current), change in changes.items():
@@ -290,7 +345,8 @@ def report(record, conversions, gain):
         ("vh_change_spread_mv", None if width is None else 1e3 * width,
          "no current quarter follows two previous quarters"),
         ("codes_right", right, ""),
-        ("codes_wrong", len(read) - right, ""),
+        ("codes_low_at_transition", low, ""),
+        ("code_errors", len(read) - right - low, ""),
         ("conversions", len(conversions), ""),
     ]
     for name, value, reason in figures:
@@ -359,7 +415,7 @@ def main(argv=None):
             f"taps_post: preamp gain {gain:.4f} from gain_out, {lowest:.4f} to {highest:.4f} during the conversions",
             flush=True,
         )
-        lines = report(record, conversions, gain)
+        lines = report(record, conversions, gain, avdd)
     except (TapsError, WaveformError) as error:
         print(f"taps_post: error: {error}", file=sys.stderr)
         return 1

@@ -35,7 +35,9 @@ NAMES = (
     "v(xdut.fin1) v(xdut.fin2) v(xdut.fin3) pf1 pf2 pf3 pc1 pc2 pc3 gain_out "
     "v(dout3) v(dout2) v(dout1) v(dout0) v(drdy) " + " ".join(f"v(xdut.t{k})" for k in range(1, 16))
     + " v(xdut.c0b) v(xdut.c1b) v(xdut.c2b)"
+    + " v(xdut.fs0) v(xdut.fr0) v(xdut.fs1) v(xdut.fr1) v(xdut.fs2) v(xdut.fr2)"
 )
+FINE_OUTPUTS = 6
 
 # taps and fine inputs stay at their final values this long before the next sample phase
 SETTLED = 0.6e-9
@@ -64,10 +66,12 @@ class Taps:
     tap_errors and decisions map (conversion, comparator) to an error, comparators 1..3 being
     fine for tap_errors and 0..5 (coarse 1..3, fine 1..3) for decisions. changes holds the
     change of vh from hold to fine strobe for every conversion. flips maps a conversion to the
-    quarter that its coarse latches select instead of its own."""
+    quarter that its coarse latches select instead of its own. fine_delays maps (conversion,
+    fine comparator 1..3) to the delay in ns from the fine strobe to its set or reset, and
+    resets lists the pairs that raise reset instead of set."""
 
     def __init__(self, quarters=SEQUENCE, offsets=OFFSETS, tap_errors=None, decisions=None, changes=None,
-                 wrong=None, flips=None, end_bump=0.0, cut=True):
+                 wrong=None, flips=None, end_bump=0.0, cut=True, fine_delays=None, resets=()):
         count = len(quarters)
         self.quarters = list(quarters)
         self.offsets = list(offsets)[:count]
@@ -97,6 +101,8 @@ class Taps:
         self.tap_errors.update(tap_errors)
         self.decisions = {(n, c): 0.2 * (c + 1) * (-1) ** (n + c) for n in range(count) for c in range(6)}
         self.decisions.update(decisions)
+        self.fine_delays = {(n, j): 0.9 + 0.05 * j + 0.01 * (n % 4) for n in range(count) for j in (1, 2, 3)}
+        self.fine_delays.update(fine_delays or {})
 
         # draw vh, the fine inputs, the taps and the preamp outputs
         vh = [(0.0, self.held[0])]
@@ -139,8 +145,9 @@ class Taps:
         # build an uneven time grid through every breakpoint, with a repeated point
         points = [t for series in (vh, *fins.values(), *taps.values(), *coarse.values(), *fine.values())
                   for t, _ in series]
+        decided = [self.fine[n] + 1e-9 * delay for (n, _), delay in self.fine_delays.items()]
         edges = np.concatenate([holds, self.coarse, self.coarse + 0.5 * TC, self.connects, self.fine,
-                                self.ends, tracks, loads, loads + TC])
+                                self.ends, tracks, loads, loads + TC, decided])
         generator = np.random.default_rng(5)
         grid = np.concatenate([[0.0, end], points, edges - EDGE / 2, edges + EDGE / 2,
                                generator.uniform(0, end, 3000)])
@@ -175,6 +182,15 @@ class Taps:
             levels = [(t + 0.2e-9, 0.0 if s > k else AVDD)
                       for t, s in zip(self.coarse[:count], self.selected)]
             columns.append(edge_signal(g, levels, AVDD))
+
+        # raise one fine output after each fine strobe until the strobe ends
+        for j in (1, 2, 3):
+            for reset in (False, True):
+                pulses = []
+                for n in range(count):
+                    if ((n, j) in resets) == reset:
+                        pulses += [(self.fine[n] + 1e-9 * self.fine_delays[(n, j)], AVDD), (self.ends[n], 0.0)]
+                columns.append(edge_signal(g, pulses, 0.0))
         self.columns = columns
 
     def write(self, path):
@@ -211,7 +227,8 @@ def test_known_figures(tmp_path):
     assert values["preamp_gain"] == pytest.approx(GAIN, abs=2e-4)
     assert values["conversions"] == len(SEQUENCE)
     assert values["codes_right"] == len(SEQUENCE) - 1
-    assert values["codes_wrong"] == 1
+    assert values["code_errors"] == 1
+    assert values["codes_low_at_transition"] == 0
     assert "25 complete conversions, 1 cut off" in stdout
     assert values["coarse_flips"] == 0
     assert "largest tap error at conversion 6, fine comparator 2 (tap 2)" in stdout
@@ -277,7 +294,7 @@ def test_vh_change_is_a_mean_over_repeated_pairs(tmp_path):
     assert values["vh_change_mv"] == pytest.approx(1.5, abs=2e-4)
     assert values["vh_change_spread_mv"] == pytest.approx(1.5, abs=2e-4)
     assert [row[1] for row in table_rows(stdout)] == quarters
-    assert values["codes_wrong"] == 0
+    assert values["code_errors"] == 0
 
 
 @pytest.mark.parametrize("flipped", [1, 3])
@@ -344,7 +361,7 @@ def test_conversion_lines_are_not_figures(tmp_path):
 def test_period_option(tmp_path):
     values, stdout = checked_run(tmp_path, Taps(wrong={0: 1}), "--conversion-period", str(PERIOD))
     assert "12.500 ns" in stdout
-    assert values["codes_wrong"] == 1 and values["codes_right"] == len(SEQUENCE) - 1
+    assert values["code_errors"] == 1 and values["codes_right"] == len(SEQUENCE) - 1
 
 
 def test_record_without_a_cut_conversion(tmp_path):
@@ -375,9 +392,9 @@ def flat(column, value):
 @pytest.mark.parametrize(
     "name, edit, message",
     [
-        ("header with 39 names", lambda lines: [lines[0].rsplit(" ", 1)[0]] + lines[1:], "39 vectors, 40 expected"),
+        ("header with 45 names", lambda lines: [lines[0].rsplit(" ", 1)[0]] + lines[1:], "45 vectors, 46 expected"),
         ("row with a column missing", lambda lines: lines[:40] + [lines[40].rsplit(" ", 1)[0]] + lines[41:],
-         "line 41 has 39 columns"),
+         "line 41 has 45 columns"),
         ("non-numeric token", lambda lines: lines[:9] + [lines[9].replace(lines[9].split()[5], "nan?", 1)] + lines[10:],
          "not a number: 'nan?'"),
         ("no header", lambda lines: lines[1:], "not the vector names"),
@@ -397,6 +414,71 @@ def test_garbled_file_fails(tmp_path, name, edit, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("code, low, errors", [(3, 1, 0), (2, 0, 1), (5, 0, 1)])
+def test_one_code_low_at_a_transition_is_counted_apart(tmp_path, code, low, errors):
+    print(f"conversion 9, 3 mV above transition 4, reads {code}")
+    values, _ = checked_run(tmp_path, Taps(wrong={8: code}))
+    assert values["codes_low_at_transition"] == low
+    assert values["code_errors"] == errors
+    assert values["codes_right"] == len(SEQUENCE) - 1
+
+
+def test_one_code_low_far_from_a_transition_is_an_error(tmp_path):
+    print("conversion 19, 20 mV above transition 12, reads 11")
+    taps = Taps(wrong={18: 11})
+    assert taps.ideal[18] == 12 and taps.offsets[18] == 0.02
+    values, _ = checked_run(tmp_path, taps)
+    assert values["codes_low_at_transition"] == 0
+    assert values["code_errors"] == 1
+
+
+def test_fine_decision_known_delay(tmp_path):
+    print("every fine comparator decides 1.234 ns after its strobe, some by reset")
+    delays = {(n, j): 1.234 for n in range(len(SEQUENCE)) for j in (1, 2, 3)}
+    resets = {(n, j) for n in range(len(SEQUENCE)) for j in (1, 2, 3) if (n + j) % 2}
+    values, _ = checked_run(tmp_path, Taps(fine_delays=delays, resets=resets))
+    assert values["fine_decision_ns"] == pytest.approx(1.234, abs=2e-4)
+
+
+@pytest.mark.parametrize("first, second", [(1.71, 1.93), (1.93, 1.71)])
+def test_slowest_fine_decision_in_both_orders(tmp_path, first, second):
+    print(f"fine comparator 1 sets after {first} ns in conversion 4, comparator 3 resets after {second} ns in 18")
+    taps = Taps(fine_delays={(3, 1): first, (17, 3): second}, resets={(17, 3)})
+    values, stdout = checked_run(tmp_path, taps)
+    assert values["fine_decision_ns"] == pytest.approx(1.93, abs=2e-4)
+    where = "conversion 4, fine comparator 1" if first > second else "conversion 18, fine comparator 3"
+    assert f"slowest fine decision at {where}" in stdout
+
+
+def test_fine_outputs_missing_fail(tmp_path):
+    print("record written without the six fine outputs")
+    path = Taps().write(tmp_path / "taps.dat")
+    rewrite(path, lambda lines: [" ".join(line.split()[:-FINE_OUTPUTS]) for line in lines])
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "40 vectors, 46 expected" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_fine_comparator_that_never_decides_fails(tmp_path):
+    print("fine comparator 2 holds set and reset low throughout")
+    path = Taps().write(tmp_path / "taps.dat")
+    rewrite(path, flat(len(NAMES.split()) - 3, 0.0))
+    rewrite(path, flat(len(NAMES.split()) - 4, 0.0))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "fine comparator 2 raises neither set nor reset" in result.stderr
+
+
+def test_fine_output_high_at_the_strobe_fails(tmp_path):
+    print("fine comparator 3 holds reset high throughout")
+    path = Taps().write(tmp_path / "taps.dat")
+    rewrite(path, flat(len(NAMES.split()) - 1, AVDD))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "freset3 is already above 1.65 V at the fine strobe of conversion 1" in result.stderr
 
 
 def test_missing_file_fails(tmp_path):
