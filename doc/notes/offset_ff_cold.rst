@@ -29,3 +29,9 @@ removing devices changes which fixed-seed draw each device receives, so two runs
 differ by less than the 13 % uncertainty of a 30-sample sigma do not rank the circuits.
 The longer loads and the larger pair slow the coarse decision, which the delayed fine
 strobe more than pays for (see the note on the first code of each quarter).
+
+The fine comparators now take their own preamplifier, with rppd loads at 40 uA, whose
+gain at ff_cold is 5.35 at the strobe against 3.63 for the rsil loads. The fine
+comparator reads 3.77 mV with 300 samples at ff_cold and 4.22 mV on the locked 30,
+against 4.82 and 5.53 mV for the coarse comparator (see the note on the StrongARM
+offset).

@@ -1,6 +1,16 @@
 StrongARM offset
 ================
 
+The coarse and the fine comparators use the same StrongARM latch, with a 24 um x 1 um
+PMOS input pair and a 24 um switched tail. The fine comparators take a preamplifier of
+their own, zebsel_preamp_fine, which runs at 40 uA instead of 60 uA and has rppd loads
+in place of rsil. Its gain at the strobe is higher at every corner, so the fine
+comparator reads less offset than the coarse one while its preamplifier draws a third
+less current.
+
+First sizing
+------------
+
 The PMOS input pair of the StrongARM sits with its gates at 0.3 to 0.7 V and its
 sources near AVDD, so it runs at about 2 V of overdrive, where width and length
 mismatch set the offset rather than threshold mismatch. The first sizing gave about 18
@@ -8,3 +18,91 @@ mV at the latch input, 5 to 8 mV at the comparator input (offset bench, 30 sampl
 scratch runs). A 12 um by 1 um pair brought the worst corner (ff_cold) to 5.7 mV. A
 current-limited tail gave 3.8 mV but failed to decide within the 2.08 ns strobe at
 ss_hot, so it was not kept.
+
+Fine comparator
+---------------
+
+A fine variant is kept only if its decision at ss_hot falls inside the 2.08 ns strobe
+with at least 0.3 ns to spare, its sigma with 300 samples at ff_cold is 5.0 mV or less,
+and its 30-sample sigma stays under 6 mV at every corner. The preamplifier must also
+reach a gain of 4 by the strobe at every corner.
+
+The decision is timed from strobeb falling through mid-rail to set or reset rising
+through mid-rail, with inputs of 1 mV and 3 mV of either sign, in a short deck of one
+comparator (not kept in the project) on the schematic with 15 fF added on each latch
+node and 10 fF on each output. These loads are the aim for the drawn core, so the
+figures are an estimate for it. The charge is the StrongARM's supply current over ten
+conversions at tt, with inputs that alternate between +3 mV and -3 mV, divided by ten.
+The offsets come from `signoff sim signoff/zebsel.toml offset --corner ff_cold --samples
+300 -j 3` for today's cells and from the same command on the offset_fine bench for the
+fine kind.
+
+=========  ======================  ==================  =========  =============  =========  ========
+variant    fine preamplifier       StrongARM           sigma,     decision,      StrongARM  preamp
+                                                       300 at     1 mV and       charge     current
+                                                       ff_cold    3 mV, ss_hot   at tt      at tt
+=========  ======================  ==================  =========  =============  =========  ========
+today      60 uA, rsil 0.5 x 1344  24 um pair,         4.82 mV    1.64, 1.50 ns  1.32 pC    64.1 uA
+           um                      switched tail
+kept       40 uA, rppd 1 x 108 um  as today            3.77 mV    1.68, 1.54 ns  1.26 pC    42.7 uA
+30 uA      30 uA, rppd 1 x 144 um  as today            3.84 mV    1.69, 1.55 ns  1.26 pC    32.1 uA
+16 um      40 uA, rppd 1 x 108 um  16 um pair          not run    1.75, 1.60 ns  1.17 pC    42.7 uA
+12 um      40 uA, rppd 1 x 108 um  12 um pair          not run    1.84, 1.67 ns  1.13 pC    42.7 uA
+800 uA     40 uA, rppd 1 x 108 um  12 um pair, 800 uA  not run    2.04, 1.86 ns  1.10 pC    42.7 uA
+                                   limited tail
+400 uA     40 uA, rppd 1 x 108 um  12 um pair, 400 uA  not run    2.42, 2.14 ns  1.03 pC    42.7 uA
+                                   limited tail
+=========  ======================  ==================  =========  =============  =========  ========
+
+The gain at the strobe is the preamplifier's output 1.87 ns after its equalizer opens,
+over a 5 mV step, with the StrongARM held in reset as its load. 1.87 ns is the
+shortest time from connect to the fine strobe on the taps bench at ss_hot
+(`signoff sim signoff/zebsel.toml taps --corner ss_hot`, extracted core, 1.87 to 2.78
+ns).
+
+=====================  =====  ======  =======  =======  ===============
+fine preamplifier      tt     ss_hot  ss_cold  ff_cold  time constant
+=====================  =====  ======  =======  =======  ===============
+60 uA, rsil (today)    3.79   3.71    3.92     3.63     1.45 to 2.92 ns
+40 uA, rppd (kept)     4.87   4.21    5.46     5.35     1.65 to 2.05 ns
+30 uA, rppd            4.40   3.76    4.93     4.93     2.27 to 2.77 ns
+=====================  =====  ======  =======  =======  ===============
+
+The kept fine comparator reads 3.52, 3.19, 2.42 and 4.22 mV on the locked 30 samples at
+tt, ss_hot, ss_cold and ff_cold (`signoff sim` on the offset_fine bench at each corner).
+The coarse comparator is unchanged and reads 4.02, 3.08, 3.13 and 5.53 mV, and 4.82 mV
+with 300 samples at ff_cold.
+
+Why rppd loads
+--------------
+
+rsil has a temperature coefficient of about 3100 ppm/K, so today's loads lose a fifth
+of their resistance at -40 C, and ff_cold has the lowest gain of all corners. Its
+capacitance to the substrate is a large part of the output node, and the output time
+constant reaches 2.9 ns at ss_hot, where the preamplifier is still far from settled at
+the strobe. rppd has a coefficient of about 170 ppm/K and a small fraction of rsil's
+capacitance for the same resistance. At 40 uA and about 28 kohm the common mode stays
+at 0.54 to 0.65 V over the corners, the time constant falls to 1.65 to 2.05 ns and the
+gain at the strobe rises at every corner. Note that the width is 1 um to keep the
+width mismatch of the loads small.
+
+At 30 uA the offset is as low, but the gain at ss_hot is 3.76 at the shortest fine
+window, below 4, so that variant was not kept.
+
+Smaller pair and limited tail
+-----------------------------
+
+Both levers failed on the decision time. With the switched tail, a smaller pair
+integrates more slowly, so a 12 um pair decides 0.16 ns later than the 24 um pair at
+1 mV, with 0.24 ns to spare in the strobe, and saves only 0.13 pC. The 16 um pair
+leaves 0.33 ns and saves 0.09 pC, which is about 24 uW a comparator and was not worth
+the margin.
+
+A tail limited to a current was fed from the 10 uA ibias through its own mirror: two
+copies of the 10 uA NMOS into a PMOS diode (2 um x 0.5 um) on a bias line of its own
+with a 20 um x 20 um cmim, which draws 20 uA (66 uW at tt), and a PMOS current source
+of 20 or 40 times the diode above the strobe switch. At 800 uA the decision came 2.04 ns after
+the strobe at 1 mV, and at 400 uA it came after the strobe had ended, so neither was
+run for offset. The charge falls only through the smaller pair, because after a
+decision the tail, the pair's drains and the winning latch node end at AVDD whatever the
+current.
