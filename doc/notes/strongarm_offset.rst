@@ -106,3 +106,38 @@ the strobe at 1 mV, and at 400 uA it came after the strobe had ended, so neither
 run for offset. The charge falls only through the smaller pair, because after a
 decision the tail, the pair's drains and the winning latch node end at AVDD whatever the
 current.
+
+Fine preamplifier in the converter
+----------------------------------
+
+With the core's netlist edited by hand so that its three fine slices take
+zebsel_preamp_fine (the core's schematic and layout still use zebsel_preamp), the
+converter on the schematic gives these figures (`signoff sim signoff/zebsel.toml taps
+--corner ss_hot --schematic` and `signoff sim signoff/zebsel.toml power --corner tt
+--schematic`):
+
+==========================  ===========  ===========
+figure                      today        fine preamp
+==========================  ===========  ===========
+fine_decision_ns, ss_hot    1.15 ns      1.18 ns
+code_errors, ss_hot         0            0
+tap_error_mv, ss_hot        1.12 mV      1.14 mV
+total_mw, tt                5.66 mW      5.41 mW
+block_preamp_mw, tt         1.27 mW      1.05 mW
+block_latch_mw, tt          1.96 mW      1.93 mW
+==========================  ===========  ===========
+
+Fine decision at ss_hot
+-----------------------
+
+On the taps bench at ss_hot the fine strobe stays low for 2.6 ns, but sample rises
+1.07 to 1.14 ns after it falls, and the fine inputs start to move about 0.5 ns later
+(about 10 mV on fin1 by then, 160 mV by 1 ns). That rise, not the end of the strobe, is
+the practical deadline for the fine decision. With today's extracted core the fine
+outputs rise 1.19 to 1.39 ns (set) and 1.31 to 1.60 ns (reset) after the strobe
+(`signoff sim signoff/zebsel.toml taps --corner ss_hot`, fine_decision_ns = 1.60), so
+every fine decision lands after sample has risen, and reset comes about 0.2 ns later
+than set, where the schematic has 0.86 to 1.15 ns. The codes are still right because
+the preamplifier output lags the moving input. Note that the taps bench puts the fine
+comparators about 30 mV or more from their taps, so a 1 mV input at ss_hot decides later
+still.
