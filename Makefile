@@ -45,7 +45,7 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # the core's netlist carries its leaf cells, which signoff needs with it
-build/xschem/zebsel_core.spice: $(foreach cell,zebsel_ladder zebsel_preamp zebsel_strongarm,cells/$(cell).sym cells/$(cell).sch)
+build/xschem/zebsel_core.spice: $(foreach cell,zebsel_ladder zebsel_preamp zebsel_preamp_fine zebsel_strongarm,cells/$(cell).sym cells/$(cell).sch)
 
 # compare drawn cells with their reference netlists and check their wiring
 # run with CHECK_FLAGS=--update to rewrite the references after an intended change

@@ -271,6 +271,40 @@ proc rsil_pair {x0 ytop nseg lseg pitch netA netB} {
 }
 
 # ---------------------------------------------------------------------------
+# rppd pair
+#
+# Two resistors of one rppd strip each, 1 um wide and len long, side by side
+# along x, the second 2 um below the first and 1 um to the right so that
+# each head keeps its own column. Returns the terminals {net x y}: start of
+# A, start of B, end of A, end of B.
+proc rppd_pair {x0 ytop len netA netB} {
+    set terms {}
+    foreach net [list $netA $netB] dx {0.0 1.0} dy {1.0 3.0} {
+        set xs [expr {$x0 + 0.43 + $dx}]
+        set xe [expr {$xs + $len}]
+        set yc [expr {$ytop - $dy}]
+        rect pres $xs [expr {$yc-0.5}] $xe [expr {$yc+0.5}]
+        rect poly [expr {$xs-0.43}] [expr {$yc-0.5}] $xs [expr {$yc+0.5}]
+        rect poly $xe [expr {$yc-0.5}] [expr {$xe+0.43}] [expr {$yc+0.5}]
+        rect pc [expr {$xs-0.36}] [expr {$yc-0.43}] [expr {$xs-0.2}] [expr {$yc+0.43}]
+        rect pc [expr {$xe+0.2}] [expr {$yc-0.43}] [expr {$xe+0.36}] [expr {$yc+0.43}]
+        rect m1 [expr {$xs-0.395}] [expr {$yc-0.48}] [expr {$xs-0.165}] [expr {$yc+0.48}]
+        rect m1 [expr {$xe+0.165}] [expr {$yc-0.48}] [expr {$xe+0.395}] [expr {$yc+0.48}]
+        lappend terms [list $net [expr {$xs-0.28}] $yc] [list end [expr {$xe+0.28}] $yc]
+    }
+    lassign $terms startA endA startB endB
+    return [list $startA $startB $endA $endB]
+}
+
+# the preamplifier's loads of each slice kind, with their depth below ytop
+proc load_pair {kind x ytop} {
+    if {$kind eq "rsil"} {
+        return [list [rsil_pair $x $ytop 24 56.0 1.0 outn outp] 56.0]
+    }
+    return [list [rppd_pair $x $ytop 108.0 outn outp] 3.5]
+}
+
+# ---------------------------------------------------------------------------
 # comparator slice: preamplifier and StrongARM latch
 #
 # Device rows list {name type fingers width length regions gates internal
@@ -391,10 +425,11 @@ proc free_slot {drops net x y0 y1} {
     return $x
 }
 
-proc draw_slice {} {
+proc draw_slice {cell kind tail_row} {
     global DRAW TRACK_SPACE preamp_prow preamp_nrow arm_prow arm_nrow slice_tracks slice_ports arm_ports slice_info
-    load core_slice
+    load $cell
     set drops {}
+    set preamp_prow [lreplace $preamp_prow 0 0 $tail_row]
 
     # channel tracks below the PMOS row at y = 0
     set yP 0.0
@@ -422,14 +457,14 @@ proc draw_slice {} {
     rect nwell -0.2 [expr {$yP - 0.9}] [expr {$xP + 0.2}] [expr {$tap_y + 1.3}]
     set top [expr {$tap_y + 1.8}]
 
-    # rsil loads under the NMOS row, 24 segments of 56 um each
+    # preamplifier loads under the NMOS row
     set hN [row_height [concat $preamp_nrow $arm_nrow]]
     set ptap_y [expr {$yN - $hN - 1.9}]
     set res_top [expr {$ptap_y - 1.5}]
     set xr 1.0
     while 1 {
         set DRAW 0
-        set terms [rsil_pair $xr $res_top 24 56.0 1.0 outn outp]
+        lassign [load_pair $kind $xr $res_top] terms depth
         set DRAW 1
         set ok 1
         foreach t [lrange $terms 0 1] {
@@ -439,7 +474,8 @@ proc draw_slice {} {
         if {$ok} break
         set xr [expr {$xr + 0.3}]
     }
-    set terms [rsil_pair $xr $res_top 24 56.0 1.0 outn outp]
+    lassign [load_pair $kind $xr $res_top] terms depth
+    set load_end [expr {max([lindex $terms 2 1], [lindex $terms 3 1])}]
     foreach t [lrange $terms 0 1] {
         lassign $t net tx ty
         stack $tx $ty
@@ -449,14 +485,14 @@ proc draw_slice {} {
         lassign $t net tx ty
         vwire m1 $tx $ty [expr {$ptap_y + 0.3}]
     }
-    set bottom [expr {$res_top - 56.0 - 1.5}]
+    set bottom [expr {$res_top - $depth - 1.5}]
 
     # NMOS row and the substrate tie between it and the loads
     # NMOS row, the StrongARM's group centred under its PMOS group
     set xN [place_row $preamp_nrow $yN 1 1.0 $track_y drops]
     set armN [expr {$xP - 1.0 - $xArm - [row_width $arm_nrow]}]
     set xN [place_row $arm_nrow $yN 1 [expr {max($xN, $xArm + $armN / 2.0)}] $track_y drops]
-    set width [expr {max($xP, $xN, $xr + 48.0 + 1.0)}]
+    set width [expr {max($xP, $xN, $load_end + 1.0)}]
     rect hvpsd 0.5 $ptap_y [expr {$width - 0.5}] [expr {$ptap_y + 0.6}]
     rect hvpsc 0.7 [expr {$ptap_y + 0.22}] [expr {$width - 0.7}] [expr {$ptap_y + 0.38}]
     rect m1 0.6 [expr {$ptap_y + 0.12}] [expr {$width - 0.6}] [expr {$ptap_y + 0.48}]
@@ -501,7 +537,7 @@ proc draw_slice {} {
     }
     if {$width > 200} { error "slice: width $width um" }
 
-    set slice_info [dict create width $width top $top bottom $bottom exits $exits]
+    dict set slice_info $cell [dict create width $width top $top bottom $bottom exits $exits]
     puts "slice: [format %.1f $width] x [format %.1f [expr {$top - $bottom}]] um"
 }
 
@@ -590,15 +626,25 @@ set bus_lines {
     {gap 0.4} {vh 1.2} {gap 0.4} {shield 0.6}
 }
 
+# The coarse preamplifier's tail is 24 um with rsil loads. The fine one runs at
+# 40 uA from a 16 um tail into rppd loads, whose low capacitance keeps its gain
+# at the strobe with less current.
+set coarse_tail {preamp.MP0 p 8 3 2 {avdd tail avdd tail avdd tail avdd tail avdd} {vbp vbp vbp vbp vbp vbp vbp vbp} {}}
+set fine_tail   {preamp.MP0 p 4 4 2 {avdd tail avdd tail avdd} {vbp vbp vbp vbp} {}}
+
 proc draw_core {} {
-    global slice_info ladder_info coarse_map fine_map bus_lines
-    draw_slice
+    global slice_info ladder_info coarse_map fine_map bus_lines coarse_tail fine_tail
+    set slice_info [dict create]
+    draw_slice core_slice rsil $coarse_tail
+    draw_slice core_slice_fine rppd $fine_tail
     draw_ladder
     load zebsel_core
 
-    set sw [dict get $slice_info width]
-    set stop [dict get $slice_info top]
-    set sbottom [dict get $slice_info bottom]
+    # lowest slice edge, with every slice's top at y = 0
+    set sbottom 0.0
+    dict for {cell info} $slice_info {
+        set sbottom [expr {min($sbottom, [dict get $info bottom] - [dict get $info top])}]
+    }
 
     # bus lines above the slices, whose tops are at y = 0
     set y 1.0
@@ -637,12 +683,15 @@ proc draw_core {} {
             set sx [expr {$lx + [dict get $ladder_info width] + 2.0}]
             continue
         }
-        set sy [expr {-$stop}]
+        set cell [expr {[string index $name 0] eq "c" ? "core_slice" : "core_slice_fine"}]
+        set info [dict get $slice_info $cell]
+        set sw [dict get $info width]
+        set sy [expr {-[dict get $info top]}]
         set mirrored [expr {$name eq "f1"}]
         if {$mirrored} {
-            getcell core_slice h child 0 0 parent [q [expr {$sx + $sw}]]um [q $sy]um
+            getcell $cell h child 0 0 parent [q [expr {$sx + $sw}]]um [q $sy]um
         } else {
-            getcell core_slice child 0 0 parent [q $sx]um [q $sy]um
+            getcell $cell child 0 0 parent [q $sx]um [q $sy]um
         }
         identify xslice_$name
         set k [string index $name 1]
@@ -652,7 +701,7 @@ proc draw_core {} {
         } else {
             set map [concat $fine_map inn fin$k set fs[expr {$k-1}] reset fr[expr {$k-1}] resetb frb[expr {$k-1}]]
         }
-        dict for {port x} [dict get $slice_info exits] {
+        dict for {port x} [dict get $info exits] {
             set net [dict get $map $port]
             set ex [expr {$mirrored ? $sx + $sw - $x : $sx + $x}]
             if {[dict exists $line_y $net]} {
@@ -711,7 +760,7 @@ proc draw_core {} {
     via3 $ax [dict get $line_y $top_shield]
 
     set width [expr {$right + 0.5}]
-    set height [expr {$core_top - ($sbottom - $stop)}]
+    set height [expr {$core_top - $sbottom}]
     puts "core: [format %.1f $width] x [format %.1f $height] um"
 }
 

@@ -311,10 +311,12 @@ def report(record, conversions, gain, avdd):
         f"{1e3 * inputs[row, column]:.1f} mV from its tap"
     )
 
-    # locate the slowest fine decision
+    # locate the slowest fine decision, and any that comes after sample rises again
     delays = fine_decisions(record, conversions, avdd)
     row, column = worst(delays)
     lines.append(f"slowest fine decision at conversion {row + 1}, fine comparator {column + 1}")
+    strobes = np.array([[conversion.fine, conversion.end] for conversion in conversions])
+    late = max(0.0, float(np.max(strobes[:, :1] + delays - strobes[:, 1:])))
 
     # A preamp far from its tap compresses, so the comparators within one LSB of their tap,
     # whose decisions can go wrong, get a decision figure of their own.
@@ -336,6 +338,7 @@ def report(record, conversions, gain, avdd):
         ("decision_error_mv", 1e3 * float(np.max(np.abs(decisions))), ""),
         ("decision_error_near_mv", near_error, "no comparator lies within one LSB of its tap"),
         ("fine_decision_ns", 1e9 * float(np.max(delays)), ""),
+        ("fine_decision_late_ns", 1e9 * late, ""),
         ("preamp_gain", gain, ""),
     ]
     for (previous, current), change in changes.items():

@@ -183,13 +183,15 @@ class Taps:
                       for t, s in zip(self.coarse[:count], self.selected)]
             columns.append(edge_signal(g, levels, AVDD))
 
-        # raise one fine output after each fine strobe until the strobe ends
+        # raise one fine output after each fine strobe until the strobe ends, or 0.5 ns
+        # after a decision that comes later
         for j in (1, 2, 3):
             for reset in (False, True):
                 pulses = []
                 for n in range(count):
                     if ((n, j) in resets) == reset:
-                        pulses += [(self.fine[n] + 1e-9 * self.fine_delays[(n, j)], AVDD), (self.ends[n], 0.0)]
+                        rise = self.fine[n] + 1e-9 * self.fine_delays[(n, j)]
+                        pulses += [(rise, AVDD), (max(self.ends[n], rise + 0.5e-9), 0.0)]
                 columns.append(edge_signal(g, pulses, 0.0))
         self.columns = columns
 
@@ -450,6 +452,20 @@ def test_slowest_fine_decision_in_both_orders(tmp_path, first, second):
     assert values["fine_decision_ns"] == pytest.approx(1.93, abs=2e-4)
     where = "conversion 4, fine comparator 1" if first > second else "conversion 18, fine comparator 3"
     assert f"slowest fine decision at {where}" in stdout
+
+
+@pytest.mark.parametrize("first, second", [(2.20, 2.40), (2.40, 2.20)])
+def test_fine_decision_after_sample_rises_in_both_orders(tmp_path, first, second):
+    print(f"fine comparator 2 decides {first} ns after its strobe in conversion 6, comparator 1 {second} ns in 12")
+    taps = Taps(fine_delays={(5, 2): first, (11, 1): second})
+    values, _ = checked_run(tmp_path, taps)
+    assert values["fine_decision_late_ns"] == pytest.approx(2.40 - 0.5 * TC * 1e9, abs=2e-4)
+
+
+def test_fine_decision_before_sample_rises_is_not_late(tmp_path):
+    print("every fine comparator decides within 1.1 ns of its strobe")
+    values, _ = checked_run(tmp_path, Taps())
+    assert values["fine_decision_late_ns"] == 0
 
 
 def test_fine_outputs_missing_fail(tmp_path):
