@@ -7,14 +7,13 @@ export TMPDIR := /tmp
 
 CELLS := zebsel_track zebsel_ladder zebsel_preamp zebsel_strongarm zebsel_srlatch zebsel_select \
          zebsel_tgate zebsel_preset zebsel_upshift zebsel_strobeshift zebsel_downshift zebsel_bias \
-         zebsel_preamp_fine \
          zebsel_core
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN_CELLS := zebsel_preamp zebsel_strongarm zebsel_track zebsel_upshift zebsel_strobeshift \
                zebsel_bias zebsel_downshift zebsel_preset zebsel_tgate zebsel_srlatch \
-               zebsel_select zebsel_ladder zebsel_core zebsel_preamp_fine
+               zebsel_select zebsel_ladder zebsel_core
 XSCHEM_SHARE := $(abspath $(dir $(shell command -v xschem))../share/xschem)
 LOGIC_NETLIST := build/logic/zebsel_control.spice
 LOGIC_RTL_VIEW := spice/zebsel_control_rtl.spice
@@ -45,7 +44,7 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # the core's netlist carries its leaf cells, which signoff needs with it
-build/xschem/zebsel_core.spice: $(foreach cell,zebsel_ladder zebsel_preamp zebsel_preamp_fine zebsel_strongarm,cells/$(cell).sym cells/$(cell).sch)
+build/xschem/zebsel_core.spice: $(foreach cell,zebsel_ladder zebsel_preamp zebsel_strongarm,cells/$(cell).sym cells/$(cell).sch)
 
 # compare drawn cells with their reference netlists and check their wiring
 # run with CHECK_FLAGS=--update to rewrite the references after an intended change

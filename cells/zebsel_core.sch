@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 1140 200 0 0 {name=l77 lab=avss}
 C {devices/lab_pin.sym} 1460 140 0 1 {name=l78 lab=s2}
 C {devices/lab_pin.sym} 1460 160 0 1 {name=l79 lab=r2}
 C {devices/lab_pin.sym} 1460 180 0 1 {name=l80 lab=rb2}
-C {zebsel_preamp_fine.sym} 800 600 0 0 {name=xpref1}
+C {zebsel_preamp.sym} 800 600 0 0 {name=xpref1}
 C {zebsel_strongarm.sym} 1300 600 0 0 {name=xarmf1}
 C {devices/lab_pin.sym} 640 560 0 0 {name=l81 lab=vh}
 C {devices/lab_pin.sym} 640 580 0 0 {name=l82 lab=fin1}
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 1140 640 0 0 {name=l93 lab=avss}
 C {devices/lab_pin.sym} 1460 580 0 1 {name=l94 lab=fs0}
 C {devices/lab_pin.sym} 1460 600 0 1 {name=l95 lab=fr0}
 C {devices/lab_pin.sym} 1460 620 0 1 {name=l96 lab=frb0}
-C {zebsel_preamp_fine.sym} 800 960 0 0 {name=xpref2}
+C {zebsel_preamp.sym} 800 960 0 0 {name=xpref2}
 C {zebsel_strongarm.sym} 1300 960 0 0 {name=xarmf2}
 C {devices/lab_pin.sym} 640 920 0 0 {name=l97 lab=vh}
 C {devices/lab_pin.sym} 640 940 0 0 {name=l98 lab=fin2}
@@ -324,7 +324,7 @@ C {devices/lab_pin.sym} 1140 1000 0 0 {name=l109 lab=avss}
 C {devices/lab_pin.sym} 1460 940 0 1 {name=l110 lab=fs1}
 C {devices/lab_pin.sym} 1460 960 0 1 {name=l111 lab=fr1}
 C {devices/lab_pin.sym} 1460 980 0 1 {name=l112 lab=frb1}
-C {zebsel_preamp_fine.sym} 800 1320 0 0 {name=xpref3}
+C {zebsel_preamp.sym} 800 1320 0 0 {name=xpref3}
 C {zebsel_strongarm.sym} 1300 1320 0 0 {name=xarmf3}
 C {devices/lab_pin.sym} 640 1280 0 0 {name=l113 lab=vh}
 C {devices/lab_pin.sym} 640 1300 0 0 {name=l114 lab=fin3}

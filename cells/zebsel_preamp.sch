@@ -50,18 +50,18 @@ C {devices/iopin.sym} -60 -320 2 0 {name=p8 lab=avdd sim_pinnumber=8}
 C {devices/iopin.sym} -60 260 2 0 {name=p9 lab=avss sim_pinnumber=9}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -250 0 0 {name=MP0
 l=2u
-w=24u
-ng=8
+w=16u
+ng=4
 m=1
-as=6.96e-12
-ad=6.96e-12
-ps=4.858e-05
-pd=4.858e-05
+as=4.64e-12
+ad=4.64e-12
+ps=3.258e-05
+pd=3.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-T {6 times the bias diode, 60
-uA, for power} 500 -275 0 0 0.25 0.25 {}
+T {4 times the bias diode, 40 uA,
+fingers of the diode's width} 500 -275 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 230 -100 0 0 {name=MP1
 l=0.5u
 w=48u
@@ -90,23 +90,24 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to MP1} 660 -150 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 250 130 0 1 {name=R1
-w=5e-07
-l=0.001344
-model=rsil
+C {sg13g2_pr/rppd.sym} 250 130 0 1 {name=R1
+w=1e-06
+l=1.08e-04
+model=rppd
 body=avss
 spiceprefix=X
 b=0
 m=1
 }
-T {sets gain and common mode: 1.6 times
-the length used at 80 uA, so the gain
-at ff_cold keeps the StrongARM offset
-small; common mode about 0.37 to 0.8 V} -20 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 590 130 0 0 {name=R2
-w=5e-07
-l=0.001344
-model=rsil
+T {rppd, about 28 kohm: 20 uA gives a common
+mode of 0.54 to 0.65 V. Its flat temperature
+coefficient and small capacitance keep the
+gain 1.87 ns after its release above 4.2
+at every corner. 1 um wide against width mismatch} -20 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 590 130 0 0 {name=R2
+w=1e-06
+l=1.08e-04
+model=rppd
 body=avss
 spiceprefix=X
 b=0

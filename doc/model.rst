@@ -47,8 +47,11 @@ The code is 4s + 2 f\ :sub:`2` + (f\ :sub:`2` ? f\ :sub:`3` : f\ :sub:`1`).
 
 o\ :sub:`k` is the offset in place of the comparator that decides transition k, found
 from its preamplifier output at its strobe. delta is one mismatch draw of the six
-comparators. The draws are measured at the coarse timing, so the latch's share of a fine
-comparator's draw is referred through the preamplifier gains at the two strobes:
+comparators. The draws are measured on the coarse comparator's cells at the coarse
+timing. A fine comparator has the same StrongARM and the same input pair in a
+preamplifier of lower current with rppd loads, so its draw takes the preamplifier's
+share as drawn and refers the latch's share through the gains of the two preamplifiers
+at their strobes, which the levels deck measures in the converter:
 
 .. math::
 

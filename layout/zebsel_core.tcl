@@ -5,7 +5,7 @@
 #
 # Every coordinate is in um. A comparator slice holds one preamplifier and its
 # StrongARM latch: PMOS devices in a row above a routing channel, NMOS devices
-# below it, and the preamplifier's rsil loads under them. Each device terminal
+# below it, and the preamplifier's rppd loads under them. Each device terminal
 # drops to its net's Metal2 track in the channel on a Metal3 line of its own.
 
 drc off
@@ -228,49 +228,6 @@ proc clear_of {drops net x y0 y1} {
 }
 
 # ---------------------------------------------------------------------------
-# rsil pair
-#
-# Two resistors of nseg series segments each, interleaved ABAB so that both
-# see the same gradient. Both ends of each resistor sit at the top. A joins
-# its segments on Metal2 at the heads, B on Metal2 0.8 um beyond them.
-# Returns the terminals {net x y}: start of A, start of B, end of A, end of B.
-proc rsil_pair {x0 ytop nseg lseg pitch netA netB} {
-    set bt [expr {$ytop - 0.35}]
-    set bb [expr {$bt - $lseg}]
-    set yh [expr {$bt + 0.2}]
-    set yl [expr {$bb - 0.2}]
-    for {set i 0} {$i < 2 * $nseg} {incr i} {
-        set u [expr {$x0 + $i * $pitch}]
-        rect nres [expr {$u-0.25}] $bb [expr {$u+0.25}] $bt
-        rect poly [expr {$u-0.25}] $bt [expr {$u+0.25}] [expr {$bt+0.35}]
-        rect poly [expr {$u-0.25}] [expr {$bb-0.35}] [expr {$u+0.25}] $bb
-        rect pc [expr {$u-0.18}] [expr {$bt+0.12}] [expr {$u+0.18}] [expr {$bt+0.28}]
-        rect pc [expr {$u-0.18}] [expr {$bb-0.28}] [expr {$u+0.18}] [expr {$bb-0.12}]
-        rect m1 [expr {$u-0.23}] [expr {$bt+0.095}] [expr {$u+0.23}] [expr {$bt+0.305}]
-        rect m1 [expr {$u-0.23}] [expr {$bb-0.305}] [expr {$u+0.23}] [expr {$bb-0.095}]
-    }
-    foreach offset {0 1} {
-        for {set s 0} {$s < $nseg - 1} {incr s} {
-            set u0 [expr {$x0 + (2 * $s + $offset) * $pitch}]
-            set u1 [expr {$u0 + 2 * $pitch}]
-            set y [expr {$s % 2 == 0 ? $yl : $yh}]
-            if {$offset == 1} {
-                set y2 [expr {$s % 2 == 0 ? $yl - 0.8 : $yh + 0.8}]
-                vwire m1 $u0 $y $y2
-                vwire m1 $u1 $y $y2
-                set y $y2
-            }
-            via1 $u0 $y
-            via1 $u1 $y
-            hwire m2 $y $u0 $u1
-        }
-    }
-    set last [expr {2 * ($nseg - 1)}]
-    return [list [list $netA $x0 $yh] [list $netB [expr {$x0 + $pitch}] $yh] \
-                 [list end [expr {$x0 + $last * $pitch}] $yh] [list end [expr {$x0 + ($last + 1) * $pitch}] $yh]]
-}
-
-# ---------------------------------------------------------------------------
 # rppd pair
 #
 # Two resistors of one rppd strip each, 1 um wide and len long, side by side
@@ -296,14 +253,6 @@ proc rppd_pair {x0 ytop len netA netB} {
     return [list $startA $startB $endA $endB]
 }
 
-# the preamplifier's loads of each slice kind, with their depth below ytop
-proc load_pair {kind x ytop} {
-    if {$kind eq "rsil"} {
-        return [list [rsil_pair $x $ytop 24 56.0 1.0 outn outp] 56.0]
-    }
-    return [list [rppd_pair $x $ytop 108.0 outn outp] 3.5]
-}
-
 # ---------------------------------------------------------------------------
 # comparator slice: preamplifier and StrongARM latch
 #
@@ -314,7 +263,7 @@ proc load_pair {kind x ytop} {
 # because with it beside outn alone the connect edge kicked one preamplifier
 # output.
 set preamp_prow {
-    {preamp.MP0     p 8  3  2   {avdd tail avdd tail avdd tail avdd tail avdd} {vbp vbp vbp vbp vbp vbp vbp vbp} {}}
+    {preamp.MP0     p 4  4  2   {avdd tail avdd tail avdd} {vbp vbp vbp vbp} {}}
     {preamp.MP1/MP2 p 10 12 0.5 {tail tail dn tail dp tail dp tail dn tail tail} {dummy vh vh inn inn inn inn vh vh dummy} {}}
     {preamp.MC1     p 4  12 0.5 {dn outn dn outn dn} {avss avss avss avss} {}}
     {preamp.MC2     p 4  12 0.5 {dp outp dp outp dp} {avss avss avss avss} {}}
@@ -425,11 +374,10 @@ proc free_slot {drops net x y0 y1} {
     return $x
 }
 
-proc draw_slice {cell kind tail_row} {
+proc draw_slice {} {
     global DRAW TRACK_SPACE preamp_prow preamp_nrow arm_prow arm_nrow slice_tracks slice_ports arm_ports slice_info
-    load $cell
+    load core_slice
     set drops {}
-    set preamp_prow [lreplace $preamp_prow 0 0 $tail_row]
 
     # channel tracks below the PMOS row at y = 0
     set yP 0.0
@@ -457,14 +405,14 @@ proc draw_slice {cell kind tail_row} {
     rect nwell -0.2 [expr {$yP - 0.9}] [expr {$xP + 0.2}] [expr {$tap_y + 1.3}]
     set top [expr {$tap_y + 1.8}]
 
-    # preamplifier loads under the NMOS row
+    # rppd loads under the NMOS row
     set hN [row_height [concat $preamp_nrow $arm_nrow]]
     set ptap_y [expr {$yN - $hN - 1.9}]
     set res_top [expr {$ptap_y - 1.5}]
     set xr 1.0
     while 1 {
         set DRAW 0
-        lassign [load_pair $kind $xr $res_top] terms depth
+        set terms [rppd_pair $xr $res_top 108.0 outn outp]
         set DRAW 1
         set ok 1
         foreach t [lrange $terms 0 1] {
@@ -474,7 +422,7 @@ proc draw_slice {cell kind tail_row} {
         if {$ok} break
         set xr [expr {$xr + 0.3}]
     }
-    lassign [load_pair $kind $xr $res_top] terms depth
+    set terms [rppd_pair $xr $res_top 108.0 outn outp]
     set load_end [expr {max([lindex $terms 2 1], [lindex $terms 3 1])}]
     foreach t [lrange $terms 0 1] {
         lassign $t net tx ty
@@ -485,7 +433,7 @@ proc draw_slice {cell kind tail_row} {
         lassign $t net tx ty
         vwire m1 $tx $ty [expr {$ptap_y + 0.3}]
     }
-    set bottom [expr {$res_top - $depth - 1.5}]
+    set bottom [expr {$res_top - 5.0}]
 
     # NMOS row and the substrate tie between it and the loads
     # NMOS row, the StrongARM's group centred under its PMOS group
@@ -537,7 +485,7 @@ proc draw_slice {cell kind tail_row} {
     }
     if {$width > 200} { error "slice: width $width um" }
 
-    dict set slice_info $cell [dict create width $width top $top bottom $bottom exits $exits]
+    set slice_info [dict create width $width top $top bottom $bottom exits $exits]
     puts "slice: [format %.1f $width] x [format %.1f [expr {$top - $bottom}]] um"
 }
 
@@ -626,25 +574,15 @@ set bus_lines {
     {gap 0.4} {vh 1.2} {gap 0.4} {shield 0.6}
 }
 
-# The coarse preamplifier's tail is 24 um with rsil loads. The fine one runs at
-# 40 uA from a 16 um tail into rppd loads, whose low capacitance keeps its gain
-# at the strobe with less current.
-set coarse_tail {preamp.MP0 p 8 3 2 {avdd tail avdd tail avdd tail avdd tail avdd} {vbp vbp vbp vbp vbp vbp vbp vbp} {}}
-set fine_tail   {preamp.MP0 p 4 4 2 {avdd tail avdd tail avdd} {vbp vbp vbp vbp} {}}
-
 proc draw_core {} {
-    global slice_info ladder_info coarse_map fine_map bus_lines coarse_tail fine_tail
-    set slice_info [dict create]
-    draw_slice core_slice rsil $coarse_tail
-    draw_slice core_slice_fine rppd $fine_tail
+    global slice_info ladder_info coarse_map fine_map bus_lines
+    draw_slice
     draw_ladder
     load zebsel_core
 
-    # lowest slice edge, with every slice's top at y = 0
-    set sbottom 0.0
-    dict for {cell info} $slice_info {
-        set sbottom [expr {min($sbottom, [dict get $info bottom] - [dict get $info top])}]
-    }
+    set sw [dict get $slice_info width]
+    set stop [dict get $slice_info top]
+    set sbottom [dict get $slice_info bottom]
 
     # bus lines above the slices, whose tops are at y = 0
     set y 1.0
@@ -683,15 +621,12 @@ proc draw_core {} {
             set sx [expr {$lx + [dict get $ladder_info width] + 2.0}]
             continue
         }
-        set cell [expr {[string index $name 0] eq "c" ? "core_slice" : "core_slice_fine"}]
-        set info [dict get $slice_info $cell]
-        set sw [dict get $info width]
-        set sy [expr {-[dict get $info top]}]
+        set sy [expr {-$stop}]
         set mirrored [expr {$name eq "f1"}]
         if {$mirrored} {
-            getcell $cell h child 0 0 parent [q [expr {$sx + $sw}]]um [q $sy]um
+            getcell core_slice h child 0 0 parent [q [expr {$sx + $sw}]]um [q $sy]um
         } else {
-            getcell $cell child 0 0 parent [q $sx]um [q $sy]um
+            getcell core_slice child 0 0 parent [q $sx]um [q $sy]um
         }
         identify xslice_$name
         set k [string index $name 1]
@@ -701,7 +636,7 @@ proc draw_core {} {
         } else {
             set map [concat $fine_map inn fin$k set fs[expr {$k-1}] reset fr[expr {$k-1}] resetb frb[expr {$k-1}]]
         }
-        dict for {port x} [dict get $info exits] {
+        dict for {port x} [dict get $slice_info exits] {
             set net [dict get $map $port]
             set ex [expr {$mirrored ? $sx + $sw - $x : $sx + $x}]
             if {[dict exists $line_y $net]} {
@@ -760,7 +695,7 @@ proc draw_core {} {
     via3 $ax [dict get $line_y $top_shield]
 
     set width [expr {$right + 0.5}]
-    set height [expr {$core_top - $sbottom}]
+    set height [expr {$core_top - ($sbottom - $stop)}]
     puts "core: [format %.1f $width] x [format %.1f $height] um"
 }
 
