@@ -79,6 +79,37 @@ let cin = -imag(vinp#branch) / (2 * pi * 10meg)
 set cin_f = "$&cin"
 setplot const
 
+* operating points at vin = 0.2 V, equalizer open
+* PSP reports vgs, vds and vdss of a PMOS as magnitudes, so they read as VSG, VSD and VDSsat.
+echo "operating point: inp inn device vsg vsd vdsat margin (mV), cascode sources and output common mode (mV)"
+save v(xpre.dn) v(xpre.dp) v(pre_p) v(pre_n)
+let pair_margin = 10
+let cascode_margin = 10
+foreach inn_level 0.2 0.25
+  alter vinp dc = 0.2
+  alter vinn dc = $inn_level
+  op
+  foreach device mp1 mp2 mc1 mc2
+    set instance = n.xpre.x{$device}.nsg13_hv_pmos
+    let vsg = floor(@{$instance}[vgs] * 1000 + 0.5)
+    let vsd = floor(@{$instance}[vds] * 1000 + 0.5)
+    let vdsat = floor(@{$instance}[vdss] * 1000 + 0.5)
+    let margin = vsd - vdsat
+    echo "op 0.2 $inn_level $device $&vsg $&vsd $&vdsat $&margin"
+  end
+  let pair_low = min(@n.xpre.xmp1.nsg13_hv_pmos[vds] - @n.xpre.xmp1.nsg13_hv_pmos[vdss], @n.xpre.xmp2.nsg13_hv_pmos[vds] - @n.xpre.xmp2.nsg13_hv_pmos[vdss])
+  let cascode_low = min(@n.xpre.xmc1.nsg13_hv_pmos[vds] - @n.xpre.xmc1.nsg13_hv_pmos[vdss], @n.xpre.xmc2.nsg13_hv_pmos[vds] - @n.xpre.xmc2.nsg13_hv_pmos[vdss])
+  let const.pair_margin = min(const.pair_margin, pair_low)
+  if $inn_level = 0.2
+    let const.cascode_margin = min(const.cascode_margin, cascode_low)
+  end
+  let source_n = floor(v(xpre.dn) * 1000 + 0.5)
+  let source_p = floor(v(xpre.dp) * 1000 + 0.5)
+  let out_cm = floor((v(pre_p) + v(pre_n)) / 2 * 1000 + 0.5)
+  echo "op 0.2 $inn_level sources $&source_n $&source_p cm $&out_cm"
+  setplot const
+end
+
 * report
 if failed = 0
   let preamp_gain = $final_v / input_step
@@ -89,6 +120,8 @@ if failed = 0
   echo "preamp_cm_v = $&preamp_cm_v"
   echo "preamp_tau_ns = $&preamp_tau_ns"
   echo "preamp_cin_ff = $&preamp_cin_ff"
+  echo "preamp_pair_margin_v = $&pair_margin"
+  echo "preamp_cascode_margin_v = $&cascode_margin"
 end
 .endc
 
