@@ -7,7 +7,8 @@ between the pair's and the cascode's VSG, and the tail current barely moves it. 
 vin = 0.2 V the input pair sits at the edge of triode. The design's budget asks for
 VSD - VDSsat of at least 0.1 V from vin = 0.2 V to 1.0 V at every corner, an aim that
 was not reached: the pair has that margin only from vin = 0.33 V (tt), 0.39 V (ss_hot),
-0.31 V (ss_cold) and 0.30 V (ff_cold) upwards.
+0.31 V (ss_cold) and 0.30 V (ff_cold) upwards (a DC sweep of the preamp bench's deck with
+inn tied to inp, 0.2 V to 1.0 V).
 
 Operating point
 ---------------
