@@ -156,25 +156,25 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 380 -200 0 0 {name=MP1
 l=1u
-w=24u
+w=16u
 ng=1
 m=1
-as=6.96e-12
-ad=6.96e-12
-ps=4.858e-05
-pd=4.858e-05
+as=4.64e-12
+ad=4.64e-12
+ps=3.258e-05
+pd=3.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 -200 0 1 {name=MP2
 l=1u
-w=24u
+w=16u
 ng=1
 m=1
-as=6.96e-12
-ad=6.96e-12
-ps=4.858e-05
-pd=4.858e-05
+as=4.64e-12
+ad=4.64e-12
+ps=3.258e-05
+pd=3.258e-05
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -471,9 +471,9 @@ The tail and the reset devices both take strobeb.} -100 380 0 0 0.25 0.25 {}
 T {clocked tail, full-rail
 gate, 24 um for a decision within
 1.1 ns of the strobe at ss_hot} 690 -385 0 0 0.25 0.25 {}
-T {24 um x 1 um, twice the area of
-the first pair, for the offset at
-ff_cold, where the preamp gain is lowest} 150 -260 0 0 0.25 0.25 {}
+T {16 um x 1 um: behind the 40 uA
+preamp's gain it reads the offset of
+24 um at ff_cold with a third less charge} 150 -260 0 0 0.25 0.25 {}
 T {matched to MP1} 870 -260 0 0 0.25 0.25 {}
 T {cross-coupled PMOS,
 regeneration speed} 170 -25 0 0 0.25 0.25 {}

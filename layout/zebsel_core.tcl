@@ -282,7 +282,7 @@ set arm_prow {
     {strongarm.MPA3/MPA4 p 2  1  0.5 {avdd resetb avdd} {bufp latn} {}}
     {strongarm.MP7       p 1  1  0.5 {avdd bufn} {latn} {}}
     {strongarm.MP3       p 1  8  0.5 {adp latn} {latp} {}}
-    {strongarm.MP1/MP2   p 10 6  1   {atail atail adp atail adn atail adn atail adp atail atail} {dummy outp outp outn outn outn outn outp outp dummy} {}}
+    {strongarm.MP1/MP2   p 10 4  1   {atail atail adp atail adn atail adn atail adp atail atail} {dummy outp outp outn outn outn outn outp outp dummy} {}}
     {strongarm.MP4       p 1  8  0.5 {adn latp} {latn} {}}
     {strongarm.MP5       p 1  1  0.5 {avdd bufp} {latp} {}}
     {strongarm.MPA1/MPA2 p 2  1  0.5 {avdd setb avdd} {bufn latp} {}}
