@@ -29,7 +29,7 @@ Block diagram
                    |                               v
      clk, rst_n -> control logic (divide-by-3 sequencer, B3..B0, output register) -> dout[3:0], drdy
 
-Each comparator is a PMOS-input preamplifier with rsil loads, a StrongARM latch and an SR
+Each comparator is a PMOS-input preamplifier with rppd loads, a StrongARM latch and an SR
 latch. The fine inputs are preset to the input while the converter samples and are
 connected to their taps as soon as the coarse decisions are made, so the change of vh
 up to the fine strobe depends on vh alone and not on the previous quarter. The analog
@@ -184,7 +184,7 @@ rst_n is released.
    * - clk rising to drdy
      - 0.19
      - 0.29 to 0.30
-     - 0.29 to 0.30
+     - 0.30
      - 0.13
      - ns
    * - clk rising to dout
@@ -195,7 +195,7 @@ rst_n is released.
      - ns
 
 These delays are read at the macro's pins with 10 fF on each output, from the records of
-the reset bench in sign-off run 7 (``python3 meas/output_timing.py``). The routed control
+the reset bench in sign-off run 11 (``python3 meas/output_timing.py``). The routed control
 logic meets its setup and hold checks at 300 MHz with a 5% derate at the slow and the fast
 Liberty corner (doc/flow.rst).
 
@@ -203,11 +203,13 @@ Performance
 -----------
 
 Every figure below comes from the whole ``signoff run signoff/zebsel.toml`` of ``.ci/run``
-on a clean clone on 2026-12-25 (sign-off run 7). The view column says whether a figure
-comes from the transistor schematic, from the converter with its comparator core
-(ladder, preamplifiers and StrongARM latches) extracted from its layout, from the model,
-or from the logic's own tools. Rows marked open miss their limit and are listed with
-their reasons in signoff/pending.
+on a clean clone of commit be8a99c on 2026-12-26 (sign-off run 11), except the
+300-sample offset, which ``signoff sim signoff/zebsel.toml offset --corner CORNER
+--samples 300`` gave on the same commit. The view column says whether a figure comes
+from the transistor schematic, from the converter with its comparator core (ladder,
+preamplifiers and StrongARM latches) extracted from its layout, from the model, or from
+the logic's own tools. Rows marked unmet miss their limit and are listed with their
+reasons in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -229,45 +231,52 @@ their reasons in signoff/pending.
      - met
    * - largest DNL (0.5 LSB)
      - extracted core
-     - 0.32
-     - 0.47
+     - 0.33
+     - 0.33
      - 0.19
-     - 0.19
+     - 0.18
      - met
    * - largest INL (0.5 LSB)
      - extracted core
-     - 0.20
-     - 0.47
-     - 0.19
+     - 0.23
+     - 0.27
+     - 0.23
      - 0.15
      - met
-   * - comparator offset, sigma of 30 samples (6 mV)
+   * - comparator offset, sigma of the locked 30 samples (6 mV)
      - schematic
-     - 4.02
-     - 3.08
-     - 3.13
-     - 5.53
+     - 3.30
+     - 3.03
+     - 2.41
+     - 3.98
+     - met
+   * - comparator offset, sigma of 300 samples (6 mV), outside sign-off run 11
+     - schematic
+     - 3.06
+     - 2.82
+     - 2.37
+     - 3.63
      - met
    * - selected fine tap against its final value at the fine strobe (12.5 mV)
      - extracted core
-     - 5.15
-     - 2.73
-     - 1.69
-     - 2.95
+     - 1.53
+     - 0.43
+     - 1.14
+     - 0.97
      - met
    * - track-and-hold error after a full-scale step (12.5 mV)
      - extracted core
-     - 5.04
-     - 9.23
-     - 4.25
-     - 6.30
+     - 4.91
+     - 6.80
+     - 3.95
+     - 6.21
      - met
    * - SNDR, 39.98 MHz sine, worst of six mismatch draws (23.5 dB)
      - model
-     - 25.59
-     - 24.64
-     - 25.71
-     - 25.34
+     - 25.46
+     - 25.08
+     - 25.63
+     - 25.44
      - met
    * - model against its own transistor ramp, largest transition difference (0.25 LSB)
      - model, extracted core
@@ -279,27 +288,41 @@ their reasons in signoff/pending.
    * - model against a 64-conversion transistor sine at 38.75 MHz, largest input shift (0.5 LSB)
      - model, extracted core
      -
-     - 0.30
+     - 0.32
      -
      -
      - met
    * - power, both supplies, reference and bias (4.5 mW)
      - extracted core
-     - 6.57
+     - 5.23
      -
      -
      -
-     - open
+     - unmet
+   * - slowest fine decision after the fine strobe (1.78 ns, project row)
+     - extracted core
+     -
+     - 1.63
+     -
+     -
+     - met
+   * - slowest fine decision after the next sample phase rises (0 ns, project row)
+     - extracted core
+     -
+     - 0.95
+     -
+     -
+     - unmet
    * - up-shifter delay (0.6 ns)
      - schematic
-     - 0.92
-     - 1.45
-     - 1.12
-     - 0.63
-     - open
+     - 0.85
+     - 1.35
+     - 1.05
+     - 0.58
+     - unmet
    * - codes seen, DNL and INL at 100 MS/s with a 300 MHz clock (stretch)
      - extracted core
-     - 16, 0.46, 0.27
+     - 16, 0.33, 0.23
      -
      -
      -
@@ -314,27 +337,29 @@ their reasons in signoff/pending.
    * - coarse input on its tap, code error (1 LSB)
      - extracted core
      - 0
-     - 1
+     - 0
      - 0
      - 0
      - met
 
-The comparator core is drawn in 706.5 x 134.3 um (0.095 mm2), clean in the kit's DRC and
+The comparator core is drawn in 780.8 x 83.4 um (0.065 mm2), clean in the kit's DRC and
 in LVS. The control logic passes its Icarus bench and reset test with no failure and no
 unknown output, and the routed block meets setup and hold at the slow (0.081 and 0.243 ns
 of slack) and the fast Liberty corner (0.556 and 0.074 ns) with no route or DRC
 violation.
 
-The power splits into 5.72 mW from AVDD, 0.21 mW from DVDD, 0.59 mW for the reference
-and 0.03 mW for the bias current. It misses the 4.5 mW of the specification, because the
-StrongARM and SR latches and the up-shifters switch their nodes at 3.3 V in every
-conversion (design note "Power above the limit").
+The power of 5.23 mW at tt splits into 4.41 mW from AVDD, 0.20 mW from DVDD, 0.59 mW for
+the reference and 0.03 mW for the bias current. It misses the 4.5 mW of the
+specification. The StrongARM and SR latches and the up-shifters with their phase lines
+charge their nodes to 3.3 V in every conversion and take 1.87 and 1.62 mW of it, and the
+charge that each block's function needs adds up to about 4.2 mW from the supplies
+(design note "Power above the limit").
 
 The model's noise is an estimate. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the comparator noise comes from .noise of the preamplifier
-(0.11 mV rms), and kT/C of the hold capacitor adds 0.06 mV rms. The mismatch draws and
-the offsets that the extracted comparators show in place, up to 12 mV on the coarse
-comparators at ss_hot, set the SNDR. doc/model.rst describes the model.
+(0.13 to 0.19 mV rms over the corners in sign-off run 11), and kT/C of the hold capacitor
+adds about 0.06 mV rms. The mismatch draws and the offsets that the extracted comparators
+show in place, -11.1 to +4.6 mV at ss_hot and -9.0 to -1.9 mV at tt, set the SNDR. doc/model.rst describes the model.
 
 Main curves
 -----------
@@ -342,23 +367,23 @@ Main curves
 .. figure:: datasheet_linearity.png
 
    DNL and INL against code on the 128-conversion ramp at 80 MS/s, extracted core, at
-   every corner (sign-off run 7, ``python3 meas/plot_linearity.py``).
+   every corner (sign-off run 11, ``python3 meas/plot_linearity.py``).
 
 .. figure:: datasheet_spectrum.png
 
    The model's spectrum for the 39.98 MHz sine at its worst corner and draw (sign-off run
-   7, ``python3 model/plot_spectrum.py``).
+   11, ``python3 model/plot_spectrum.py``).
 
 .. figure:: datasheet_taps.png
 
    The taps bench at tt, extracted core: vh and the three fine inputs, which are preset to
    the input while sampling and move to the taps that the coarse decisions select as soon
-   as they are made (sign-off run 7, ``python3 meas/plot_taps.py``).
+   as they are made (sign-off run 11, ``python3 meas/plot_taps.py``).
 
 .. figure:: datasheet_power.png
 
    Power by block at tt from the kit's device terminal currents, extracted core (sign-off
-   run 7, ``python3 meas/plot_power.py``). The shares add up to more than the supplies
+   run 11, ``python3 meas/plot_power.py``). The shares add up to more than the supplies
    deliver, because the terminal currents leave out the charge of fast edges.
 
 Changes from the published design
@@ -401,7 +426,7 @@ every change and its reason.
        and cancels part of the switch's channel charge
    * - comparator
      - differential amplifier with current-mirror load and a common-source stage, static
-     - PMOS-input preamplifier with rsil loads and an equalizer, StrongARM latch, SR latch
+     - PMOS-input preamplifier with rppd loads and an equalizer, StrongARM latch, SR latch
      - a static two-stage comparator cannot decide 50 mV steps at 80 MS/s. The
        preamplifier keeps the offset within the specification's 6 mV sigma and the
        latch's kick off vh, and the SR latch holds each decision to the next strobe
@@ -440,13 +465,14 @@ every change and its reason.
      - the analog blocks run on AVDD and the logic on DVDD
    * - power
      - 6.40 mW at a 64 us sampling period
-     - 6.57 mW at 80 MS/s, tt
+     - 5.23 mW at 80 MS/s, tt
      - C V^2 f of the latches and up-shifters at 3.3 V dominates (design note "Power above
        the limit")
    * - devices
      - 122 transistors
-     - 1190 MOSFETs with the drawn core's dummies, 542 of them in the control logic, 18
-       rppd ladder segments and 48 rsil segments in each comparator's loads
+     - 1166 MOSFETs, 588 of them in standard cells (538 in the control logic), 18 rppd
+       ladder segments with the two dummies and two rppd loads in each preamplifier, as the
+       power bench of sign-off run 11 simulates the converter
      - clocked comparators, level shifters and the control logic
 
 High-voltage devices above their rating
@@ -457,9 +483,10 @@ source, and zebsel's AVDD reaches 3.6 V. Between 3.3 and 3.6 V the hv devices th
 whole supply run above their rated voltage. Every hv device with more than 3.3 V across
 any two of its terminals has at least the lengths of the rule that zebsel keeps: 0.6 um
 for NMOS and 0.5 um for PMOS. The stress bench at ff_cold (AVDD 3.6 V) finds no device
-that breaks it (row hv_length_rule, sign-off run 7). The largest transient voltages there
-are 4.5 V across gate and source on the coarse preamplifiers' 1 um x 0.6 um equalizer NMOS
-devices, as the StrongARM kicks their outputs, and 4.1 to 4.2 V on the up-shifters'
-0.5 um x 1 um keepers and 6 um x 0.5 um pull-ups (``signoff sim signoff/zebsel.toml stress
+that breaks it (row hv_length_rule, sign-off run 11). The largest transient voltages there
+are 4.58 V across gate and source on the coarse preamplifiers' 1 um x 0.6 um equalizer
+NMOS devices, as the StrongARM kicks their outputs, up to 4.2 V on the fine
+preamplifiers' 1 um x 0.5 um equalizer PMOS devices, and 4.0 to 4.2 V on the up-shifters'
+0.5 um x 1 um keepers, 5 um x 0.5 um pull-ups and drive inverters (``signoff sim signoff/zebsel.toml stress
 --corner ff_cold`` lists every device). If your product needs the rated 3.3 V, keep AVDD at
 or below 3.3 V.

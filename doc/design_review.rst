@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan of zebsel was reviewed before any circuit was drawn. Each finding below
-was shown by a worked case, and the plan carries its fix. The last column says
-which test or run covers the finding now, and what is still to come. Runs named
-here are listed in the results table of the README.
+The design of zebsel was reviewed three times: before any circuit was drawn
+(findings 1 to 11), on the first cut (12 to 20), and for the power pass (21 to 26).
+Each finding below was shown by a worked case, and the design carries its fix. The last
+column says which test or run covers the finding now. Sign-off run 11 is the whole
+``signoff run signoff/zebsel.toml`` of ``.ci/run`` on a clean clone at commit be8a99c,
+whose figures the results table of the README lists.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +24,12 @@ here are listed in the results table of the README.
      - high
      - Fine tap inputs preset to vin while sampling and connected at the start
        of cycle C, 500 ohm ladder segments, preamp outputs equalized until
-       their window opens. The planned 150 ohm gates kicked the ladder by up to
+       their window opens. The first 150 ohm gates kicked the ladder by up to
        0.5 V when a select switched, so the gates are 4 um (about 1.35 kohm at
        ss_hot) and each tap carries 0.5 pF.
      - taps bench (tap_error_mv, decision_error_mv) at every corner on the
-       extracted core: 5.15, 2.73, 1.69 and 2.95 mV at tt, ss_hot, ss_cold and
-       ff_cold in sign-off run 7, so tap_settling is met.
+       extracted core: 1.53, 0.43, 1.14 and 0.97 mV at tt, ss_hot, ss_cold and
+       ff_cold in sign-off run 11, so tap_settling is met.
    * - 2
      - Without the preset, switching the fine taps after hold kicks vh by 24 to
        47 mV, only in conversions whose quarter changed.
@@ -38,7 +40,7 @@ here are listed in the results table of the README.
        quarter and their spread. The sine bench compares a 64-conversion
        transistor sine at 38.75 MHz, which changes quarter in almost every
        conversion, with the model at ss_hot: every code is matched within an
-       input shift of 0.30 LSB in sign-off run 7 (row model_sine_codes, 0.5 LSB).
+       input shift of 0.32 LSB in sign-off run 11 (row model_sine_codes, 0.5 LSB).
    * - 3
      - rsil spans 2.2:1 over the corners while the tail current is fixed, so
        no common-mode window of 0.3 to 0.5 V holds, and a gain of 6 costs an
@@ -47,8 +49,12 @@ here are listed in the results table of the README.
      - Common mode stated as a 2.2:1 spread, a PMOS-input StrongARM for all of
        it, gain of at least 4 with equalized outputs.
      - preamp bench (gain, common mode, input capacitance, time constant) at
-       every corner. The gain is 3.54 at ff_cold and the time constant 1.21 ns
-       at ss_hot, both outside the plan's budget. ramp at tt.
+       every corner. Since the power pass every preamplifier runs 40 uA into
+       rppd loads, whose flat temperature coefficient keeps the common mode at
+       0.54 to 0.65 V and the gain at the strobe at 4.6 to 6.0 over the corners.
+       The time constant at ss_hot is 1.76 ns, an aim of 0.7 ns that was not
+       reached (design note "Preamplifier gain and bandwidth"). ramp at every
+       corner.
    * - 4
      - A 2 pF hold capacitor with six comparator inputs misses the track row.
      - high
@@ -84,10 +90,11 @@ here are listed in the results table of the README.
        full-rail VGS or VDS, and a datasheet statement.
      - stress bench at ff_cold lists every hv device's worst VGS, VDS and VGD
        with its W and L, and the row hv_length_rule counts the devices above
-       3.3 V with a length below the rule: 0 in sign-off run 7. The largest
-       transient gate-source voltage there is 4.5 V, on the coarse
-       preamplifiers' equalizer NMOS as the StrongARM kicks their outputs, and
-       the up-shifter keepers see 4.1 to 4.2 V. Both have the full lengths, and
+       3.3 V with a length below the rule: 0 in sign-off run 11. The largest
+       transient gate-source voltage there is 4.58 V, on the coarse
+       preamplifiers' equalizer NMOS as the StrongARM kicks their outputs, the
+       fine preamplifiers' equalizer PMOS see up to 4.2 V and the up-shifter
+       keepers 4.1 to 4.2 V. Both have the full lengths, and
        the datasheet states the overstress with these peaks.
    * - 9
      - Ramps at four corners, the model's ramps and the mismatch runs overrun
@@ -108,9 +115,10 @@ here are listed in the results table of the README.
        estimated load only when its own wire is in the extraction.
      - Covered. zebsel_core holds the ladder, the six preamplifiers and the
        six StrongARM latches with their tap, vh and preamplifier-to-latch
-       wiring, is clean in DRC and LVS, and every converter bench except
-       offset and shifter simulates its extraction in sign-off run 7. Nets
-       that leave the core keep an estimate for their part outside it.
+       wiring, is clean in DRC and LVS, and every converter bench of sign-off
+       run 11 simulates its extraction; the offset and shifter benches build
+       their blocks from leaf schematics. Nets that leave the core keep an
+       estimate for their part outside it.
    * - 11
      - The corners move AVDD and DVDD together, so the up-shifter is never run
        with slow devices at -40 C, AVDD 3.6 V and DVDD 1.08 V, where its NMOS
@@ -121,12 +129,15 @@ here are listed in the results table of the README.
      - shifter bench at ss_cold with vdd 3.6 V, the project's row
        upshift_delay_crossing. A faster shifter with input-fed assist devices
        passed that bench but stuck the sample phase in the converter at ss_cold,
-       so it was replaced. The shifter flips at the crossing in 1.04 ns,
-       against the plan's 0.6 ns, so the row is open. The shortest bench of
-       every block (track, shifter, offset, decision, taps, reset) was run at
-       both crossings, as listed in the README. Only the up-shifter misses
-       there, and the fast crossing is kept as the row
-       upshift_delay_fast_crossing.
+       so it was replaced. The re-sized shifter flips at the crossing in
+       0.97 ns against 0.6 ns, so the row is not met and stands on the
+       pending list. The ramp and every block's bench
+       (track, shifter, offset, decision, taps, reset) were run at both
+       crossings on commit be8a99c, as listed in the README. Only the
+       up-shifter misses a limit there, and the fast crossing is kept as the
+       row upshift_delay_fast_crossing. At the fast crossing the slowest fine
+       decision follows the next sample phase by 0.25 ns, which the row
+       fine_decision_before_sample judges at ss_hot.
    * - 12
      - The three-level multiplexer tree kept the previous quarter's taps on its
        inner nodes and poured them into the fine input at connect, so the vh
@@ -197,11 +208,91 @@ here are listed in the results table of the README.
      - Budget rebuilt from C V^2 f, connect up-shifter and unused strobe
        outputs removed, SR latch output inverters removed, self-timed
        up-shifter pull-ups.
-     - power bench with each block's share at tt. The row is open, see the
-       design note on power.
+     - power bench with each block's share at tt. The row is not met (5.23 mW
+       in sign-off run 11) and stands on the pending list, see the design note
+       "Power above the limit" and findings 21 to 26.
    * - 20
      - The run-time budget was out of date.
      - medium
      - Run-time table renewed from measured figures, and the ramp made cheaper
        as in finding 14.
      - The run-time note records each bench's time.
+   * - 21
+     - Halving the StrongARM pair to 12 um x 1 um raised the offset at ff_cold
+       to 5.25 mV with 300 samples and 5.98 mV on the locked 30, because the
+       preamplifier of that time mostly settled by the strobe and the pair was
+       only a quarter of its load.
+     - high
+     - The pair shrinks only behind a preamplifier of higher gain at the
+       strobe: every preamplifier runs 40 uA into 1 um x 108 um rppd loads, and
+       the pair is 16 um x 1 um. Variants are ranked with 300 samples at
+       ff_cold: 3.63 mV for the kept design against 3.71 mV with the 24 um pair
+       and 4.82 mV for the design before the power pass.
+     - offset bench with 300 samples at every corner (3.06, 2.82, 2.37 and
+       3.63 mV at tt, ss_hot, ss_cold and ff_cold, design note "StrongARM
+       offset") and the locked 30-sample row at every corner (3.30, 3.03, 2.41
+       and 3.98 mV in sign-off run 11).
+   * - 22
+     - The latch budget was built from the strobe-high half of a conversion
+       and missed the output stage's reset charge.
+     - high
+     - The budget is rebuilt from whole-conversion charge, measured by node
+       group for a coarse and a fine comparator and for the select, and
+       reconciled with the power bench.
+     - charge bench in the configuration (meas/charge_table.py), which no
+       row judges, so that ``signoff run`` leaves it out and it runs with
+       ``signoff sim signoff/zebsel.toml charge --corner tt``; the charge table
+       of the design note "Power above the limit" gives 0.92 pC (coarse) and
+       0.78 pC (fine) per conversion from a StrongARM's own supply at tt on the
+       schematic at commit b50f5fd.
+   * - 23
+     - 400 ohm ladder segments would raise the tap error at ss_hot to about
+       4.7 to 6.6 mV, where the ramp's DNL had failed.
+     - high
+     - The ladder stays at sixteen rppd segments of about 277 ohm.
+     - ramp and taps at ss_hot on the extracted core: DNL 0.33 LSB and
+       tap error 0.43 mV in sign-off run 11.
+   * - 24
+     - The timing table's coarse decision time was met by nothing: one
+       comparator took 1.74 to 1.95 ns from strobe to set or reset at ss_hot
+       with drawn wiring loads.
+     - medium
+     - The timing table gives measured times. The StrongARM's output gates,
+       SR latch and select drivers were sized for their real loads, so connect
+       at ss_hot comes no later than before the power pass.
+     - charge bench at ss_hot with a 1 mV input (strobe to connect 2.25 ns
+       against 2.43 ns before, design note "Power above the limit"), taps
+       bench at ss_hot on the extracted core (connect 2.47 to 3.30 ns after the
+       coarse strobe in sign-off run 11, against 2.67 to 3.60 ns for the
+       design of sign-off run 10 on the same bench at commit 5f65b9a), and
+       the decision bench at every corner (rows slow_decision_gates and
+       slow_decision_code).
+   * - 25
+     - At vin = 0.2 V the preamplifier's input pair ran 37 mV into triode at
+       ss_hot with the cascode gates on avss, and vh moved 27.7 mV in quarter 0.
+     - medium
+     - The aim of a cascode source at 1.05 to 1.2 V at ss_hot was not reached.
+       Own-well cascodes with a gate bias saturated the pair but moved vh more,
+       so they were not kept. The 40 uA preamplifier brings the pair to 20 mV
+       into triode at ss_hot, and the measured move of vh is the design's
+       budget, which the model carries.
+     - preamp bench prints the operating point at vin = 0.2 V and
+       preamp_pair_margin_v at every corner (design note "Preamplifier
+       headroom at vin = 0.2 V"); taps bench prints vh_change_mv for every
+       pair of previous and current quarter (12.7 mV in quarter 0 at
+       ss_hot in sign-off run 11).
+   * - 26
+     - A StrongARM tail limited to 400 uA fixes the offset but decides 0.3 to
+       0.8 ns later at ss_hot, and its charge is set by capacitance, not by the
+       tail current.
+     - high
+     - Every StrongARM keeps its full switched tail. A fine StrongARM with a
+       tail limited to 400 or 800 uA from a bias line of its own decided 2.04
+       to 2.42 ns after the strobe at ss_hot, past its margin, and was not
+       kept. The power row stands at its best figure with the charge floor of
+       each block as the analysis.
+     - taps bench rows fine_decision (1.63 ns at ss_hot against
+       1.78 ns, met) and fine_decision_before_sample (0.95 ns against 0,
+       not met, on the pending list) in sign-off run 11; offset bench with 300
+       samples at every corner; the charge floors of the design note "Power
+       above the limit".

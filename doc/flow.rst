@@ -242,7 +242,8 @@ Results
 The figures below come from ``signoff sim signoff/zebsel.toml flow``, which took 91 s
 of wall time (90 s of it the flow, the fill and the DRC). Every row of the flow is met.
 The whole sign-off runs 7 and 8 on a clean clone gave the same five figures, with the
-bench taking 100 s among the other benches.
+bench taking 100 s among the other benches, and sign-off run 11 (commit be8a99c) gave them
+again, with the bench taking 73 s.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,14 @@
 Simulation run time
 ===================
 
+A whole ``.ci/run`` on a clean clone of commit be8a99c took 33 minutes 58 s on 8 cores on
+2026-12-26 (sign-off run 11), under the 50 minutes that a whole run may take and above the
+specification's aim of 30 minutes, which was not reached: ``signoff run
+signoff/zebsel.toml`` took 1906 s, 1688 s for the benches and 217 s for the three planted
+faults, and the core's configuration 83 s. The build and the tests took the rest. The
+section "Whole run" gives each bench's time in that run, and every ``minutes`` of the
+configurations is at least twice it.
+
 The converter benches ramp, ramp100, taps, polarity and decision, and the model's
 transistor ramp and sine, run the control logic from its RTL through ngspice's d_cosim
 code model and Icarus Verilog. The analog blocks, the level shifters and the output
@@ -144,11 +152,11 @@ with ``signoff sim`` at the corner, and compares the drdy pulses and the dout co
 conversion by conversion. It exits non-zero on any difference in count or code, or on
 a drdy shift above 0.3 ns.
 
-The converter of sign-off run 10 (commit 5f65b9a, extracted core) was compared at all
-three corners with ``python3 logic/compare_views.py --corner CORNER``, which is what
-``make logic-views`` runs. Both views gave the same 25 conversions with the same codes at
-each corner. The RTL view's drdy rose later by at most 107 ps at tt, 142 ps at ss_hot
-and 85 ps at ff_cold, which is the added buf_1 on each output.
+The converter of sign-off run 11 (commit be8a99c, extracted core) was compared at all
+three corners with ``make logic-views`` on 2026-12-26, which took 12 minutes 42 s with
+both views of a corner side by side. Both views gave the same 25 conversions with the
+same codes at each corner. The RTL view's drdy rose later by at most 108 ps at tt, 144 ps
+at ss_hot and 85 ps at ff_cold, which is the added buf_1 on each output.
 
 .. list-table::
    :header-rows: 1
@@ -160,15 +168,18 @@ and 85 ps at ff_cold, which is the added buf_1 on each output.
    * - tt
      - 25 / 25
      - 0
-     - 107 ps
+     - 108 ps
    * - ss_hot
      - 25 / 25
      - 0
-     - 142 ps
+     - 144 ps
    * - ff_cold
      - 25 / 25
      - 0
      - 85 ps
+
+The same comparison of sign-off run 10's converter (commit 5f65b9a) gave 25 conversions
+and no differing code at each corner, with shifts of 107, 142 and 85 ps.
 
 When the RTL view was first built, on the first cut of sign-off runs 2 and 3 (schematic
 core), the comparison at tt gave the same 17 conversions
@@ -183,101 +194,6 @@ change of 12.82 mV against 12.85 mV. The whole benches at tt of that first cut, 
 figures that sign-off run 2 had given with the synthesised view: ramp DNL 0.61 LSB and
 INL 0.37 LSB with 16 codes in 133 conversions, ramp100 DNL 0.74 LSB and INL 0.50 LSB
 with 16 codes.
-
-Bench times
------------
-
-Every time below was measured on the first cut of sign-off runs 2 and 3, before the
-drawn core, as the wall time of one ``signoff sim signoff/zebsel.toml BENCH --corner
-CORNER`` from the project root, with the RTL view in ramp, ramp100 and taps.
-Three to five simulations shared the machine during each run. The offset bench runs
-its 30 mismatch samples side by side, so its time is that of the 30 samples together.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - corner
-     - measured
-     - whole run, estimated
-     - ``minutes``
-   * - ramp
-     - tt
-     - 8 min 39 s
-     - 10 min
-     - 24
-   * - ramp
-     - ss_hot
-     - 6 min 57 s
-     - 8 min
-     - 24
-   * - ramp
-     - ss_cold
-     - 8 min 02 s
-     - 9.2 min
-     - 24
-   * - ramp100
-     - tt
-     - 8 min 01 s
-     - 9.2 min
-     - 20
-   * - taps
-     - tt
-     - 1 min 31 s
-     - 1.7 min
-     - 5
-   * - power
-     - tt
-     - 3 min 45 s
-     - 4.3 min
-     - 10
-   * - polarity
-     - tt
-     - 2 min 57 s
-     - 3.4 min
-     - 10
-   * - offset
-     - tt
-     - 29 s
-     - 33 s
-     - 5
-   * - track
-     - tt
-     - 8 s
-     - 9 s
-     - 5
-   * - shifter
-     - tt
-     - 4 s
-     - 5 s
-     - 5
-   * - preamp
-     - tt
-     - 2 s
-     - 2 s
-     - 2
-
-The whole-run estimate scales each measured time by 1.15. The same 150 ns piece of
-the ramp deck in the RTL view took 40.6 s as the only simulation on the machine and
-44.6 s (mean of three) with three copies and two other simulations on the machine,
-so each further simulation added about 1 s, or 2 s if two others had already run
-beside the first piece. The steeper slope takes a run with five simulations to 50.6 s
-at eight, 1.13 times the loaded figure, which is rounded up to 1.15. Every piece gave
-the same 4884 accepted time points, so the spread is the machine's and not the
-simulator's.
-
-Every ``minutes`` is at least twice the estimate. The ramp's value also covers
-ff_cold, which was not timed. With this estimate one ramp takes about 10 minutes in a
-whole run, against 20 to 30 minutes with the synthesised logic. The other corners of
-taps, power, polarity, offset, track and shifter were not timed, and their slow
-corners ran faster than tt in the ramp. The ramp at ss_hot gave DNL 0.74 LSB and INL
-0.47 LSB and at ss_cold 0.48 LSB and 0.28 LSB, the figures that sign-off run 2 had given
-with the synthesised view.
-
-Saving fewer nodes was not tried further. The ramp benches already save only the
-seven vectors that the post-script reads, and the taps post-script reads every saved
-vector. The sparse solver's factor and solve take 4.6 s of the 41 s piece, so KLU
-could save little.
 
 Tolerances
 ----------
@@ -314,6 +230,128 @@ point, and it took 112 s with the sparse solver.
 
 Whole run
 ---------
+
+The table gives each bench's wall time in sign-off run 11, from its deck or command to its
+last output file, read from the times of the files in its run folder, with every other
+bench of the run on the machine. signoff ran the benches side by side on the 8 cores, and
+the model bench's four corners ran from about 6 minutes into the run to its end at 28
+minutes. Every ``minutes`` is at least twice the bench's longest time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ``minutes``
+   * - model
+     - 1178 s
+     - 1040 s
+     - 1136 s
+     - 1321 s
+     - 70
+   * - ramp
+     - 663 s
+     - 581 s
+     - 637 s
+     - 801 s
+     - 70
+   * - ramp100
+     - 687 s
+     -
+     -
+     -
+     - 60
+   * - sine
+     -
+     - 760 s
+     -
+     -
+     - 40
+   * - power
+     - 231 s
+     -
+     -
+     -
+     - 20
+   * - taps
+     - 150 s
+     - 131 s
+     - 143 s
+     - 176 s
+     - 20
+   * - polarity
+     - 84 s
+     - 73 s
+     - 77 s
+     - 92 s
+     - 30
+   * - decision
+     - 93 s
+     - 78 s
+     - 80 s
+     - 93 s
+     - 30
+   * - stress
+     -
+     -
+     -
+     - 91 s
+     - 10
+   * - reset
+     - 56 s
+     - 49 s
+     - 57 s
+     - 67 s
+     - 15
+   * - flow
+     - 73 s
+     -
+     -
+     -
+     - 5
+   * - offset, 30 samples
+     - 53 s
+     - 49 s
+     - 49 s
+     - 52 s
+     - 5
+   * - track
+     - 12 s
+     - 11 s
+     - 11 s
+     - 12 s
+     - 5
+   * - shifter, with both crossings at ss_cold and ff_cold
+     - 4 s
+     - 4 s
+     - 5 s
+     - 5 s
+     - 5
+   * - logic
+     - 2 s
+     -
+     -
+     -
+     - 5
+   * - wiring
+     - under 1 s
+     -
+     -
+     -
+     - 5
+
+The core's decision bench took 80 s of its configuration's 83 s (``minutes`` 5). The
+preamp and charge benches have no row, so ``signoff run`` leaves them out: ``signoff sim``
+ran the preamp bench in about 2 s a corner (``minutes`` 2), and the charge bench
+(``minutes`` 5) was not timed. The configuration took 1906 s against 2578 s in sign-off
+run 10, and its ramps 581 to 801 s against 932 to 1279 s; the cause of the shorter ramps
+was not measured.
+
+History
+~~~~~~~
 
 The whole ``signoff run signoff/zebsel.toml`` of ``.ci/run`` on a clean clone (sign-off
 run 7, 2026-12-25) took 2713 s on 8 cores, 2465 s for the benches and 248 s for the three
@@ -555,3 +593,99 @@ run 10, measured as in run 7, and every ``minutes`` is at least twice it.
 The design's run-time budget of 12 minutes a ramp and 15 minutes for the model bench with its own
 ramp no longer holds with the extracted core, whose ramp takes 19 to 27 minutes on the
 loaded machine even with KLU.
+
+
+Bench times of the first cut
+----------------------------
+
+Every time below was measured on the first cut of sign-off runs 2 and 3, before the
+drawn core, as the wall time of one ``signoff sim signoff/zebsel.toml BENCH --corner
+CORNER`` from the project root, with the RTL view in ramp, ramp100 and taps.
+Three to five simulations shared the machine during each run. The offset bench runs
+its 30 mismatch samples side by side, so its time is that of the 30 samples together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - measured
+     - whole run, estimated
+     - ``minutes``
+   * - ramp
+     - tt
+     - 8 min 39 s
+     - 10 min
+     - 24
+   * - ramp
+     - ss_hot
+     - 6 min 57 s
+     - 8 min
+     - 24
+   * - ramp
+     - ss_cold
+     - 8 min 02 s
+     - 9.2 min
+     - 24
+   * - ramp100
+     - tt
+     - 8 min 01 s
+     - 9.2 min
+     - 20
+   * - taps
+     - tt
+     - 1 min 31 s
+     - 1.7 min
+     - 5
+   * - power
+     - tt
+     - 3 min 45 s
+     - 4.3 min
+     - 10
+   * - polarity
+     - tt
+     - 2 min 57 s
+     - 3.4 min
+     - 10
+   * - offset
+     - tt
+     - 29 s
+     - 33 s
+     - 5
+   * - track
+     - tt
+     - 8 s
+     - 9 s
+     - 5
+   * - shifter
+     - tt
+     - 4 s
+     - 5 s
+     - 5
+   * - preamp
+     - tt
+     - 2 s
+     - 2 s
+     - 2
+
+The whole-run estimate scales each measured time by 1.15. The same 150 ns piece of
+the ramp deck in the RTL view took 40.6 s as the only simulation on the machine and
+44.6 s (mean of three) with three copies and two other simulations on the machine,
+so each further simulation added about 1 s, or 2 s if two others had already run
+beside the first piece. The steeper slope takes a run with five simulations to 50.6 s
+at eight, 1.13 times the loaded figure, which is rounded up to 1.15. Every piece gave
+the same 4884 accepted time points, so the spread is the machine's and not the
+simulator's.
+
+Every ``minutes`` is at least twice the estimate. The ramp's value also covers
+ff_cold, which was not timed. With this estimate one ramp takes about 10 minutes in a
+whole run, against 20 to 30 minutes with the synthesised logic. The other corners of
+taps, power, polarity, offset, track and shifter were not timed, and their slow
+corners ran faster than tt in the ramp. The ramp at ss_hot gave DNL 0.74 LSB and INL
+0.47 LSB and at ss_cold 0.48 LSB and 0.28 LSB, the figures that sign-off run 2 had given
+with the synthesised view.
+
+Saving fewer nodes was not tried further. The ramp benches already save only the
+seven vectors that the post-script reads, and the taps post-script reads every saved
+vector. The sparse solver's factor and solve take 4.6 s of the 41 s piece, so KLU
+could save little.

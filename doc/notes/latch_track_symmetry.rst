@@ -1,6 +1,14 @@
 Extracted latch leaning towards reset
 =====================================
 
+The drawn comparators decide every case of the core decision bench right at tt, ss_hot
+and ff_cold (row core_decision in sign-off run 11). The StrongARM is drawn as one group,
+its reset side left and its set side right of the pair, with its tracks in mirror
+order, and the slots of the input pairs keep the order that this note arrived at.
+
+History
+-------
+
 The first drawn core passed DRC and LVS, but on its extraction every comparator
 needed vh 50 to 90 mV above its tap before it set. The core decision bench at tt
 (``signoff sim signoff/zebsel_core.toml decision --corner tt``) counted a wrong
@@ -8,7 +16,7 @@ decision at each tap, while the same deck on the schematic (``--schematic``) dec
 every case right.
 
 Failure
--------
+~~~~~~~
 
 With vh 21 mV above tap 4 at tt, the preamplifier outputs stood 62 mV apart when the
 strobe fell, as on the schematic. On the schematic the pair drain on the low input
@@ -16,7 +24,7 @@ side (dn) rose first and latp won. On the extraction latn rose first and the lat
 reset.
 
 Cause
------
+~~~~~
 
 Every net of a slice runs on its own Metal2 track in the channel between the PMOS
 and NMOS rows. The latch's tracks were in the order latp, latn, adp, adn, so latn ran
@@ -26,14 +34,14 @@ is a systematic offset at the latch of the order of the preamplifier's whole out
 The latch's other tracks were in no order either (bufn beside adn, 7.5 fF).
 
 Fix
----
+~~~
 
 The latch's tracks are in mirror order (set, setb, bufn, latn, adp, adn, latp, bufp,
 resetb, reset), and its devices are placed in mirror order around the input pair, so
 each side couples to its own half alike. The latch's tail track moved away from the
 preamplifier outputs, to which it had coupled 3.7 fF on one side and 1.1 fF on the
-other. In the extraction latn and latp now carry 32.7 and 33.3 fF, and each
-coupling has its mirror within 0.6 fF. The decision bench then decides every case
+other. In the extraction latn and latp then carried 32.7 and 33.3 fF, and each
+coupling had its mirror within 0.6 fF. The decision bench then decided every case
 right at tt and ss_hot on the extraction.
 
 A later step ordered the slots of both input pairs symmetrically as well (drain, gate,

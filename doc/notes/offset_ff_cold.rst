@@ -1,6 +1,16 @@
 Comparator offset at ff_cold
 ============================
 
+The offset row is met at ff_cold: the comparator reads 3.63 mV with 300 samples and
+3.98 mV on the locked 30 samples of sign-off run 11, against 6 mV. Every comparator
+has a 40 uA preamplifier with rppd loads of 1 um x 108 um and a StrongARM with a 16 um x
+1 um input pair; the design note "StrongARM offset" gives the 300-sample sigma at every
+corner. With 300 samples ff_cold is the worst of the four corners
+(3.06, 2.82 and 2.37 mV at tt, ss_hot and ss_cold).
+
+History
+-------
+
 The faster coarse StrongARM of the fine-window fix (24 um tail, 16 um x 0.7 um input
 pair) raised the comparator's offset sigma at ff_cold to 7.41 mV against the 6 mV limit
 (offset bench, 30 samples, `signoff sim` at every corner), while tt, ss_hot and ss_cold
@@ -23,15 +33,15 @@ StrongARM pair   preamp tail  rsil per side  cascode    sigma
 24 um x 1 um     60 uA        1.34 mm        yes        5.53 mV
 ===============  ===========  =============  =========  =======
 
-The kept comparator has a 24 um x 1 um StrongARM pair and preamplifier loads of
-1.34 mm of rsil at 60 uA, which raise the gain at the strobe. Note that adding or
+The comparator kept then had a 24 um x 1 um StrongARM pair and preamplifier loads of
+1.34 mm of rsil at 60 uA, which raised the gain at the strobe. Note that adding or
 removing devices changes which fixed-seed draw each device receives, so two runs that
 differ by less than the 13 % uncertainty of a 30-sample sigma do not rank the circuits.
-The longer loads and the larger pair slow the coarse decision, which the delayed fine
-strobe more than pays for (see the note on the first code of each quarter).
+The longer loads and the larger pair slowed the coarse decision, which the delayed fine
+strobe more than paid for (see the note on the first code of each quarter).
 
-The fine comparators now take their own preamplifier, with rppd loads at 40 uA, whose
-gain at ff_cold is 5.35 at the strobe against 3.63 for the rsil loads. The fine
-comparator reads 3.77 mV with 300 samples at ff_cold and 4.22 mV on the locked 30,
-against 4.82 and 5.53 mV for the coarse comparator (see the note on the StrongARM
-offset).
+In the power pass the fine comparators took a preamplifier with rppd loads at 40 uA,
+whose gain at ff_cold was 5.35 at the strobe against 3.63 for the rsil loads. The fine
+comparator read 3.77 mV with 300 samples at ff_cold and 4.22 mV on the locked 30,
+against 4.82 and 5.53 mV for the coarse comparator, and the coarse comparators then
+took the same preamplifier (design note "StrongARM offset").

@@ -2,9 +2,12 @@ Power above the limit
 =====================
 
 The converter draws 5.23 mW at tt with the extracted core, against the specification's
-4.5 mW (``signoff sim signoff/zebsel.toml power --corner tt`` at commit b50f5fd): 4.41 mW
+4.5 mW (``signoff sim signoff/zebsel.toml power --corner tt`` at commit b50f5fd, and
+the same 5.2325 mW in sign-off run 11 at commit be8a99c): 4.41 mW
 from AVDD, 0.20 mW from DVDD, 0.59 mW for the reference and 0.03 mW for the bias
-current. The power row stays on the pending list with this figure. Sign-off run 10 read
+current. The power row stays on the pending list with this figure. The design's aim of
+about 4.7 mW for the power pass was not reached either: the measured steps below stop
+0.5 mW above it, and the charge floors at the end of this note show where the rest lies. Sign-off run 10 read
 6.57 mW. The power bench gives each block's share from the kit's device terminal currents,
 which leave out the charge of fast edges, so the shares add up to about 8 % more than the
 supplies deliver.

@@ -1,14 +1,21 @@
 Preamplifier headroom at vin = 0.2 V
 ====================================
 
-The preamplifier's cascodes (MC1, MC2, 48 um x 0.5 um) have their gates on avss and
-their bodies on avdd. The pair's VSD is therefore roughly vin plus the difference
-between the pair's and the cascode's VSG, and the tail current barely moves it. At
-vin = 0.2 V the input pair sits at the edge of triode. The design's budget asks for
-VSD - VDSsat of at least 0.1 V from vin = 0.2 V to 1.0 V at every corner, an aim that
-was not reached: the pair has that margin only from vin = 0.33 V (tt), 0.39 V (ss_hot),
-0.31 V (ss_cold) and 0.30 V (ff_cold) upwards (a DC sweep of the preamp bench's deck with
-inn tied to inp, 0.2 V to 1.0 V).
+The preamplifier runs 40 uA from MP0 (16 um x 2 um) through the input pair MP1, MP2
+(48 um x 0.5 um) and the cascodes MC1, MC2 (48 um x 0.5 um) into two rppd loads of
+1 um x 108 um. The cascodes have their gates on avss and their bodies on avdd. The
+pair's VSD is therefore roughly vin plus the difference between the pair's and the
+cascode's VSG, and the tail current barely moves it. At vin = 0.2 V the input pair sits
+at the edge of triode, and at ss_hot 20 mV inside it. The design's budget asks for
+VSD - VDSsat of at least 0.1 V from vin = 0.2 V to 1.0 V at every corner, and for the
+cascode source at about 1.05 to 1.2 V at ss_hot. Both aims were not reached: the
+cascode source sits at 1.31 V at ss_hot, and the pair has its 0.1 V margin only from
+vin = 0.32 V (tt), 0.37 V (ss_hot), 0.29 V (ss_cold) and 0.28 V (ff_cold) upwards. The
+thresholds come from a DC sweep of the preamp bench's deck of ``signoff sim
+signoff/zebsel.toml preamp --corner CORNER`` at commit b50f5fd, with inn tied to inp
+and both stepped from 0.2 V in 10 mV steps (scratch deck, not kept). The design carries
+the move of vh that the low inputs give instead, as measured below, and the model takes
+it from the transistor benches.
 
 Operating point
 ---------------
@@ -23,73 +30,91 @@ a PMOS) and the margin is VSD - VDSsat. A last line per row gives the cascode so
 both rows as preamp_pair_margin_v and the smallest cascode margin at equal inputs as
 preamp_cascode_margin_v.
 
-All voltages in mV:
+The table is the bench at each corner at commit b50f5fd, all voltages in mV:
 
 =========  =======  ========  ====  ====  ======  ======
 corner     inn (V)  device    VSG   VSD   VDSsat  margin
 =========  =======  ========  ====  ====  ======  ======
-tt         0.2      MP1, MP2  1362  165   164     1
-tt         0.2      MC1, MC2  1397  817   161     656
-tt         0.25     MP1       1379  165   175     -10
-tt         0.25     MP2       1329  201   151     50
-tt         0.25     MC1       1414  692   171     521
-tt         0.25     MC2       1378  940   150     790
-ss_hot     0.2      MP1, MP2  1299  162   199     -37
-ss_hot     0.2      MC1, MC2  1337  490   195     295
-ss_hot     0.25     MP1       1315  161   209     -48
-ss_hot     0.25     MP2       1265  196   187     9
-ss_hot     0.25     MC1       1354  342   204     138
-ss_hot     0.25     MC2       1319  637   186     451
-ss_cold    0.2      MP1, MP2  1381  161   141     20
-ss_cold    0.2      MC1, MC2  1420  902   139     763
-ss_cold    0.25     MP1       1398  162   153     9
-ss_cold    0.25     MP2       1348  198   128     70
-ss_cold    0.25     MC1       1437  776   150     626
-ss_cold    0.25     MC2       1400  1024  127     897
-ff_cold    0.2      MP1, MP2  1392  168   142     26
-ff_cold    0.2      MC1, MC2  1424  1018  140     878
-ff_cold    0.25     MP1       1410  169   155     14
-ff_cold    0.25     MP2       1360  206   128     78
-ff_cold    0.25     MC1       1441  922   151     771
-ff_cold    0.25     MC2       1403  1112  128     984
+tt         0.2      MP1, MP2  1334  163   147     16
+tt         0.2      MC1, MC2  1371  782   146     636
+tt         0.25     MP1       1351  163   157     6
+tt         0.25     MP2       1301  201   136     65
+tt         0.25     MC1       1389  625   155     470
+tt         0.25     MC2       1350  935   135     800
+ss_hot     0.2      MP1, MP2  1266  161   181     -20
+ss_hot     0.2      MC1, MC2  1305  655   178     477
+ss_hot     0.25     MP1       1282  161   190     -29
+ss_hot     0.25     MP2       1232  196   171     25
+ss_hot     0.25     MC1       1322  516   186     330
+ss_hot     0.25     MC2       1286  792   170     622
+ss_cold    0.2      MP1, MP2  1356  159   125     34
+ss_cold    0.2      MC1, MC2  1397  764   124     640
+ss_cold    0.25     MP1       1373  159   136     23
+ss_cold    0.25     MP2       1323  197   113     84
+ss_cold    0.25     MC1       1414  572   134     438
+ss_cold    0.25     MC2       1376  953   113     840
+ff_cold    0.2      MP1, MP2  1367  166   126     40
+ff_cold    0.2      MC1, MC2  1401  865   125     740
+ff_cold    0.25     MP1       1384  165   137     28
+ff_cold    0.25     MP2       1334  205   113     92
+ff_cold    0.25     MC1       1419  701   135     566
+ff_cold    0.25     MC2       1379  1025  113     912
 =========  =======  ========  ====  ====  ======  ======
 
 =========  ================  ==================  =================
 corner     dn, dp (inn 0.2)  dn, dp (inn 0.25)   output common mode
 =========  ================  ==================  =================
-tt         1397, 1397        1414, 1378          580
-ss_hot     1337, 1337        1354, 1319          847
-ss_cold    1420, 1420        1437, 1400          518
-ff_cold    1424, 1424        1441, 1403          405
+tt         1371, 1371        1389, 1350          589
+ss_hot     1305, 1305        1322, 1286          650
+ss_cold    1397, 1397        1414, 1376          633
+ff_cold    1401, 1401        1419, 1379          536
 =========  ================  ==================  =================
 
 MP1 takes inp (0.2 V) and, with inn at 0.25 V, the larger current, so it is the device
-nearest to triode.
+nearest to triode. Against the 60 uA preamplifier with rsil loads that the design had
+before the power pass (history below), the pair is 17 mV further from triode at ss_hot
+(-20 against -37 mV), because its smaller current needs a smaller VDSsat.
 
 Move of vh
 ----------
 
-The taps bench on the schematic at ss_hot (`signoff sim signoff/zebsel.toml taps
---corner ss_hot --schematic`) gives the change of vh from hold to the fine strobe for
-each previous quarter (rows) and current quarter (columns), in mV:
+The taps bench gives the change of vh from hold to the fine strobe for each previous
+quarter (rows) and current quarter (columns), with the input 3 mV above a coarse tap.
+At ss_hot on the extracted core in sign-off run 11 (commit be8a99c), in mV:
 
-========  =====  ====  ====  ====
+========  =====  ====  ====  =====
 previous  0      1     2     3
-========  =====  ====  ====  ====
-0         21.61  5.06  1.28  7.04
-1         21.46  5.08  1.31  7.06
-2         21.46  5.08  8.05  7.23
-3         21.64  4.98  8.06  7.25
-========  =====  ====  ====  ====
+========  =====  ====  ====  =====
+0         12.66  6.21  5.83  5.51
+1         12.68  6.23  5.76  5.51
+2         12.65  6.16  5.73  10.12
+3         12.63  6.20  5.71  10.34
+========  =====  ====  ====  =====
 
-Its tap_error_mv reads 0.43 mV. The design's budget asks for under 15 mV in every
-quarter and the same move for every previous quarter within 1 mV. Both aims were not
-reached: quarter 0 moves by 21.6 mV, and quarter 2 moves by 1.3 mV after quarters 0 and 1
-but by 8.1 mV after quarters 2 and 3. These measured moves are the design's budget for
-the kick on vh, which the model carries.
+The design's budget asks for under 15 mV in every quarter and the same move for every
+previous quarter within 1 mV. The first aim holds: quarter 0, where
+the input pair is nearest to triode, moves by 12.7 mV, against 27.7 mV for the design of
+sign-off run 10 on the same bench (commit 5f65b9a, run on 2026-12-26). The second aim was
+not reached: quarter 3 moves by 5.5 mV after quarters 0 and 1 but by 10.1 to 10.3 mV after
+quarters 2 and 3, a spread of 4.83 mV (vh_change_spread_mv). At tt, ss_cold and ff_cold
+the largest moves are 6.87, 6.97 and 5.51 mV and the spreads 0.22, 0.14 and 0.23 mV. These measured moves are the design's budget
+for the kick on vh: the model takes each comparator's level in place from the levels
+deck, which runs the taps deck on the extracted core, so it carries them.
 
-Own-well cascodes with a gate bias
-----------------------------------
+History
+-------
+
+The note was first written for the 60 uA preamplifier with rsil loads of 1.34 mm per
+side. There the pair at vin = 0.2 V ran 37 mV into triode at ss_hot (48 mV with inn at
+0.25 V), +1 mV at tt, +20 mV at ss_cold and +26 mV at ff_cold, the cascode sources sat
+at 1.34 V at ss_hot, the 0.1 V margin began at vin = 0.33 V (tt), 0.39 V (ss_hot),
+0.31 V (ss_cold) and 0.30 V (ff_cold), and on the schematic at ss_hot (`signoff sim
+signoff/zebsel.toml taps --corner ss_hot --schematic`) vh moved by 21.5 to 21.6 mV in
+quarter 0, by 1.3 mV in quarter 2 after quarters 0 and 1 and by 8.1 mV after quarters
+2 and 3. The attempt below was made on that preamplifier.
+
+Own-well cascodes with a gate bias (60 uA preamplifier)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cascodes were moved into their own n-wells with the body on their source and given
 a small positive gate bias, vcas, so that their sources sit near 1.1 V at ss_hot. The

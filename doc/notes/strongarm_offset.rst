@@ -1,15 +1,98 @@
 StrongARM offset
 ================
 
-The coarse and the fine comparators use the same StrongARM latch, with a 24 um x 1 um
-PMOS input pair and a 24 um switched tail. The fine comparators take a preamplifier of
-their own, zebsel_preamp_fine, which runs at 40 uA instead of 60 uA and has rppd loads
-in place of rsil. Its gain at the strobe is higher at every corner, so the fine
-comparator reads less offset than the coarse one while its preamplifier draws a third
-less current.
+All six comparators are one kind: a 40 uA preamplifier with rppd loads of 1 um x
+108 um (zebsel_preamp), a StrongARM latch with a 16 um x 1 um PMOS input pair and a
+24 um switched tail (zebsel_strongarm), and an SR latch. The coarse and the fine
+comparators differ only in their place in the drawn core and in the phases that drive
+them. Every StrongARM keeps its full switched tail: the coarse ones because their
+decision opens the fine window, the fine ones because a limited tail decided too late at
+ss_hot (below).
+
+The offset bench builds one comparator from its leaf schematics, on which the
+specification states the offset, and draws mismatch for every device. The sigma with
+300 samples (``signoff sim signoff/zebsel.toml offset --corner CORNER --samples 300``
+at commit be8a99c, run folders build/run_i/off300_CORNER) stands beside the locked
+30-sample row of sign-off run 11, in mV:
+
+=========  ============  ==================  =====
+corner     300 samples   30 samples, locked  limit
+=========  ============  ==================  =====
+tt         3.06          3.30                6
+ss_hot     2.82          3.03                6
+ss_cold    2.37          2.41                6
+ff_cold    3.63          3.98                6
+=========  ============  ==================  =====
+
+At the two crossings of the specification's ranges the locked 30 draws read 2.91 mV
+with slow devices at -40 C and AVDD 3.6 V and 4.32 mV with fast devices at 125 C and
+AVDD 3.0 V (``--at vdd=3.6`` on ss_cold, ``--at temp=125 --at vdd=3.0`` on ff_cold).
+
+The fine decision is timed by the taps bench on the extracted core: from the fine
+strobe to the first fine set or reset at mid-rail, the slowest of the run. At ss_hot in
+sign-off run 11 it reads 1.63 ns against the project row fine_decision of
+1.78 ns (the 2.08 ns strobe less 0.3 ns of margin). The slowest fine decision follows
+the rise of the next sample phase by 0.95 ns, so the row
+fine_decision_before_sample is not met and stands on the pending list (next section).
+
+Fine decision at ss_hot
+-----------------------
+
+On the taps bench at ss_hot the fine strobe passes two delay cells more than the other
+phases, which give the fine taps their settling time after a quarter change, so it
+falls about 1.1 ns before the next sample phase rises. The fine decision therefore
+follows that rise in the slowest conversions. Its codes stay right, because the fine
+preset gate closes later than sample rises and the preamplifier output lags the moving
+input: the taps bench counts no code error at ss_hot in sign-off run 11, and the ramp
+and the decision bench are met there. A faster fine StrongARM was sought with a limited
+tail and with a smaller pair, and each decided later (history below). The fine strobe
+could start earlier only at the cost of the fine taps' settling, which the
+tap_settling row and the ramp's DNL at ss_hot need.
+
+Ranking of the power pass
+-------------------------
+
+Each variant of the power pass was ranked with 300 samples at ff_cold, where the offset
+is largest, and had to keep the locked 30-sample row under 6 mV at every corner:
+
+==============================  ==============================  ===========
+preamplifier                    StrongARM pair                  300 samples
+                                                                at ff_cold
+==============================  ==============================  ===========
+60 uA, rsil 0.5 x 1344 um       24 um x 1 um                    4.82 mV
+40 uA, rppd 1 x 108 um          24 um x 1 um                    3.71 mV
+40 uA, rppd 1 x 108 um (kept)   16 um x 1 um                    3.63 mV
+==============================  ==============================  ===========
+
+The first row is the design of sign-off run 10. The 16 um pair draws about a tenth less
+charge per conversion than the 24 um pair behind the same preamplifier (charge bench at
+ss_hot with a 1 mV input: 0.85 against 0.96 pC for the StrongARM's own supply of a
+coarse comparator). The 40 uA preamplifier's gain at the strobe is 4.6 to 6.0 over the
+corners (design note "Preamplifier gain and bandwidth"), so the StrongARM's own offset
+is a smaller part of the input-referred offset than behind the 60 uA preamplifier,
+whose gain there was 3.6 to 3.9, and the smaller pair costs nothing at ff_cold. A
+16 um tail switch with the 16 um pair saved another 0.03 pC per comparator but slowed
+the coarse decision at ss_hot by 57 ps and the fine one by 61 ps, so it was not kept.
+
+History
+-------
+
+The sections below record the variants in the order they were tried. Where they say
+"today" they mean the design at the time of the section.
+
+Fine comparator of the first power step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The coarse and the fine comparators used the same StrongARM latch, with a 24 um x 1 um
+PMOS input pair and a 24 um switched tail. The fine comparators took a preamplifier of
+their own, zebsel_preamp_fine, which ran at 40 uA instead of 60 uA and had rppd loads
+in place of rsil. Its gain at the strobe was higher at every corner, so the fine
+comparator read less offset than the coarse one while its preamplifier drew a third
+less current. The coarse comparators took the same preamplifier in the next step, and
+the cell zebsel_preamp_fine went.
 
 First sizing
-------------
+~~~~~~~~~~~~
 
 The PMOS input pair of the StrongARM sits with its gates at 0.3 to 0.7 V and its
 sources near AVDD, so it runs at about 2 V of overdrive, where width and length
@@ -20,7 +103,7 @@ current-limited tail gave 3.8 mV but failed to decide within the 2.08 ns strobe 
 ss_hot, so it was not kept.
 
 Fine comparator
----------------
+~~~~~~~~~~~~~~~
 
 A fine variant is kept only if its decision at ss_hot falls inside the 2.08 ns strobe
 with at least 0.3 ns to spare, its sigma with 300 samples at ff_cold is 5.0 mV or less,
@@ -74,7 +157,7 @@ The coarse comparator is unchanged and reads 4.02, 3.08, 3.13 and 5.53 mV, and 4
 with 300 samples at ff_cold.
 
 Why rppd loads
---------------
+~~~~~~~~~~~~~~
 
 rsil has a temperature coefficient of about 3100 ppm/K, so today's loads lose a fifth
 of their resistance at -40 C, and ff_cold has the lowest gain of all corners. Its
@@ -90,7 +173,7 @@ At 30 uA the offset is as low, but the gain at ss_hot is 3.76 at the shortest fi
 window, below 4, so that variant was not kept.
 
 Smaller pair and limited tail
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Both levers failed on the decision time. With the switched tail, a smaller pair
 integrates more slowly, so a 12 um pair decides 0.16 ns later than the 24 um pair at
@@ -108,7 +191,7 @@ decision the tail, the pair's drains and the winning latch node end at AVDD what
 current.
 
 Fine preamplifier in the converter
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the core's netlist edited by hand so that its three fine slices take
 zebsel_preamp_fine (the core's schematic and layout still use zebsel_preamp), the
@@ -127,8 +210,8 @@ block_preamp_mw, tt         1.27 mW      1.05 mW
 block_latch_mw, tt          1.96 mW      1.93 mW
 ==========================  ===========  ===========
 
-Fine decision at ss_hot
------------------------
+Fine decision at ss_hot, first power step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the taps bench at ss_hot the fine strobe stays low for 2.6 ns, but sample rises
 1.07 to 1.14 ns after it falls, and the fine inputs start to move about 0.5 ns later

@@ -1,6 +1,34 @@
 Track-and-hold edge charge at ff_cold
 =====================================
 
+The track_settling row is met at every corner and at both crossings, and the pedestal
+change over the input range meets the design's 5 mV budget. The track bench on the
+extracted core reads, in mV:
+
+=================================== ============ ============ ============== ============
+case                                step_error   pedestal     pedestal       held_error
+                                                              change
+=================================== ============ ============ ============== ============
+tt                                  4.91         8.37         1.74           3.46
+ss_hot                              6.80         6.31         1.57           2.82
+ss_cold                             3.95         6.13         1.17           2.18
+ff_cold                             6.21         10.08        1.55           3.88
+ss, -40 C, AVDD 3.6 V, DVDD 1.08 V  3.84         5.87         0.11           2.10
+ff, 125 C, AVDD 3.0 V, DVDD 1.08 V  5.07         8.87         2.43           4.14
+=================================== ============ ============ ============== ============
+
+The four corners are sign-off run 11 (commit be8a99c). The crossings are ``signoff sim
+signoff/zebsel.toml track --corner ss_cold --at vdd=3.6`` and ``--corner ff_cold --at
+temp=125 --at vdd=3.0 --at dvdd=1.08`` on the same commit. The pedestal change was
+last recorded above its budget on the schematic of the resized cell with the first
+preamplifiers (history below); the coarse preamplifiers, whose equalizers kicked vh at
+hold, have since been changed twice, and which change brought the pedestal change under
+its budget was not isolated. The switch, its dummy and the hold capacitor are those of
+the fix below.
+
+History
+-------
+
 The track-and-hold is an hv NMOS switch with a small hv PMOS beside it, a half-size
 NMOS dummy on vh driven by sampleb, and a cap_cmim hold capacitor.
 
@@ -14,7 +42,7 @@ CH     25.8 um (1.0 pF) 30 um square (1.35 pF)    divides the edge charge and th
 ====== ================ ========================= ==========================================
 
 Failure
--------
+~~~~~~~
 
 The first cut met the 12.5 mV limit of the track_settling row at every corner but
 read 10.7 mV at ff_cold and 8.5 mV at tt, above the 8 mV that the schematic must
@@ -34,7 +62,7 @@ The rest appeared between 99% and 90% of AVDD, where the bench reads vh.
    The same edges, made by ``signoff sim signoff/zebsel.toml track --corner tt``.
 
 Cause
------
+~~~~~
 
 At ff_cold sample falls from 99% to 90% of 3.6 V in 39 ps. The NMOS is still in
 strong inversion, and its channel and overlap charge leave through vh far faster
@@ -54,7 +82,7 @@ the three presets and the three coarse equalizers tied to fixed levels, the benc
 ff_cold still read 10.6 mV (scratch run).
 
 Fix
----
+~~~
 
 The drop scales with the switch width over the total capacitance on vh, and the
 settling time constant with the total capacitance over the width. The slow case is
@@ -87,7 +115,7 @@ port, past the instant at which the bench reads vh. The charge still lands on vh
 that, and the held error at ss_hot grew from 7.2 to 7.7 mV, so it was not kept.
 
 Results
--------
+~~~~~~~
 
 Each figure comes from ``signoff sim signoff/zebsel.toml track --corner CORNER``, the
 crossings with ``--at vdd=3.6`` on ss_cold and with ``--at temp=125 --at vdd=3.0 --at
@@ -109,7 +137,7 @@ The larger capacitor also lowers the kT/C noise to about 67 uV rms in the worst 
 (0.9 of nominal capacitance at 125 C).
 
 Effect on the taps bench
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The resized cell leaves the up step at ss_hot about 4 mV below the input as sample
 starts to fall, against 1.2 mV before, and its smaller pedestal no longer lifts vh.
@@ -122,16 +150,17 @@ The first cut and the resized cell both read 25 of 25 codes at tt. At ss_hot the
 read 23 and 21 of 25, and both show tap errors near 300 mV, so the fine path sets
 those codes (``signoff sim signoff/zebsel.toml taps --corner tt``, then ss_hot).
 
-Open item
----------
+Pedestal change of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pedestal change over the input range is 5.3 to 7.9 mV, above its 5 mV budget. It
-comes from the coarse preamplifiers, which release their equalizers at hold and kick
+With the resized cell and the coarse preamplifiers of that time, the pedestal change
+over the input range was 5.3 to 7.9 mV, above its 5 mV budget. It came from the coarse preamplifiers, which release their equalizers at hold and kick
 vh in a direction set by the sign of vh against their taps. With the coarse equalizers
 tied to fixed levels, the resized cell alone gave a pedestal change of 0.2 to 0.6 mV
 and a held error of 0.4 to 1.0 mV at ff_cold and at the hot fast crossing (scratch
-runs). The remedy belongs to the coarse preamplifier, for example neutralising
-capacitors across its input pair.
+runs). The remedy was sought in the coarse preamplifier, for example neutralising capacitors
+across its input pair, and was not built; the 40 uA preamplifier of the power pass
+is what the bench now runs (figures at the top of this note).
 
 The plots are redrawn from the records that the track bench writes into its run folder::
 

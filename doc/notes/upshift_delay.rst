@@ -22,7 +22,8 @@ The slow edge of each output waits for its rising latch node, which starts only 
 the falling node has dropped by one PMOS threshold, and then passes two hv inverters
 into its phase line. The hv pull-downs see only DVDD on their gates. Because all four
 phases pass through identical shifters, the delay moves them together and the windows
-keep their width. The rows stay open.
+keep their width. The rows are not met, and they stand on the pending list with these
+figures.
 
 History
 -------

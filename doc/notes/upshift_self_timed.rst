@@ -70,7 +70,8 @@ strobe AVDD power    379    306     303      463      451            318
 
 The slow edge of each output waits for the rising latch node, which starts only after
 the falling node has dropped by one PMOS threshold, and then passes two hv inverters
-into the phase line. The 0.6 ns rows stay open.
+into the phase line. The 0.6 ns rows are not met, and they stand on the pending list
+with these figures.
 
 Charge per conversion
 ---------------------

@@ -44,12 +44,14 @@ numpy, matplotlib and pytest, and the `signoff` tool on the path. From a fresh c
 
 netlists the cells, synthesises the control logic, draws the comparator core and
 runs the 128-conversion ramp at tt on the core's extraction. It prints the codes seen,
-DNL and INL, and takes about 15 to 20 minutes on one core. Then
+DNL and INL. On a fresh checkout of commit be8a99c it took 11 minutes 12 s, while other
+simulations kept the 8 cores of the machine busy. Then
 
     make test
 
 runs the schematic check, the pytest tests and the whole sign-off of every
-configuration in signoff/, which takes about 45 minutes on 8 cores.
+configuration in signoff/. The whole `.ci/run`, which runs it, took 34 minutes on 8
+cores in sign-off run 11.
 
 You run one bench at one corner while you work with
 
@@ -66,46 +68,57 @@ It gives the ports, the operating conditions, the timing from clk to dout and dr
 main curves and the changes from the published design.
 
 Every figure below comes from the whole `signoff run signoff/zebsel.toml` of `.ci/run` on
-a clean clone on 2026-12-25 (sign-off run 7). The comparator core (ladder, preamplifiers
-and StrongARM latches) is simulated from its extraction in every bench except offset and
-shifter, whose rows are stated on the schematic and which build the comparator from its
-leaf cells. The rest of the converter is schematic with estimated wire loads. The view
-column says which. The run ended SIGNOFF OPEN: every row that it missed is listed with its
-reason in signoff/pending. signoff prints "on the schematic" for every row of this
-configuration, because most of its cells are schematic. Sign-off runs 8, 9 and 10, on
-the same circuits, gave every figure again to the last digit. The whole `.ci/run` of run
-10, the last, took 45 minutes 8 s, 43 minutes of it for this configuration
-(doc/run_time.rst).
+a clean clone of commit be8a99c on 2026-12-26 (sign-off run 11), unless its row names
+another run. The comparator core (ladder, preamplifiers and StrongARM latches) is
+simulated from its extraction in every converter bench. The offset, shifter, preamp and
+charge benches build their circuits from the leaf schematics, the offset bench because
+the specification states the offset on the schematic. The rest of the converter is
+schematic with estimated wire loads. The view column says which. signoff prints "on the
+schematic" for every row of this configuration, because most of its cells are
+schematic. The run ended SIGNOFF OPEN: every row that it missed is listed with its
+reason in signoff/pending, and the table marks it unmet. The whole `.ci/run` took 33
+minutes 58 s, 31 minutes 46 s of it for this configuration (doc/run_time.rst).
 
 | row (limit) | view | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
 | conversion_tt, codes seen (16) | extracted core | 16 | | | | met |
 | no_missing_codes, codes seen (16) | extracted core | 16 | 16 | 16 | 16 | met |
-| dnl, largest abs. DNL (0.5 LSB) | extracted core | 0.32 | 0.47 | 0.19 | 0.19 | met |
-| inl, largest abs. INL (0.5 LSB) | extracted core | 0.20 | 0.47 | 0.19 | 0.15 | met |
-| offset_sigma, 30 samples (6 mV) | schematic | 4.02 | 3.08 | 3.13 | 5.53 | met |
-| tap_settling (12.5 mV) | extracted core | 5.15 | 2.73 | 1.69 | 2.95 | met |
-| track_settling (12.5 mV) | extracted core | 5.04 | 9.23 | 4.25 | 6.30 | met |
-| sndr, worst of six draws (23.5 dB) | model | 25.59 | 24.64 | 25.71 | 25.34 | met |
-| sndr_stretch (24.5 dB) | model | 25.59 | 24.64 | 25.71 | 25.34 | met |
+| dnl, largest abs. DNL (0.5 LSB) | extracted core | 0.33 | 0.33 | 0.19 | 0.18 | met |
+| inl, largest abs. INL (0.5 LSB) | extracted core | 0.23 | 0.27 | 0.23 | 0.15 | met |
+| offset_sigma, 30 samples (6 mV) | schematic | 3.30 | 3.03 | 2.41 | 3.98 | met |
+| offset, 300 samples, outside the rows (6 mV) | schematic | 3.06 | 2.82 | 2.37 | 3.63 | met |
+| tap_settling (12.5 mV) | extracted core | 1.53 | 0.43 | 1.14 | 0.97 | met |
+| track_settling (12.5 mV) | extracted core | 4.91 | 6.80 | 3.95 | 6.21 | met |
+| sndr, worst of six draws (23.5 dB) | model | 25.46 | 25.08 | 25.63 | 25.44 | met |
+| sndr_stretch (24.5 dB) | model | 25.46 | 25.08 | 25.63 | 25.44 | met |
 | model_agreement, largest transition difference (0.25 LSB) | model and extracted core | 0.13 | 0.13 | 0.13 | 0.13 | met |
-| model_sine_codes, largest input shift against a 64-conversion sine (0.5 LSB) | model and extracted core | | 0.30 | | | met |
-| power (4.5 mW) | extracted core | 6.57 | | | | open |
+| model_sine_codes, largest input shift against a 64-conversion sine (0.5 LSB) | model and extracted core | | 0.32 | | | met |
+| power (4.5 mW) | extracted core | 5.23 | | | | unmet |
+| fine_decision, strobe to the slowest fine decision (1.78 ns) | extracted core | | 1.63 | | | met |
+| fine_decision_before_sample, slowest fine decision after the next sample rise (0 ns) | extracted core | | 0.95 | | | unmet |
 | comparator_polarity, wrong levels (0) | extracted core | 0 | 0 | 0 | 0 | met |
 | slow_decision_gates, two selects closed (0) | extracted core | 0 | 0 | 0 | 0 | met |
-| slow_decision_code, code error (1 LSB) | extracted core | 0 | 1 | 0 | 0 | met |
+| slow_decision_code, code error (1 LSB) | extracted core | 0 | 0 | 0 | 0 | met |
 | reset_one_hot, cycles out of order (0) | extracted core | 0 | 0 | 0 | 0 | met |
 | reset_first_code, first code error (0 LSB) | extracted core | 0 | 0 | 0 | 0 | met |
 | hv_length_rule, short devices above 3.3 V (0) | extracted core | | | | 0 | met |
-| upshift_delay (0.6 ns) | schematic | 0.92 | 1.45 | 1.12 | 0.63 | open |
-| upshift_delay_crossing, ss_cold at AVDD 3.6 V (0.6 ns) | schematic | | | 1.02 | | open |
-| upshift_delay_fast_crossing, ff_cold at 125 C, AVDD 3.0 V, DVDD 1.08 V (0.6 ns) | schematic | | | | 1.10 | open |
+| upshift_delay (0.6 ns) | schematic | 0.85 | 1.35 | 1.05 | 0.58 | unmet |
+| upshift_delay_crossing, ss_cold at AVDD 3.6 V (0.6 ns) | schematic | | | 0.97 | | unmet |
+| upshift_delay_fast_crossing, ff_cold at 125 C, AVDD 3.0 V, DVDD 1.08 V (0.6 ns) | schematic | | | | 1.02 | unmet |
+| latch_node_wiring, worst StrongARM latch node (15 fF) | drawn core | 26.7 | | | | unmet |
+| latch_output_wiring, worst StrongARM output (10 fF) | drawn core | 17.5 | | | | unmet |
 | fast_codes, 100 MS/s, stretch (16) | extracted core | 16 | | | | met |
-| fast_dnl and fast_inl, stretch (0.5 LSB) | extracted core | 0.46 and 0.27 | | | | met |
+| fast_dnl and fast_inl, stretch (0.5 LSB) | extracted core | 0.33 and 0.23 | | | | met |
 | logic_bench, failures (0) and logic_reset, unknown outputs (0) | RTL in Icarus | 0 and 0 | | | | met |
 | flow_setup_slow and flow_hold_slow (0 ns) | routed logic | 0.081 and 0.243 | | | | met |
 | flow_setup_fast and flow_hold_fast (0 ns) | routed logic | 0.556 and 0.074 | | | | met |
 | flow_violations (0) | routed logic | 0 | | | | met |
+
+The 300-sample row is not a row of the configuration: it was run with `signoff sim
+signoff/zebsel.toml offset --corner CORNER --samples 300` on commit be8a99c (run folders
+build/run_i/off300_CORNER), and the locked 30-sample row above is the gate. The wiring
+rows are measured once on the drawn shapes and printed at tt. The upshift_delay row is
+met at ff_cold alone, and it is unmet because it misses at the other three corners.
 
 The logic and flow rows are printed at tt because they belong to no ngspice corner. The
 flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
@@ -115,9 +128,9 @@ same run:
 
 | fault | what it breaks | caught by |
 |---|---|---|
-| tests/cases/select_swapped_decision.patch | the middle comparator's outputs swapped at the select decode | slow_decision_code (3 LSB at tt) |
-| tests/cases/track_switch_narrow.patch | the track-and-hold NMOS switch 1.6 um wide instead of 16 um, which moves the model's track time constant | track_settling |
-| tests/cases/fine_mux_swapped.patch | the B0 multiplexer of the logic takes its fine inputs the wrong way round | logic_bench |
+| tests/cases/select_swapped_decision.patch | the middle comparator's outputs swapped at the select decode | slow_decision_code (3 LSB at every corner) |
+| tests/cases/track_switch_narrow.patch | the track-and-hold NMOS switch 1.6 um wide instead of 16 um, which moves the model's track time constant | track_settling (88 to 419 mV over the corners) |
+| tests/cases/fine_mux_swapped.patch | the B0 multiplexer of the logic takes its fine inputs the wrong way round | logic_bench (24096 failures) |
 | tests/cases/core_vh_via_missing.patch (core configuration) | the vh drops of the drawn core left off their track | LVS of the core |
 
 The drawn core's own configuration, signoff/zebsel_core.toml, ran in the same `.ci/run`:
@@ -128,39 +141,62 @@ The drawn core's own configuration, signoff/zebsel_core.toml, ran in the same `.
 | latch_up_tie_distance, LU.b violations (0) | 0 | | | met |
 | wide_metal_spacing, violations (0) | 0 | | | met |
 
-DRC and LVS of the core are clean (234 devices and 48 ports match), and it ended SIGNOFF
-PASS. The rule rows are measured once on the drawn shapes and printed at each corner.
+DRC and LVS of the core are clean (280 devices, 138 nets and 48 ports match), and it
+ended SIGNOFF PASS. signoff gives the core an area of 64,119 um2. The rule rows are measured once on the drawn shapes and printed at each corner.
 
 The power bench at tt gives each block's share from the kit's device terminal currents:
-StrongARM and SR latches 2.59 mW, up-shifters with their drivers 1.77 mW, preamplifiers
-1.28 mW, ladder 0.59 mW, select 0.52 mW, logic 0.19 mW, bias 0.07 mW, multiplexers
-0.05 mW, down-shifters 0.02 mW and the rest 0.01 mW. The shares add up to 7.10 mW against
-the 6.57 mW that the supplies deliver, because the terminal currents leave out the charge
-of fast edges (design note "Power above the limit").
+StrongARM and SR latches 1.87 mW, up-shifters with their phase lines 1.62 mW,
+preamplifiers 0.84 mW, ladder 0.59 mW, select and connect 0.43 mW, logic 0.18 mW, bias
+0.07 mW, multiplexers 0.05 mW, down-shifters 0.02 mW and the rest 0.01 mW. The shares add
+up to 5.69 mW against the 5.23 mW that the supplies deliver, because the terminal currents
+leave out the charge of fast edges. The power pass brought the total from 6.57 mW in
+sign-off run 10 to 5.23 mW in six recorded steps; the design note "Power above the
+limit" gives each step with its figure, the charge per conversion of the comparators and
+the select by node group, and each block's charge floor, which add up to about 4.2 mW
+from the supplies.
 
 The taps bench counts conversions in which an input 3 mV above a coarse tap is decided
 into the quarter below, because the track-and-hold leaves vh a few millivolts below vin
 after a step there and the coarse comparators carry an offset in place. Each such
 conversion reads one code low, which the converter's transfer allows.
 
-The shortest bench of each block was also run at the two crossings of the
-specification's ranges, each with `signoff sim`, on the schematic before the core was
-drawn. These runs were not repeated on the extracted core.
+Each bench of the converter and its blocks was also run at the two crossings of the
+specification's ranges, outside CI, on commit be8a99c (the design of sign-off run 11)
+with the extracted core where the bench uses it: `signoff sim signoff/zebsel.toml BENCH
+--corner ss_cold --at vdd=3.6` for slow devices at -40 C, AVDD 3.6 V and DVDD 1.08 V,
+and `--corner ff_cold --at temp=125 --at vdd=3.0 --at dvdd=1.08` for fast devices at
+125 C, AVDD 3.0 V and DVDD 1.08 V (the offset deck, which has no DVDD, without the last
+`--at`). The run folders were build/run_i/BENCH_cross_slow and BENCH_cross_fast.
 
-| bench, figure | slow devices, -40 C, AVDD 3.6 V, DVDD 1.08 V | fast devices, 125 C, AVDD 3.0 V, DVDD 1.08 V |
+| bench, figure (limit) | slow devices, -40 C, AVDD 3.6 V, DVDD 1.08 V | fast devices, 125 C, AVDD 3.0 V, DVDD 1.08 V |
 |---|---|---|
-| track, step_error_mv | 5.27 | 5.68 |
-| shifter, upshift_delay_ns | 1.02 | 1.10 |
-| offset, offset_mv sigma of 30 samples | 4.02 | 4.31 |
-| decision, double_selects and code_error_lsb | 0 and 0 | 0 and 0 |
-| taps, tap_error_mv | 0.82 | 1.38 |
-| reset, one_hot_errors and first_code_error | 0 and 0 | 0 and 0 |
+| ramp, codes seen (16) | 16 | 16 |
+| ramp, DNL and INL (0.5 LSB) | 0.18 and 0.15 | 0.33 and 0.23 |
+| track, step_error_mv (12.5 mV) | 3.84 | 5.07 |
+| track, pedestal change (5 mV, design's budget) | 0.11 | 2.43 |
+| shifter, upshift_delay_ns (0.6 ns) | 0.97, not met | 1.02, not met |
+| offset, sigma of the locked 30 samples (6 mV) | 2.91 | 4.32 |
+| decision, double_selects (0) and code_error_lsb (1 LSB) | 0 and 0 | 0 and 0 |
+| taps, tap_error_mv (12.5 mV) | 1.13 | 1.29 |
+| taps, code_errors | 0 | 0 |
+| taps, fine_decision_ns (1.78 ns) | 0.85 | 1.28 |
+| taps, fine_decision_late_ns (0 ns) | 0 | 0.25, not met |
+| taps, largest vh change (15 mV, design's budget) | 6.01 | 9.08 |
+| reset, one_hot_errors (0) and first_code_error (0 LSB) | 0 and 0 | 0 and 0 |
 
-Only the up-shifter misses there, and both crossings are rows of their own.
+The up-shifter misses at both crossings, and both are rows of their own
+(upshift_delay_crossing and upshift_delay_fast_crossing on the pending list). The fine
+decision follows the next sample phase by 0.25 ns at the fast crossing, as it does by
+more at ss_hot, where the row fine_decision_before_sample is judged. The ramp at the
+fast crossing gave the DNL and INL of the ramp at tt to the last digit, because its
+transition levels are midpoints between the held inputs of neighbouring conversions of
+the ramp, so two runs whose codes change at the same conversions read the same widths;
+its offset differs (0.0174 against 0.0203 LSB at tt), because the inputs are held at
+other instants.
 
 ![taps transient at tt](doc/datasheet_taps.png)
 
-The plot shows the taps bench at tt in sign-off run 7, with the extracted core: each fine
+The plot shows the taps bench at tt in sign-off run 11, with the extracted core: each fine
 input is preset to the input while sampling and moves to the tap that the coarse
 decisions select as soon as they are made.
 
@@ -194,27 +230,30 @@ their first strobe. The routed block is produced by the kit's stock OpenROAD flo
 
 The ladder, the six preamplifiers and the six StrongARM latches are drawn as one cell,
 zebsel_core, by the Magic script layout/zebsel_core.tcl (`make layout`, which writes
-build/layout/zebsel_core.gds). The core is 706.5 um wide and 134.3 um high
-(0.095 mm2). Each comparator is a slice of its own:
+build/layout/zebsel_core.gds). The core is 780.8 um wide and 83.4 um high
+(0.065 mm2). Each comparator is a slice of its own, and all six slices are alike:
 
-- The PMOS devices sit in one row in an n-well with its tie along the top.
+- The PMOS devices sit in one row in an n-well with its tie along the top: the
+  preamplifier's tail, pair and cascodes, then the StrongARM as one group.
 - Below them a channel of Metal2 tracks holds one track for each net. Every device
   terminal drops to its track on a Metal3 line of its own.
-- The NMOS devices and a substrate tie follow, and the preamplifier's two rsil loads
-  lie at the bottom.
+- The NMOS devices and a substrate tie follow, the StrongARM's NMOS devices centred under
+  its PMOS devices, with its reset side on the left and its set side on the right, and
+  the preamplifier's two rppd loads (1 um x 108 um each) lie side by side at the bottom.
 
 Each input pair is a common centroid of four fingers a side (AABBBBAA) with a
-dummy finger at each end, 12 um fingers in the preamplifier and 6 um fingers in the
-latch. The two rsil loads are interleaved segment by segment, 24 segments of 56 um
-each. The latch's tracks are in mirror order, so that both of its sides see the same
-wiring.
+dummy finger at each end: 12 um fingers in the preamplifier and 4 um fingers in the
+StrongARM (16 um x 1 um a side). The device rows of the script carry the schematic's
+names (preamp.MP0, strongarm.MP1/MP2 and so on). The latch's outputs leave the group near
+it, set at its own end.
 
-The ladder's sixteen segments lie in one row with a dummy at each end, at the top edge
-between the first two fine slices, and its taps leave on Metal3 at that edge, where the
-multiplexers sit. The fine slices are placed on either side of it, the first one
-mirrored, so that two fine inputs run about 50 um outside the core and the third about
-150 um. vh runs on a 1.2 um Metal4 line between two avss lines over all six slices.
-Each phase line runs only over the slices that use it, between avss shields.
+The ladder's sixteen 4 um x 4 um rppd segments lie in one row with a dummy at each end,
+at the top edge between the first two fine slices, and its taps leave on Metal3 at that
+edge, where the multiplexers sit. The fine slices are placed on either side of it, the
+first one mirrored, so that two fine inputs run about 50 um outside the core and the
+third about 150 um. vh runs on a 1.2 um Metal4 line between two avss lines over all six
+slices. Each phase line runs only over the slices that use it, 2.8 um from its neighbour
+instead of between shields, and one avss shield keeps the strobes off vbp.
 
 Nets inside the core carry their extracted capacitance. Nets that leave the core keep
 an estimated load for their part outside it: the fine taps 10 fF each, vh 30 fF, the
