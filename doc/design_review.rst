@@ -251,7 +251,10 @@ whose figures the results table of the README lists.
      - high
      - The ladder stays at sixteen rppd segments of about 277 ohm.
      - ramp and taps at ss_hot on the extracted core: DNL 0.33 LSB and
-       tap error 0.43 mV in sign-off run 11.
+       tap error 0.43 mV in sign-off run 11. A ladder of about 400 ohm
+       segments, tried on a copy of commit 2e72bd3, read a tap error of
+       0.98 mV but a DNL of 0.47 LSB at ss_hot, as this finding foresaw, and
+       was not kept (design note "Power above the limit").
    * - 24
      - The timing table's coarse decision time was met by nothing: one
        comparator took 1.74 to 1.95 ns from strobe to set or reset at ss_hot

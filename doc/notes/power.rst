@@ -104,6 +104,15 @@ and 4.82 mV for the design of sign-off run 10 (design note "StrongARM offset").
 
 Attempts not kept:
 
+- Ladder of sixteen 4 um x 6 um rppd segments (about 400 ohm) instead of 4 um x 4 um
+  (about 277 ohm), on a copy of commit 2e72bd3: 5.05 mW at tt, the ladder's share 0.41 mW
+  against 0.59 mW, and a tap error of 0.98 mV at ss_hot (1.86 mV at tt, 1.52 mV at
+  ff_cold), inside the 2.7 mV that the design allows for a ladder change. But the ramp at
+  ss_hot read a DNL of 0.47 LSB against 0.33 LSB with the kept ladder (INL 0.30 against
+  0.27 LSB), which leaves 0.03 LSB to the limit, and the slowest fine decision at ss_hot
+  moved from 1.63 to 1.67 ns. The core stayed clean in DRC and LVS and its configuration
+  passed. Each figure is ``signoff sim signoff/zebsel.toml BENCH --corner CORNER`` on that
+  copy.
 - Up-shifters: a strobe output stage taken from the latch node drew more charge, and 20 um
   pull-downs slowed the crossing at AVDD 3.6 V back to the old figure (design note
   "Self-timed up-shifter pull-ups").
@@ -132,11 +141,11 @@ Charge floors
 
 A block's charge floor is the capacitance that its function needs, charged once from
 AVDD in every conversion, or the static current that its function needs. The floors
-below take the sizes that the rows of the specification set today, and the layout
+below take the sizes that the rows of the specification set, and the layout
 targets of 15 fF on a latch node and 10 fF on an output for the wiring.
 
 ==================================  ==============================================================  ==========  ==========
-block                               what sets the floor                                             floor (mW)  today (mW)
+block                               what sets the floor                                             floor (mW)  kept (mW) 
 ==================================  ==============================================================  ==========  ==========
 preamplifiers and bias              40 uA each for a gain of 4 at the strobe at ss_hot              0.86        0.91
 StrongARM and SR latches            pair and tail for offset and speed, latch nodes, real loads     1.70        1.87
@@ -144,7 +153,7 @@ StrongARM and SR latches            pair and tail for offset and speed, latch no
 up-shifters with their phase lines  phase lines and gate loads, 2.52 pC a conversion on the         0.87        1.62
                                     shifter bench, scaled by 1.3 as the power bench reads
                                     the shifters against that bench
-ladder                              275 ohm segments for the tap settling at ss_hot                 0.59        0.59
+ladder                              277 ohm segments for the ramp's DNL at ss_hot (attempt above)   0.59        0.59
 select and connect                  three gates and their wire on each select and on connect        0.25        0.43
 logic                               synthesised stdcells                                            0.18        0.18
 multiplexers, down-shifters, rest   gate channel charge and the down-shifters' inputs               0.08        0.08
@@ -156,7 +165,7 @@ The limit is within the floors only with every block at its floor. The largest g
 the up-shifters' own nodes, whose cross-coupled latches, self-timed pull-ups and
 two-inverter output stages draw about as much as their loads, and the StrongARM and
 select wiring. A shifter with less internal charge would also have to meet its delay
-row, which it misses today, and a layout that shortens the latch wiring must keep the
+row, which it misses, and a layout that shortens the latch wiring must keep the
 preamplifier outputs' neighbours alike, which the attempts above did not.
 
 History
