@@ -7,7 +7,10 @@ specification's aim of 30 minutes, which was not reached: ``signoff run
 signoff/zebsel.toml`` took 1906 s, 1688 s for the benches and 217 s for the three planted
 faults, and the core's configuration 83 s. The build and the tests took the rest. The
 section "Whole run" gives each bench's time in that run, and every ``minutes`` of the
-configurations is at least twice it.
+configurations is at least twice it. Sign-off run 12, a whole ``.ci/run`` of commit d0ffb2f,
+whose changes against be8a99c are documents and the pending list, gave every figure of run
+11 to the last digit in 31 minutes 46 s, 1791 s of it for ``signoff run
+signoff/zebsel.toml`` and 77 s for the core's configuration.
 
 The converter benches ramp, ramp100, taps, polarity and decision, and the model's
 transistor ramp and sine, run the control logic from its RTL through ngspice's d_cosim

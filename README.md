@@ -77,7 +77,9 @@ schematic with estimated wire loads. The view column says which. signoff prints 
 schematic" for every row of this configuration, because most of its cells are
 schematic. The run ended SIGNOFF OPEN: every row that it missed is listed with its
 reason in signoff/pending, and the table marks it unmet. The whole `.ci/run` took 33
-minutes 58 s, 31 minutes 46 s of it for this configuration (doc/run_time.rst).
+minutes 58 s, 31 minutes 46 s of it for this configuration (doc/run_time.rst). Sign-off
+run 12, on commit d0ffb2f, which changed documents and the pending list only, gave every
+figure again to the last digit.
 
 | row (limit) | view | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
