@@ -82,10 +82,8 @@ def simulate(config, view, corner):
 
 
 def codes(path, dvdd):
-    with path.open() as stream:
-        width = len(stream.readline().split())
     try:
-        names, table = read_table(path, width)
+        names, table = read_table(path)
     except WaveformError as error:
         fail(str(error))
     column = {name.lower(): index for index, name in enumerate(names)}

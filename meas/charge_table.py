@@ -229,10 +229,8 @@ def report(folder, case):
     capacitance = node_capacitance(devices, capacitors)
 
     # read the saved node voltages
-    with open(folder / NODES) as handle:
-        columns = len(handle.readline().split())
     try:
-        names, table = read_table(folder / NODES, columns)
+        names, table = read_table(folder / NODES)
     except WaveformError as error:
         raise ChargeError(str(error)) from None
     time = table[:, 0]

@@ -12,8 +12,11 @@ class WaveformError(ValueError):
     pass
 
 
-def read_table(path, columns):
-    """Header names and rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, columns=None):
+    """Header names and rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    columns is the number of vectors that the header must name, or None to take as many as it
+    names; every row must hold that many numbers either way."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -29,7 +32,9 @@ def read_table(path, columns):
     header_number, names = numbered[0]
     if all(_is_number(name) for name in names):
         raise WaveformError(f"{path} line {header_number} holds numbers, not the vector names (set wr_vecnames)")
-    if len(names) != columns:
+    if columns is None:
+        columns = len(names)
+    elif len(names) != columns:
         raise WaveformError(f"{path} line {header_number} names {len(names)} vectors, {columns} expected")
 
     # parse the rows
