@@ -41,8 +41,10 @@ meas tran most_closed max closed from=30n to=190n
 let double_selects = most_closed gt 1
 
 * read each conversion on a tap
-* The code appears at the first drdy after its hold; the input lies on
-* transition 4s, so codes 4s-1 and 4s are both right.
+* The code appears at the drdy that follows its hold by 4 Tc less the shifter delay,
+* and the previous conversion's drdy comes Tc after the hold, so the search starts
+* two cycles after the hold. The input lies on transition 4s, so codes 4s-1 and 4s
+* are both right.
 * A failed measure keeps its last value in this loop, so each edge starts at -1.
 let code_error = 0
 let conversion = 1
@@ -52,8 +54,9 @@ while conversion < 12
   let hold = -1
   let ready = -1
   meas tran hold when v(xdut.sample_a)=$&half_a fall=1 td=$&step
-  meas tran ready when v(drdy)=$&half_d rise=1 td=$&hold
-  if hold < 0 or ready < hold
+  let search = hold + 8.333e-9
+  meas tran ready when v(drdy)=$&half_d rise=1 td=$&search
+  if hold < 0 or ready < search
     echo "error: no hold or no drdy after it for conversion $&conversion"
     let failed = 1
     break

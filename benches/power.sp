@@ -68,9 +68,10 @@ echo "ref_mw $&ref_mw" >> supply_totals.txt
 echo "total_mw $&total_mw" >> supply_totals.txt
 
 * first drdy, its code and the code of the input it belongs to
+* The hold comes 4 Tc less the shifter delay before its drdy.
 meas tran tdrdy when v(drdy)=$&half_d rise=1
 let tread = tdrdy + 2e-9
-let tsearch = tdrdy - 12.5e-9
+let tsearch = tdrdy - 16.667e-9
 meas tran thold when v(xdut.sample_a)=$&half_a fall=1 td=$&tsearch
 meas tran vheld find v(vin_s) at=$&thold
 meas tran b3 find v(dout3) at=$&tread

@@ -3,7 +3,7 @@ zebsel datasheet
 
 zebsel is a 4-bit, 80 MS/s flash ADC hard macro for IHP SG13G2. It is meant to sit
 beside the timers of a motor-control microcontroller as a fast window converter, whose
-code is on its outputs three clock cycles (12.5 ns) after the input is held.
+code is on its outputs four clock cycles (16.7 ns at 240 MHz) after the input is held.
 
 It is a multiple-selection flash. Three coarse comparators compare the held input with
 taps 4, 8 and 12 of a 16-segment ladder and decide B3 and B2. Their decisions steer
@@ -159,18 +159,25 @@ through up-shifters.
      - middle of C, two delay cells later
      - end of C, two delay cells later
      - the fine StrongARM latches decide
-   * - output register
+   * - output register, coarse bits
      - start of the next B
      -
-     - dout takes the code and drdy rises
+     - B3 and B2 are taken from the coarse decisions
+   * - output register, fine bits
+     - start of the next C
+     -
+     - B1 and B0 are taken from the fine decisions, dout takes the code and drdy rises
 
 The input is held at the clock edge that ends A, once the sample phase has passed its
-up-shifter. Its code appears on dout at the rising clock edge that starts B of the next
-conversion, three clock cycles (12.5 ns at 240 MHz) after that edge, and stays for three
-cycles. drdy is high for the one cycle that follows that edge. You
-can capture dout on the rising clock edge at which drdy falls, when it has been stable
-for a whole cycle. drdy stays low, and dout at 0, until the first whole conversion after
-rst_n is released.
+up-shifter. Its code appears on dout at the rising clock edge that starts C of the next
+conversion, four clock cycles (16.7 ns at 240 MHz) after that edge, and stays for three
+cycles. The register takes the fine bits a cycle after the coarse bits, because at the
+slow corner the fine decisions reach the logic up to 5.9 ns after the falling edge in C
+that starts the fine strobe (alternating-input bench, sign-off run 13), later than the
+start of the next B. drdy is high for the
+one cycle that follows the edge that loads dout. You can capture dout on the rising
+clock edge at which drdy falls, when it has been stable for a whole cycle. drdy stays
+low, and dout at 0, until the first whole conversion after rst_n is released.
 
 .. list-table::
    :header-rows: 1

@@ -3,6 +3,7 @@ Design review
 
 The design of zebsel was reviewed three times: before any circuit was drawn
 (findings 1 to 11), on the first cut (12 to 20), and for the power pass (21 to 26).
+Finding 27 came from a converter bench with the synthesised logic.
 Each finding below was shown by a worked case, and the design carries its fix. The last
 column says which test or run covers the finding now. Sign-off run 11 is the whole
 ``signoff run signoff/zebsel.toml`` of ``.ci/run`` on a clean clone at commit be8a99c,
@@ -299,3 +300,9 @@ whose figures the results table of the README lists.
        not met, on the pending list) in sign-off run 11; offset bench with 300
        samples at every corner; the charge floors of the design note "Power
        above the limit".
+   * - 27
+     - At ss_hot a fine decision reached the logic 5.89 ns after its
+       launching edge, past the register edge at 6.25 ns, so codes read 2 LSB high.
+     - high
+     - Fine bits taken one cycle later.
+     - alternate bench, rows alternate_codes and decision_arrival_window

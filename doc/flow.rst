@@ -122,9 +122,12 @@ the flow repairs the same timing that is reported.
    * - rst_n
      - sg13g2_buf_1
      - at most one period to the reset synchroniser, no hold check
-   * - c0 to c2, f0 to f2
+   * - c0 to c2
      - sg13g2_buf_1
-     - input delay after the falling edge, 0.667 ns maximum and 0.2 ns minimum
+     - input delay after the falling edge, 5.5 ns maximum and 1.2 ns minimum, three-cycle path
+   * - f0 to f2
+     - sg13g2_buf_1
+     - input delay after the falling edge, 6.5 ns maximum and 1.8 ns minimum, three-cycle path
    * - sample, cstrobe, fstrobe
      - 180 fF
      - output delay 0.667 ns before both the rising and the falling edge, 0 ns minimum
@@ -132,11 +135,20 @@ the flow repairs the same timing that is reported.
      - 20 fF
      - output delay 1.333 ns (40% of the period), 0 ns minimum
 
-The comparator decisions follow the strobes that rise on the falling edge, and the
-output register loads them 1.5 (f) or 2.5 (c) cycles after that edge. The SDC times
-them to the next rising edge instead, which gives the logic 1.0 ns for its input
-buffer and two multiplexers. This is stricter than the RTL needs and takes no
-multicycle exception.
+The comparator decisions follow the strobes that rise on the falling edge and reach
+the logic through the analog blocks. Their input delays are the window in which they
+arrive, counted from that edge, with some margin. The output register takes c at the
+end of the A phase that follows the conversion and f at the end of the next B phase,
+each 2.5 cycles after the edge that launched its strobe, so the SDC sets a three-cycle
+setup check on every path from c and f (``set_multicycle_path -setup 3``) and keeps the
+hold check at the edge before the launch (``-hold 2``). The next decisions of a
+comparator come three cycles after the last, later than the register edge, so no hold
+check is lost. The alternating-input bench of the converter measures the arrivals at
+every corner, and its row decision_arrival_window checks that they lie inside these
+windows. The latest of them, 5.89 ns for f and 4.75 ns for c, came at ss_hot, and the
+earliest, 2.12 ns for f and 1.53 ns for c, at ff_cold, with the converter of sign-off
+run 11 and its register changed as it now is (``signoff sim signoff/zebsel.toml
+alternate --corner CORNER``).
 
 Each phase output is checked against both clock edges, so every phase edge must
 settle within 1.0 ns of the edge that launches it. The 180 fF load is the 60 fF of

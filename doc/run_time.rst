@@ -15,8 +15,8 @@ signoff/zebsel.toml`` and 77 s for the core's configuration.
 The converter benches ramp, ramp100, taps, polarity and decision, and the model's
 transistor ramp and sine, run the control logic from its RTL through ngspice's d_cosim
 code model and Icarus Verilog. The analog blocks, the level shifters and the output
-buffers of the logic stay transistors. The power, reset and stress benches keep the
-synthesised transistor netlist of the logic.
+buffers of the logic stay transistors. The power, reset, stress and alternate benches keep
+the synthesised transistor netlist of the logic.
 
 Logic views
 -----------
@@ -32,8 +32,8 @@ writes.
      - view
      - used by
    * - build/logic/zebsel_control.spice
-     - synthesised netlist, 542 MOSFETs
-     - power, reset, stress
+     - synthesised netlist, 628 MOSFETs
+     - power, reset, stress, alternate
    * - spice/zebsel_control_rtl.spice
      - rtl/zebsel_control.sv in Icarus, 36 MOSFETs of output buffers
      - ramp, ramp100, taps, polarity, decision, model, sine
@@ -47,7 +47,12 @@ it behind a one-line file that sets a timescale of 1 ps.
 
 Inside the RTL view:
 
-- An adc_bridge turns each input into a digital signal at DVDD/2.
+- An adc_bridge turns each input into a digital signal at DVDD/2. The bridges of c0 to
+  c2 and f0 to f2 delay each input by its slowest Liberty path through the netlist's
+  gates to a flip-flop's D plus the setup time, about 0.53 ns at the slow, 0.32 ns at
+  the typical and 0.21 ns at the fast Liberty corner, so the RTL misses an input that
+  comes too late for that path. A late input then gives the code of the previous
+  decision in the RTL view, where the netlist may mix old and new decisions in one code.
 - d_cosim runs the RTL. Its output delay is the shortest clock-to-output delay of
   the outputs at the corner.
 - A d_buffer on each output adds the rest of that output's delay, and a dac_bridge

@@ -35,18 +35,28 @@ set_max_fanout 8 [current_design]
 set outside [at_mean_arrival clk]
 
 # comparator decisions
-# c and f follow the strobes that rise on the falling clock edge, and the output
-# register loads them 1.5 (f) or 2.5 (c) cycles after that edge. They are timed to the
-# next rising edge instead, half a cycle, of which the logic gets 1.0 ns for its own
-# buffer and multiplexers.
-set logic_budget 1.0
-set outside_budget [expr {$half_period - $logic_budget}]
-set_input_delay {*}$outside -clock_fall -max $outside_budget $comparator_inputs
-set_input_delay {*}$outside -clock_fall -min 0.2 $comparator_inputs
+# c and f follow the strobes that rise on the falling clock edge, and reach the logic
+# through the analog blocks within the arrival windows below, in ns after that edge.
+# The register takes c at the end of the next A and f at the end of the next B, each
+# 2.5 cycles after its launching edge, so both are three-cycle paths.
+set coarse_arrival_min 1.2
+set coarse_arrival_max 5.5
+set fine_arrival_min 1.8
+set fine_arrival_max 6.5
+set coarse_inputs [get_ports {c0 c1 c2}]
+set fine_inputs [get_ports {f0 f1 f2}]
+set_input_delay {*}$outside -clock_fall -max $coarse_arrival_max $coarse_inputs
+set_input_delay {*}$outside -clock_fall -min $coarse_arrival_min $coarse_inputs
+set_input_delay {*}$outside -clock_fall -max $fine_arrival_max $fine_inputs
+set_input_delay {*}$outside -clock_fall -min $fine_arrival_min $fine_inputs
+set_multicycle_path -setup 3 -from $comparator_inputs
+set_multicycle_path -hold 2 -from $comparator_inputs
 
 # phase outputs
 # Each phase is checked against both clock edges, so that every phase edge settles
 # within the same 1.0 ns of the clock edge that launches it, rising or falling.
+set logic_budget 1.0
+set outside_budget [expr {$half_period - $logic_budget}]
 set_output_delay {*}$outside -max $outside_budget $phase_outputs
 set_output_delay {*}$outside -min 0.0 $phase_outputs
 set_output_delay {*}$outside -clock_fall -max $outside_budget -add_delay $phase_outputs

@@ -17,6 +17,7 @@ SUPPLIES = ("dvdd", "vss")
 FLOP = "sg13g2_dfrbpq_1"
 GATES = {"sg13g2_inv_1": True, "sg13g2_and2_1": False, "sg13g2_or2_1": False}
 PORT_BUFFER = "sg13g2_buf_1"
+MAX_DEPTH = 8
 
 # Clock edge at the flip-flops (the bench's 100 ps clock edge)
 CLOCK_SLEW_NS = 0.1
@@ -47,10 +48,12 @@ def input_cap(library, cell, pin):
     return float(found[1])
 
 
-def table(library, cell, pin, related, name):
+def table(library, cell, pin, related, name, timing_type=None):
     for timing in re.split(r"\n\s*timing \(\) {", block(block(library, "cell", cell), "pin", pin))[1:]:
         found = re.search(rf"{name} \(\w+\) {{(.*?)\);\s*}}", timing, re.S)
         if not re.search(rf'related_pin : "{related}";', timing) or not found:
+            continue
+        if timing_type and not re.search(rf"timing_type : {timing_type};", timing):
             continue
         index_1 = [float(x) for x in re.search(r'index_1 \("([^"]+)"\)', found[1])[1].split(",")]
         index_2 = [float(x) for x in re.search(r'index_2 \("([^"]+)"\)', found[1])[1].split(",")]
@@ -64,8 +67,8 @@ def position(axis, value):
     return k - 1, (value - axis[k - 1]) / (axis[k] - axis[k - 1])
 
 
-def lookup(library, cell, pin, related, name, slew, load):
-    index_1, index_2, rows = table(library, cell, pin, related, name)
+def lookup(library, cell, pin, related, name, slew, load, timing_type=None):
+    index_1, index_2, rows = table(library, cell, pin, related, name, timing_type)
     i, u = position(index_1, slew)
     j, v = position(index_2, load)
     low = rows[i][j] + v * (rows[i][j + 1] - rows[i][j])
@@ -94,6 +97,58 @@ def path_timing(library, gate, load):
     return timing
 
 
+def setup_time(library, data_slew):
+    """Setup time in ns of the flip-flop's D before the clock edge, worse edge."""
+    return max(lookup(library, FLOP, "D", "CLK", f"{edge}_constraint", data_slew, CLOCK_SLEW_NS, "setup_rising")
+               for edge in ("rise", "fall"))
+
+
+# Input paths
+
+def fanout(module):
+    """The cell input pins that each net bit of the design drives."""
+    loads = {}
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            if cell["port_directions"][pin] == "input":
+                for bit in bits:
+                    loads.setdefault(bit, []).append((cell, pin))
+    return loads
+
+
+def net_load(library, loads, bit):
+    return sum(input_cap(library, cell["type"], pin) for cell, pin in loads.get(bit, []))
+
+
+def input_timing(library, module, loads, port):
+    """Longest delay in ns from an input port through the gates to a flip-flop's D, setup included.
+
+    None where the port reaches no D, as the clock and the reset do. Every arc takes its
+    slower edge, and the port's edge is that of the buffer that drives it."""
+    worst = [None]
+
+    def walk(bit, arrival, slew, depth):
+        if depth > MAX_DEPTH:
+            fail(f"the path from input {port} passes more than {MAX_DEPTH} gates")
+        for cell, pin in loads.get(bit, []):
+            kind = cell["type"]
+            if kind == FLOP:
+                if pin == "D":
+                    total = arrival + setup_time(library, slew)
+                    worst[0] = total if worst[0] is None else max(worst[0], total)
+                continue
+            output = next(name for name, way in cell["port_directions"].items() if way == "output")
+            after = cell["connections"][output][0]
+            stage = arc(library, kind, output, pin, slew, net_load(library, loads, after))
+            walk(after, arrival + max(delay for delay, _ in stage.values()),
+                 max(edge for _, edge in stage.values()), depth + 1)
+
+    bit = module["ports"][port]["bits"][0]
+    driver = arc(library, PORT_BUFFER, "X", "A", CLOCK_SLEW_NS, net_load(library, loads, bit))
+    walk(bit, 0.0, max(edge for _, edge in driver.values()), 0)
+    return worst[0]
+
+
 # Synthesised netlist
 
 def read_netlist(path):
@@ -109,9 +164,12 @@ def read_netlist(path):
     return subckt[1].split(), drivers
 
 
-def port_directions(path):
-    ports = json.loads(Path(path).read_text())["modules"]["zebsel_control"]["ports"]
-    return {name: port["direction"] for name, port in ports.items()}
+def design_module(path):
+    return json.loads(Path(path).read_text())["modules"]["zebsel_control"]
+
+
+def port_directions(module):
+    return {name: port["direction"] for name, port in module["ports"].items()}
 
 
 def direction(name, directions):
@@ -144,7 +202,8 @@ def parameter(name, values):
     return f".param {name}={{dvdd < 1.14 ? {slow:.3e} : dvdd > 1.26 ? {fast:.3e} : {typ:.3e}}}"
 
 
-def write_view(ports, directions, drivers, libraries, header):
+def write_view(ports, module, drivers, libraries, header):
+    directions = port_directions(module)
     inputs = [port for port in ports if port not in SUPPLIES and direction(port, directions) == "input"]
     outputs = [port for port in ports if port not in SUPPLIES and direction(port, directions) == "output"]
     lines = [f"* {header}", "", f".subckt zebsel_control {' '.join(ports)}", ""]
@@ -172,10 +231,29 @@ def write_view(ports, directions, drivers, libraries, header):
         lines.append(parameter(f"{port}_ramp_{edge}", [ramp for _, ramp in values]))
     lines.append("")
 
+    # input timing
+    # An input that reaches a flip-flop's D is delayed by its gates and the setup time, so the
+    # RTL takes at each clock edge what the flip-flops of the netlist would take.
+    loads = fanout(module)
+    timed = {}
+    for port in inputs:
+        delays = [input_timing(library, module, loads, port) for library in libraries]
+        if None not in delays:
+            timed[port] = delays
+    lines.append("* input timing to the flip-flops, setup included, slow, fast or typical Liberty by DVDD")
+    for port, delays in timed.items():
+        lines.append(parameter(f"{port}_setup_delay", [delay * 1e-9 for delay in delays]))
+    lines.append("")
+
     # input bridges
     lines.append("* inputs at half DVDD")
-    lines.append(f"ain [{' '.join(inputs)}] [{' '.join(port + '_d' for port in inputs)}] control_in")
+    untimed = [port for port in inputs if port not in timed]
+    lines.append(f"ain [{' '.join(untimed)}] [{' '.join(port + '_d' for port in untimed)}] control_in")
     lines.append(".model control_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=1e-12 fall_delay=1e-12")
+    for port in timed:
+        lines.append(f"ain_{port} [{port}] [{port}_d] input_{port}")
+        lines.append(f".model input_{port} adc_bridge in_low={{dvdd/2}} in_high={{dvdd/2}} "
+                     f"rise_delay={{{port}_setup_delay}} fall_delay={{{port}_setup_delay}}")
     lines.append("")
 
     # simulation
@@ -218,7 +296,7 @@ def main():
 
     print(f"cosim_view.py: reading {arguments.netlist}")
     ports, drivers = read_netlist(arguments.netlist)
-    directions = port_directions(arguments.design)
+    module = design_module(arguments.design)
 
     libraries = []
     for name in LIBERTY.values():
@@ -230,7 +308,7 @@ def main():
 
     header = (f"zebsel_control RTL view, generated by logic/cosim_view.py from {arguments.netlist} "
               f"and the stdcell Liberty, do not edit")
-    Path(arguments.output).write_text(write_view(ports, directions, drivers, libraries, header))
+    Path(arguments.output).write_text(write_view(ports, module, drivers, libraries, header))
     print(f"cosim_view.py: wrote {arguments.output}")
 
 

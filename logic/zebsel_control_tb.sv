@@ -13,13 +13,16 @@ module zebsel_control_tb;
     localparam int MESSAGE_LIMIT = 20;
 
     // Release takes two synchroniser edges, and the edges that end the first
-    // A, its B and C and the next A follow. The first code is therefore
-    // loaded on the sixth rising edge after release.
-    localparam int FIRST_DRDY_EDGE = 6;
+    // A, its B and C and the next A and B follow. The first code is therefore
+    // loaded on the seventh rising edge after release.
+    localparam int FIRST_DRDY_EDGE = 7;
 
-    // comparator decision delay after its strobe rises, in ps
-    localparam int DECISION_MIN = 150;
-    localparam int DECISION_SPAN = 1300;
+    // Comparator decisions arrive within the windows of the logic's constraints,
+    // which the bench takes as plusargs in ps after the strobe's edge.
+    int coarse_arrival_min;
+    int coarse_arrival_max;
+    int fine_arrival_min;
+    int fine_arrival_max;
 
     typedef enum logic [1:0] {PHASE_A, PHASE_B, PHASE_C} phase_t;
 
@@ -150,7 +153,9 @@ module zebsel_control_tb;
         if (model_enabled && rst_n === 1'b1 && edges_since_release > 2) begin
             expected_drdy = 1'b0;
             case (model_phase)
-                PHASE_A: begin
+                PHASE_A:
+                    model_phase = PHASE_B;
+                PHASE_B: begin
                     if (code_pending) begin
                         expected_dout = pending_code;
                         expected_drdy = 1'b1;
@@ -158,10 +163,8 @@ module zebsel_control_tb;
                         loads_expected++;
                         code_pending = 1'b0;
                     end
-                    model_phase = PHASE_B;
-                end
-                PHASE_B:
                     model_phase = PHASE_C;
+                end
                 default: begin
                     conversions_finished++;
                     if (coarse_strobes != conversions_finished || fine_strobes != conversions_finished)
@@ -285,7 +288,7 @@ module zebsel_control_tb;
         if (coarse_strobes == 1)
             first_coarse = coarse_decision;
         epoch = reset_epoch;
-        delay = DECISION_MIN + $unsigned($random(seed)) % DECISION_SPAN;
+        delay = coarse_arrival_min + $unsigned($random(seed)) % (coarse_arrival_max - coarse_arrival_min + 1);
         #delay;
         if (epoch == reset_epoch)
             {c2, c1, c0} = coarse_decision;
@@ -299,7 +302,7 @@ module zebsel_control_tb;
         if (fine_strobes == 1)
             first_fine = fine_decision;
         epoch = reset_epoch;
-        delay = DECISION_MIN + $unsigned($random(seed)) % DECISION_SPAN;
+        delay = fine_arrival_min + $unsigned($random(seed)) % (fine_arrival_max - fine_arrival_min + 1);
         #delay;
         if (epoch == reset_epoch)
             {f2, f1, f0} = fine_decision;
@@ -432,6 +435,14 @@ module zebsel_control_tb;
     // rising edge and runs its conversions. The first eight end with a
     // forced sequencer state, which the next reset clears.
     initial begin
+        if (!$value$plusargs("coarse_arrival_min_ps=%d", coarse_arrival_min)
+                || !$value$plusargs("coarse_arrival_max_ps=%d", coarse_arrival_max)
+                || !$value$plusargs("fine_arrival_min_ps=%d", fine_arrival_min)
+                || !$value$plusargs("fine_arrival_max_ps=%d", fine_arrival_max)
+                || coarse_arrival_max < coarse_arrival_min || fine_arrival_max < fine_arrival_min) begin
+            $display("logic bench: the four arrival windows must be given in ps, each minimum below its maximum");
+            $finish;
+        end
         release_offsets = '{1, 7, 350, 1041, 2082, 2083, 2084, 2700, 3500, 4165};
         assert_offsets = '{0, 911, 1500, 2085, 2500, 3100, 3900, 500, 1999, 4000};
         for (int combo = 0; combo < 64; combo++)

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -49,18 +50,25 @@ def launches(time, clock, strobe, dvdd):
     return np.array(edges)
 
 
-def latest_arrival(time, edges, decisions, dvdd):
-    """Longest time from a launching edge to the last change of any decision before the next one."""
+def arrivals(time, edges, decisions, dvdd):
+    """Shortest and longest time from a launching edge to a change of any decision before the next edge."""
     changes = np.sort(np.concatenate([crossings(time, signal, 0.5 * dvdd, edge)
                                       for signal in decisions for edge in ("rise", "fall")]))
     bounds = np.append(edges, np.inf)
-    latest = None
+    delays = []
     for start, end in zip(bounds[:-1], bounds[1:]):
         inside = changes[(changes > start) & (changes < end)]
         if inside.size:
-            delay = float(inside[-1] - start)
-            latest = delay if latest is None else max(latest, delay)
-    return latest
+            delays += [float(inside[0] - start), float(inside[-1] - start)]
+    return (min(delays), max(delays)) if delays else None
+
+
+def constraint(text, name):
+    """Value in ns of a 'set NAME VALUE' line of the SDC."""
+    found = re.findall(rf"(?m)^set {name} ([\d.]+)\s*$", text)
+    if len(found) != 1:
+        raise AlternateError(f"the constraints set {name} {len(found)} times, once expected")
+    return float(found[0])
 
 
 def convert(record, avdd, dvdd, period):
@@ -81,6 +89,8 @@ def convert(record, avdd, dvdd, period):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Codes and decision arrival of the alternating-input bench")
     parser.add_argument("--conversion-period", type=float, default=12.5e-9)
+    parser.add_argument("--constraints", default="flow/constraint.sdc",
+                        help="SDC of the control logic, whose input delays the arrivals must lie within")
     arguments = parser.parse_args(argv)
     try:
         folder = os.environ.get("SIGNOFF_DIR")
@@ -106,19 +116,27 @@ def main(argv=None):
 
         # time the decisions at the logic's inputs from the edges that launch their strobes
         time, clock = record["time"], record["clk"]
-        arrivals = {}
+        text = Path(arguments.constraints).read_text()
+        figures, margins = [], []
         for kind, strobe, names in (("coarse", "cstrobe", ("c0", "c1", "c2")), ("fine", "fstrobe", ("f0", "f1", "f2"))):
             edges = launches(time, clock, record[strobe], dvdd)
             if edges.size == 0:
                 raise AlternateError(f"{strobe} never rises after a falling clock edge")
-            arrivals[kind] = latest_arrival(time, edges, [record[name] for name in names], dvdd)
-            if arrivals[kind] is None:
+            found = arrivals(time, edges, [record[name] for name in names], dvdd)
+            if found is None:
                 raise AlternateError(f"no {kind} decision changes after a launching clock edge")
+            earliest, latest = 1e9 * found[0], 1e9 * found[1]
+            low, high = constraint(text, f"{kind}_arrival_min"), constraint(text, f"{kind}_arrival_max")
+            print(f"alternate_post: {kind} decisions arrive {earliest:.3f} to {latest:.3f} ns after their "
+                  f"launching edge, constrained to {low:g} to {high:g} ns")
+            figures += [(f"{kind}_earliest_ns", earliest), (f"{kind}_arrival_ns", latest)]
+            margins += [earliest - low, high - latest]
 
         print(figure_line("code_errors", errors))
-        print(figure_line("coarse_arrival_ns", 1e9 * arrivals["coarse"]))
-        print(figure_line("fine_arrival_ns", 1e9 * arrivals["fine"]))
-    except (AlternateError, WaveformError) as error:
+        for name, value in figures:
+            print(figure_line(name, value))
+        print(figure_line("input_delay_margin_ns", min(margins)))
+    except (AlternateError, WaveformError, OSError) as error:
         print(f"alternate_post: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 
-DRDY_TO_HOLD = 0.75
+DRDY_TO_HOLD = 13 / 12
 
 
 class WaveformError(ValueError):
@@ -146,9 +146,9 @@ def read_codes(time, bits, drdy, dvdd):
 def pair_codes(holds, drdy_rises, period):
     """Hold index of each code, or -1 where no hold lies within half a period of the expected one.
 
-    The register loads 4 Tc after a conversion starts and the hold falls about Tc plus the shifter
-    delay after it, so drdy trails its hold by 3 Tc (one period) minus that delay. Aiming at
-    drdy minus 0.75 period leaves the true hold 0.25 period minus the delay away, which stays
+    The register loads 5 Tc after a conversion starts and the hold falls about Tc plus the shifter
+    delay after it, so drdy trails its hold by 4 Tc (4/3 period) minus that delay. Aiming at
+    drdy minus 13/12 period leaves the true hold 0.25 period minus the delay away, which stays
     well inside half a period for any delay from 0.1 to 0.9 ns."""
     holds = np.asarray(holds, dtype=float)
     owners = np.full(len(drdy_rises), -1)

@@ -24,7 +24,10 @@ module zebsel_control (
     logic       late_b;
     logic       late_c;
     logic       armed;
-    logic [3:0] code;
+    logic [1:0] coarse_code;
+    logic [1:0] fine_code;
+    logic [1:0] coarse_held;
+    logic       load;
 
     // synchronise reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -71,11 +74,12 @@ module zebsel_control (
     assign fstrobe = phase_c & late_c;
 
     // decode comparators
-    assign code = {c1, c1 ? c2 : c0, f1, f1 ? f2 : f0};
+    assign coarse_code = {c1, c1 ? c2 : c0};
+    assign fine_code = {f1, f1 ? f2 : f0};
 
     // Arm the output register only after a C phase that followed reset
-    // release. The load at the first A to B edge would otherwise pass on
-    // comparator states latched before the reset.
+    // release. The first loads would otherwise pass on comparator states
+    // latched before the reset.
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n)
             armed <= 1'b0;
@@ -83,15 +87,30 @@ module zebsel_control (
             armed <= 1'b1;
     end
 
+    // Take the coarse bits at the end of the next A, before the next coarse
+    // strobe starts, and the fine bits at the end of the next B. At the slow
+    // corner the fine decisions reach the logic after the end of A, and their
+    // SR latches hold them until the next fine strobe.
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            coarse_held <= 2'd0;
+        else if (phase_a)
+            coarse_held <= coarse_code;
+    end
+
     // load output register
+    // Load on B without A. An upset sequencer state that holds B together
+    // with A keeps B for two cycles, and would otherwise widen drdy.
+    assign load = phase_b & ~phase_a & armed;
+
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             dout <= 4'd0;
             drdy <= 1'b0;
         end else begin
-            drdy <= phase_a & armed;
-            if (phase_a && armed)
-                dout <= code;
+            drdy <= load;
+            if (load)
+                dout <= {coarse_held, fine_code};
         end
     end
 

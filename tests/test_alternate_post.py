@@ -13,7 +13,7 @@ AVDD = 3.0
 DVDD = 1.08
 EDGE = 60e-12
 SHIFTER = 0.8e-9
-LOAD_AFTER_START = 4 * TC
+LOAD_AFTER_START = 5 * TC
 CONVERSIONS = 30
 HEADER = ("time v(clk) v(vin_s) v(xdut.sample_a) v(xdut.cstrobe_d) v(xdut.fstrobe_d) "
           "v(xdut.c0_d) v(xdut.c1_d) v(xdut.c2_d) v(xdut.f0_d) v(xdut.f1_d) v(xdut.f2_d) "
@@ -71,8 +71,13 @@ class Record:
         write_table(folder / "alternate.dat", HEADER, self.columns)
 
 
-def run(folder):
-    return run_script(SCRIPT, folder, [], AVDD, DVDD)
+WINDOWS = {"coarse_arrival_min": 1.2, "coarse_arrival_max": 5.5, "fine_arrival_min": 1.8, "fine_arrival_max": 6.5}
+
+
+def run(folder, windows=WINDOWS):
+    constraints = folder / "constraint.sdc"
+    constraints.write_text("".join(f"set {name} {value}\n" for name, value in windows.items()))
+    return run_script(SCRIPT, folder, ["--constraints", str(constraints)], AVDD, DVDD)
 
 
 def test_right_codes_and_arrivals(tmp_path):
@@ -82,8 +87,9 @@ def test_right_codes_and_arrivals(tmp_path):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["code_errors"] == 0
-    assert values["fine_arrival_ns"] == pytest.approx(2.0, abs=0.02)
-    assert values["coarse_arrival_ns"] == pytest.approx(2.0, abs=0.02)
+    for name in ("fine_arrival_ns", "fine_earliest_ns", "coarse_arrival_ns", "coarse_earliest_ns"):
+        assert values[name] == pytest.approx(2.0, abs=0.02), name
+    assert values["input_delay_margin_ns"] == pytest.approx(0.2, abs=0.02)
 
 
 def test_codes_beyond_the_transition_are_errors(tmp_path):
@@ -107,6 +113,29 @@ def test_latest_arrival_wins(tmp_path, late):
     values = figures(run(tmp_path).stdout)
     assert values["fine_arrival_ns"] == pytest.approx(5.9, abs=0.02)
     assert values["coarse_arrival_ns"] == pytest.approx(4.7, abs=0.02)
+    assert values["fine_earliest_ns"] == pytest.approx(1.5, abs=0.02)
+    assert values["coarse_earliest_ns"] == pytest.approx(2.5, abs=0.02)
+    assert values["input_delay_margin_ns"] == pytest.approx(-0.3, abs=0.02)
+
+
+@pytest.mark.parametrize("name, value, margin", [("fine_arrival_max", 5.0, -0.9), ("coarse_arrival_min", 2.8, -0.3)])
+def test_arrival_outside_its_window(tmp_path, name, value, margin):
+    print(f"{name} at {value} ns leaves the arrivals {margin} ns outside their window")
+    fine = [1.9e-9] * CONVERSIONS
+    fine[7] = 5.9e-9
+    Record(fine_delays=fine, coarse_delays=[2.5e-9] * CONVERSIONS).write(tmp_path)
+    result = run(tmp_path, dict(WINDOWS, **{name: value}))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["input_delay_margin_ns"] == pytest.approx(margin, abs=0.02)
+
+
+def test_missing_window_fails(tmp_path):
+    print("constraints without fine_arrival_max fail")
+    Record().write(tmp_path)
+    windows = {name: value for name, value in WINDOWS.items() if name != "fine_arrival_max"}
+    result = run(tmp_path, windows)
+    assert result.returncode != 0
+    assert "fine_arrival_max" in result.stderr
 
 
 def test_missing_record_fails(tmp_path):

@@ -53,7 +53,7 @@ class Ramp:
         self.held = self.vin(self.falls[RESET:RESET + VALID])
         self.tracked = self.vin(self.rises[RESET:RESET + VALID])
         self.codes = codes_from_transitions(self.held, levels)
-        loads = starts[RESET:RESET + VALID] + 4 * TC + CLOCK_TO_Q + drdy_late
+        loads = starts[RESET:RESET + VALID] + 5 * TC + CLOCK_TO_Q + drdy_late
         end = loads[-1] + 2 * TC
 
         # build an uneven time grid with a repeated point
@@ -181,7 +181,7 @@ def test_pair_codes_rule():
     starts = PERIOD * np.arange(6)
     for shifter in (0.1e-9, 0.9e-9):
         holds = starts + TC + shifter
-        rises = starts[2:] + 4 * TC + CLOCK_TO_Q
+        rises = starts[2:] + 5 * TC + CLOCK_TO_Q
         assert pair_codes(holds, rises, PERIOD).tolist() == [2, 3, 4, 5]
 
     # a drdy pulse with no hold near its own is left unpaired

@@ -92,7 +92,7 @@ class Taps:
         self.fine = starts + 2.5 * TC + SHIFTER
         self.ends = starts + 3 * TC + SHIFTER
         tracks = np.concatenate([[1e-9], self.ends])
-        loads = starts[:count] + 4 * TC + CLOCK_TO_Q
+        loads = starts[:count] + 5 * TC + CLOCK_TO_Q
         end = loads[-1] + 2 * TC if cut else self.ends[count - 1] + 0.6 * TC
         holds = self.holds if cut else self.holds[:count]
 

@@ -41,10 +41,14 @@ Fine decision at ss_hot
 On the taps bench at ss_hot the fine strobe passes two delay cells more than the other
 phases, which give the fine taps their settling time after a quarter change, so it
 falls about 1.1 ns before the next sample phase rises. The fine decision therefore
-follows that rise in the slowest conversions. Its codes stay right, because the fine
-preset gate closes later than sample rises and the preamplifier output lags the moving
-input: the taps bench counts no code error at ss_hot in sign-off run 11, and the ramp
-and the decision bench are met there. A faster fine StrongARM was sought with a limited
+follows that rise in the slowest conversions. The codes of those conversions are
+right: the alternating-input bench, which runs the synthesised logic and puts fine
+comparator 2 2 to 10 mV above its tap after a conversion that decided the other way,
+reads no code outside the two beside the transition at any corner (row alternate_codes,
+sign-off run 13). The taps, ramp and decision benches run the logic from its RTL, and
+until the RTL view took the input paths and the setup time into account they could not
+show a decision that reached the logic too late (design note "Fine decisions too late
+for the output register at ss_hot"). A faster fine StrongARM was sought with a limited
 tail and with a smaller pair, and each decided later (history below). The fine strobe
 could start earlier only at the cost of the fine taps' settling, which the
 tap_settling row and the ramp's DNL at ss_hot need.

@@ -98,6 +98,8 @@ figure again to the last digit.
 | power (4.5 mW) | extracted core | 5.23 | | | | unmet |
 | fine_decision, strobe to the slowest fine decision (1.78 ns) | extracted core | | 1.63 | | | met |
 | fine_decision_before_sample, slowest fine decision after the next sample rise (0 ns) | extracted core | | 0.95 | | | unmet |
+| alternate_codes, codes outside the two beside the transition (0) | extracted core, synthesised logic | 0 | 0 | 0 | 0 | met |
+| decision_arrival_window, margin of the arrivals of c and f inside the logic's input delays (0 ns) | extracted core, synthesised logic | 1.09 | 0.61 | 1.64 | 0.32 | met |
 | comparator_polarity, wrong levels (0) | extracted core | 0 | 0 | 0 | 0 | met |
 | slow_decision_gates, two selects closed (0) | extracted core | 0 | 0 | 0 | 0 | met |
 | slow_decision_code, code error (1 LSB) | extracted core | 0 | 0 | 0 | 0 | met |
@@ -132,7 +134,8 @@ same run:
 |---|---|---|
 | tests/cases/select_swapped_decision.patch | the middle comparator's outputs swapped at the select decode | slow_decision_code (3 LSB at every corner) |
 | tests/cases/track_switch_narrow.patch | the track-and-hold NMOS switch 1.6 um wide instead of 16 um, which moves the model's track time constant | track_settling (88 to 419 mV over the corners) |
-| tests/cases/fine_mux_swapped.patch | the B0 multiplexer of the logic takes its fine inputs the wrong way round | logic_bench (24096 failures) |
+| tests/cases/fine_mux_swapped.patch | the B0 multiplexer of the logic takes its fine inputs the wrong way round | logic_bench (23869 failures) |
+| tests/cases/fine_bits_early.patch | the output register takes the fine bits with the coarse ones, before the slowest fine decisions arrive | logic_bench (1882 failures) |
 | tests/cases/core_vh_via_missing.patch (core configuration) | the vh drops of the drawn core left off their track | LVS of the core |
 
 The drawn core's own configuration, signoff/zebsel_core.toml, ran in the same `.ci/run`:
@@ -185,8 +188,11 @@ and `--corner ff_cold --at temp=125 --at vdd=3.0 --at dvdd=1.08` for fast device
 | taps, fine_decision_late_ns (0 ns) | 0 | 0.25, not met |
 | taps, largest vh change (15 mV, design's budget) | 6.01 | 9.08 |
 | reset, one_hot_errors (0) and first_code_error (0 LSB) | 0 and 0 | 0 and 0 |
+| alternate, code_errors (0) and input_delay_margin_ns (0 ns) | 0 and 1.47 | 0 and 1.47 |
 
-The up-shifter misses at both crossings, and both are rows of their own
+The alternate bench was added after run 11 and ran at both crossings on the design of
+sign-off run 13, with run folders build/run_i/alternate_cross_slow and
+alternate_cross_fast. The up-shifter misses at both crossings, and both are rows of their own
 (upshift_delay_crossing and upshift_delay_fast_crossing on the pending list). The fine
 decision follows the next sample phase by 0.25 ns at the fast crossing, as it does by
 more at ss_hot, where the row fine_decision_before_sample is judged. The ramp at the
@@ -223,7 +229,9 @@ rtl/zebsel_control.sv is checked by a self-checking Icarus bench, logic/zebsel_c
 (`make logic-bench`). It runs 4011 conversions over ten reset releases at different
 offsets to the clock against a reference model of its own, covers all 64 patterns of c
 and f, forces each of the eight states of the sequencer, and drives c and f unknown until
-their first strobe. The routed block is produced by the kit's stock OpenROAD flow
+their first strobe. Its comparators answer at random times inside the arrival windows
+that the logic's constraints (flow/constraint.sdc) give c and f, which the alternating-input
+bench measures on the converter. The routed block is produced by the kit's stock OpenROAD flow
 (`make flow`, doc/flow.rst), filled to the kit's density rules and timed at 300 MHz.
 
 ## Drawn core
@@ -291,14 +299,15 @@ track, and LVS of the core fails on it as it must.
 | avdd, dvdd, vss | supply | | one ground for both domains |
 
 One conversion takes three clock cycles, A, B and C, so the converter runs at 80 MS/s
-from a 240 MHz clock. Latency is one conversion.
+from a 240 MHz clock. A code reaches dout four clock cycles after its input is held.
 
 | phase | from | to | what happens |
 |---|---|---|---|
 | sample | start of A | start of B | the track-and-hold follows vin, the fine inputs are preset to vin, the coarse preamplifiers are equalized |
 | coarse strobe | middle of B | end of C | the coarse StrongARMs decide, and their outputs close one gate on each fine input |
 | fine strobe | middle of C, two delay cells later | end of C, two delay cells later | the fine StrongARMs decide |
-| output register | start of the next B | | dout and drdy take the conversion |
+| output register, coarse bits | start of the next B | | B3 and B2 are taken |
+| output register, fine bits | start of the next C | | B1 and B0 are taken, dout and drdy take the conversion |
 
 The fine strobe passes two sg13g2_dlygate4sd3_1 more than the other phases, about 0.8 ns at
 typical and 1.4 ns at the slow corner, to give the fine inputs more time where the coarse
@@ -325,8 +334,8 @@ The decks run with `rshunt` (1 Gohm on every node) so that the operating point
 converges at reltol 1e-3, and with the KLU solver, which factors the extracted core's
 matrix about 3.6 times faster than ngspice's default solver. The ramp, ramp100, taps,
 polarity and decision benches and the model's transistor records run the control logic
-from its RTL through d_cosim and Icarus, and the power, reset and stress benches keep the
-synthesised standard cells. The run-time note (doc/run_time.rst) gives each bench's time.
+from its RTL through d_cosim and Icarus, and the power, reset, stress and alternate benches
+keep the synthesised standard cells. The run-time note (doc/run_time.rst) gives each bench's time.
 `make check-schematics` compares every drawn cell's netlist with its reference in
 cells/reference and checks its wiring, and `make test` runs it. `make logic-bench` runs
 the Icarus bench of the control logic, and `make flow` runs the OpenROAD flow of the
