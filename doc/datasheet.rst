@@ -65,7 +65,8 @@ Ports
    * - rst_n
      - input
      - DVDD
-     - asynchronous reset, active low, released through a two-flop synchroniser
+     - asynchronous reset, active low, released through a two-flop synchroniser; hold it
+       low after power-up until the bias line has settled (see Timing)
    * - dout[3:0]
      - output
      - DVDD
@@ -178,6 +179,14 @@ start of the next B. drdy is high for the
 one cycle that follows the edge that loads dout. You can capture dout on the rising
 clock edge at which drdy falls, when it has been stable for a whole cycle. drdy stays
 low, and dout at 0, until the first whole conversion after rst_n is released.
+
+After power-up the codes are valid only once the bias line vbp has settled. It settles
+through the bias mirror after AVDD, DVDD and ibias have reached their levels, and drdy
+marks codes while it is still moving. Hold rst_n low until the bias line has settled,
+or discard the first codes after release. The first-code row below (first code after
+rst_n release) holds with the bias settled: the reset bench starts from the converter's
+operating point, with vbp at its final value, and no bench of the project measures how
+long vbp takes to settle after the supplies rise.
 
 .. list-table::
    :header-rows: 1
@@ -495,5 +504,13 @@ are 4.58 V across gate and source on the coarse preamplifiers' 1 um x 0.6 um equ
 NMOS devices, as the StrongARM kicks their outputs, up to 4.2 V on the fine
 preamplifiers' 1 um x 0.5 um equalizer PMOS devices, and 4.0 to 4.2 V on the up-shifters'
 0.5 um x 1 um keepers, 5 um x 0.5 um pull-ups and drive inverters (``signoff sim signoff/zebsel.toml stress
---corner ff_cold`` lists every device). If your product needs the rated 3.3 V, keep AVDD at
-or below 3.3 V.
+--corner ff_cold`` lists every device).
+
+Two groups of devices exceed 3.3 V at every AVDD of the range, 3.0 V included. As its
+strobe ends, each coarse StrongARM resets and pulls the internal nodes of its 16 um x 1 um
+input pair to ground, and through the pair's coupling this kicks the coarse preamplifier
+outputs below ground while sample_a holds the preamplifiers' 1 um x 0.6 um equalizer
+NMOS on. The kick comes on top of the supply, so the equalizer NMOS sees more than AVDD
+from gate to source and the coarse StrongARM input pair more than AVDD from gate to bulk.
+A lower AVDD therefore does not keep these devices within their rating. Both keep the
+length rule.
