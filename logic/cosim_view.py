@@ -125,28 +125,28 @@ def input_timing(library, module, loads, port):
 
     None where the port reaches no D, as the clock and the reset do. Every arc takes its
     slower edge, and the port's edge is that of the buffer that drives it."""
-    worst = [None]
-
     def walk(bit, arrival, slew, depth):
         if depth > MAX_DEPTH:
             fail(f"the path from input {port} passes more than {MAX_DEPTH} gates")
+        ends = []
         for cell, pin in loads.get(bit, []):
             kind = cell["type"]
             if kind == FLOP:
                 if pin == "D":
-                    total = arrival + setup_time(library, slew)
-                    worst[0] = total if worst[0] is None else max(worst[0], total)
+                    ends.append(arrival + setup_time(library, slew))
                 continue
             output = next(name for name, way in cell["port_directions"].items() if way == "output")
             after = cell["connections"][output][0]
             stage = arc(library, kind, output, pin, slew, net_load(library, loads, after))
-            walk(after, arrival + max(delay for delay, _ in stage.values()),
-                 max(edge for _, edge in stage.values()), depth + 1)
+            found = walk(after, arrival + max(delay for delay, _ in stage.values()),
+                         max(edge for _, edge in stage.values()), depth + 1)
+            if found is not None:
+                ends.append(found)
+        return max(ends, default=None)
 
     bit = module["ports"][port]["bits"][0]
     driver = arc(library, PORT_BUFFER, "X", "A", CLOCK_SLEW_NS, net_load(library, loads, bit))
-    walk(bit, 0.0, max(edge for _, edge in driver.values()), 0)
-    return worst[0]
+    return walk(bit, 0.0, max(edge for _, edge in driver.values()), 0)
 
 
 # Synthesised netlist
@@ -232,8 +232,8 @@ def write_view(ports, module, drivers, libraries, header):
     lines.append("")
 
     # input timing
-    # An input that reaches a flip-flop's D is delayed by its gates and the setup time, so the
-    # RTL takes at each clock edge what the flip-flops of the netlist would take.
+    # Delay an input that reaches a flip-flop's D by its slowest path there and the setup
+    # time, so the RTL misses an input that comes too late for that path.
     loads = fanout(module)
     timed = {}
     for port in inputs:
