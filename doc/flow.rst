@@ -144,11 +144,9 @@ setup check on every path from c and f (``set_multicycle_path -setup 3``) and ke
 hold check at the edge before the launch (``-hold 2``). The next decisions of a
 comparator come three cycles after the last, later than the register edge, so no hold
 check is lost. The alternating-input bench of the converter measures the arrivals at
-every corner, and its row decision_arrival_window checks that they lie inside these
+every corner with the 240 MHz clock, and its row decision_arrival_window checks that they lie inside these
 windows. The latest of them, 5.89 ns for f and 4.75 ns for c, came at ss_hot, and the
-earliest, 2.12 ns for f and 1.53 ns for c, at ff_cold, with the converter of sign-off
-run 11 and its register changed as it now is (``signoff sim signoff/zebsel.toml
-alternate --corner CORNER``).
+earliest, 2.12 ns for f and 1.53 ns for c, at ff_cold, in sign-off run 13.
 
 Each phase output is checked against both clock edges, so every phase edge must
 settle within 1.0 ns of the edge that launches it. The 180 fF load is the 60 fF of
@@ -251,11 +249,8 @@ layer from that fill, which on the top metals (3 um) means 2 um from the block's
 Results
 -------
 
-The figures below come from ``signoff sim signoff/zebsel.toml flow``, which took 91 s
-of wall time (90 s of it the flow, the fill and the DRC). Every row of the flow is met.
-The whole sign-off runs 7 and 8 on a clean clone gave the same five figures, with the
-bench taking 100 s among the other benches, and sign-off run 11 (commit be8a99c) gave them
-again, with the bench taking 73 s.
+The figures below come from the flow bench of sign-off run 13 (commit 7ad843d), which
+took 104 s among the other benches. Every row of the flow is met.
 
 .. list-table::
    :header-rows: 1
@@ -264,13 +259,13 @@ again, with the bench taking 73 s.
      - value
      - worst path
    * - setup_slack_slow_ns
-     - 0.081
+     - 0.085
      - phase_c to cstrobe, against the falling edge
    * - hold_slack_slow_ns
      - 0.243
      - reset_meta to reset_sync_n
    * - setup_slack_fast_ns
-     - 0.556
+     - 0.558
      - phase_c to cstrobe, against the falling edge
    * - hold_slack_fast_ns
      - 0.074
@@ -279,9 +274,17 @@ again, with the bench taking 73 s.
      - 0
      -
 
-The routed block holds 13 flip-flops, 13 logic gates, 16 buffers that the flow added
-at the ports and for repair, and 4 clock buffers and 2 clock inverters in the tree,
-1110 um2 of cells in all. The flow's own final report, with both corners in one
-session, gives the same worst setup slack of 0.08 ns. The densities above are those
-of the same run's 6_final.gds, on which the kit's full rule set
-(libs.tech/klayout/tech/drc/run_drc.py, density included) finds no violation either.
+The paths from the comparator inputs keep more slack: from f1 through two multiplexers
+to dout[0] 0.956 ns at the slow and 1.416 ns at the fast corner, and from c1 to the
+coarse bits 1.945 and 2.412 ns (``report_checks -from`` on the same 6_final.odb and
+6_final.spef with this SDC). The routed block holds 15 flip-flops, 16 logic gates, 16
+buffers that the flow added at the ports and for repair, and 7 clock buffers and 3
+clock inverters in the tree, 1286 um2 of cells in all (``report_cell_usage`` on the same
+6_final.odb).
+
+The densities in the table of the section "Density fill" were measured on an earlier
+routed block, before the output register gained two flip-flops, and were not measured
+again. The kit's full rule set (libs.tech/klayout/tech/drc/run_drc.py, density
+included) was run on that earlier block alone, and found no violation. The
+block of run 13 passes the platform's sg13g2_maximal deck with its density rules,
+which route_violations counts.

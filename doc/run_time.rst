@@ -1,16 +1,14 @@
 Simulation run time
 ===================
 
-A whole ``.ci/run`` on a clean clone of commit be8a99c took 33 minutes 58 s on 8 cores on
-2026-12-26 (sign-off run 11), under the 50 minutes that a whole run may take and above the
+A whole ``.ci/run`` on a clean clone of commit 7ad843d took 43 minutes 57 s on 8 cores on
+2026-12-26 (sign-off run 13), under the 50 minutes that a whole run may take and above the
 specification's aim of 30 minutes, which was not reached: ``signoff run
-signoff/zebsel.toml`` took 1906 s, 1688 s for the benches and 217 s for the three planted
-faults, and the core's configuration 83 s. The build and the tests took the rest. The
+signoff/zebsel.toml`` took 2458 s, 2242 s for the benches and 216 s for the four planted
+faults, and the core's configuration 108 s. The build and the tests took the rest. The
 section "Whole run" gives each bench's time in that run, and every ``minutes`` of the
-configurations is at least twice it. Sign-off run 12, a whole ``.ci/run`` of commit d0ffb2f,
-whose changes against be8a99c are documents and the pending list, gave every figure of run
-11 to the last digit in 31 minutes 46 s, 1791 s of it for ``signoff run
-signoff/zebsel.toml`` and 77 s for the core's configuration.
+configurations is at least twice it. Sign-off run 11 (commit be8a99c), before the
+alternate bench was added, took 33 minutes 58 s.
 
 The converter benches ramp, ramp100, taps, polarity and decision, and the model's
 transistor ramp and sine, run the control logic from its RTL through ngspice's d_cosim
@@ -160,11 +158,13 @@ with ``signoff sim`` at the corner, and compares the drdy pulses and the dout co
 conversion by conversion. It exits non-zero on any difference in count or code, or on
 a drdy shift above 0.3 ns.
 
-The converter of sign-off run 11 (commit be8a99c, extracted core) was compared at all
-three corners with ``make logic-views`` on 2026-12-26, which took 12 minutes 42 s with
-both views of a corner side by side. Both views gave the same 25 conversions with the
-same codes at each corner. The RTL view's drdy rose later by at most 108 ps at tt, 144 ps
-at ss_hot and 85 ps at ff_cold, which is the added buf_1 on each output.
+The converter of sign-off run 13 (the design of commit ef8a917, whose RTL view commit
+7ad843d writes again unchanged, extracted core) was compared at all three corners with
+``make logic-views`` on 2026-12-26, which took 19 minutes 55 s with both views of a
+corner side by side and other simulations on the machine. Both views gave the same 25
+conversions with the same codes at each corner. The RTL view's drdy rose later by at
+most 107 ps at tt, 151 ps at ss_hot and 89 ps at ff_cold, which is the added buf_1 on
+each output.
 
 .. list-table::
    :header-rows: 1
@@ -176,18 +176,19 @@ at ss_hot and 85 ps at ff_cold, which is the added buf_1 on each output.
    * - tt
      - 25 / 25
      - 0
-     - 108 ps
+     - 107 ps
    * - ss_hot
      - 25 / 25
      - 0
-     - 144 ps
+     - 151 ps
    * - ff_cold
      - 25 / 25
      - 0
-     - 85 ps
+     - 89 ps
 
-The same comparison of sign-off run 10's converter (commit 5f65b9a) gave 25 conversions
-and no differing code at each corner, with shifts of 107, 142 and 85 ps.
+The same comparison of sign-off run 11's converter (commit be8a99c) gave 25 conversions
+and no differing code at each corner, with shifts of 108, 144 and 85 ps, and that of
+sign-off run 10's converter (commit 5f65b9a) shifts of 107, 142 and 85 ps.
 
 When the RTL view was first built, on the first cut of sign-off runs 2 and 3 (schematic
 core), the comparison at tt gave the same 17 conversions
@@ -239,11 +240,142 @@ point, and it took 112 s with the sparse solver.
 Whole run
 ---------
 
-The table gives each bench's wall time in sign-off run 11, from its deck or command to its
+The table gives each bench's wall time in sign-off run 13, from its deck or command to its
 last output file, read from the times of the files in its run folder, with every other
 bench of the run on the machine. signoff ran the benches side by side on the 8 cores, and
-the model bench's four corners ran from about 6 minutes into the run to its end at 28
+the model bench's four corners ran from about 8 minutes into the run to its end at 37
 minutes. Every ``minutes`` is at least twice the bench's longest time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ``minutes``
+   * - model
+     - 1539 s
+     - 1329 s
+     - 1456 s
+     - 1737 s
+     - 70
+   * - ramp
+     - 948 s
+     - 835 s
+     - 912 s
+     - 1124 s
+     - 70
+   * - ramp100
+     - 931 s
+     -
+     -
+     -
+     - 60
+   * - sine
+     -
+     - 1003 s
+     -
+     -
+     - 40
+   * - alternate
+     - 520 s
+     - 418 s
+     - 493 s
+     - 583 s
+     - 30
+   * - power
+     - 307 s
+     -
+     -
+     -
+     - 20
+   * - taps
+     - 229 s
+     - 191 s
+     - 221 s
+     - 246 s
+     - 20
+   * - polarity
+     - 117 s
+     - 97 s
+     - 112 s
+     - 131 s
+     - 30
+   * - decision
+     - 105 s
+     - 95 s
+     - 108 s
+     - 131 s
+     - 30
+   * - stress
+     -
+     -
+     -
+     - 127 s
+     - 10
+   * - reset
+     - 82 s
+     - 67 s
+     - 80 s
+     - 94 s
+     - 15
+   * - flow
+     - 104 s
+     -
+     -
+     -
+     - 5
+   * - offset, 30 samples
+     - 68 s
+     - 65 s
+     - 69 s
+     - 78 s
+     - 5
+   * - track
+     - 18 s
+     - 20 s
+     - 15 s
+     - 15 s
+     - 5
+   * - shifter, with both crossings at ss_cold and ff_cold
+     - 4 s
+     - 5 s
+     - 5 s, crossing 6 s
+     - 5 s, crossing 5 s
+     - 5
+   * - logic
+     - 1 s
+     -
+     -
+     -
+     - 5
+   * - wiring
+     - under 1 s
+     -
+     -
+     -
+     - 5
+
+The core's decision bench took 100 s of its configuration's 108 s (``minutes`` 5). The
+preamp and charge benches have no row, so ``signoff run`` leaves them out: ``signoff sim``
+ran the preamp bench in about 2 s a corner (``minutes`` 2), and the charge bench
+(``minutes`` 5) was not timed. The configuration took 2458 s against 1906 s in sign-off
+run 11. The alternate bench, new in run 13, ran 2014 s over its four corners beside the
+model bench and the ramps, and every bench that shared the machine with it took longer
+than in run 11 (the model bench 1329 to 1737 s against 1040 to 1321 s, the ramps 835 to
+1124 s against 581 to 801 s).
+
+History
+~~~~~~~
+
+In sign-off run 11 (commit be8a99c) the configuration took 1906 s, 1688 s for the
+benches and 217 s for the three planted faults, the core's configuration 83 s, and the
+whole ``.ci/run`` 33 minutes 58 s. Sign-off run 12, a whole ``.ci/run`` of commit
+d0ffb2f, whose changes against be8a99c are documents and the pending list, gave every
+figure of run 11 to the last digit in 31 minutes 46 s. The table gives each bench's
+wall time in run 11, measured as in run 13.
 
 .. list-table::
    :header-rows: 1
@@ -351,15 +483,6 @@ minutes. Every ``minutes`` is at least twice the bench's longest time.
      -
      - 5
 
-The core's decision bench took 80 s of its configuration's 83 s (``minutes`` 5). The
-preamp and charge benches have no row, so ``signoff run`` leaves them out: ``signoff sim``
-ran the preamp bench in about 2 s a corner (``minutes`` 2), and the charge bench
-(``minutes`` 5) was not timed. The configuration took 1906 s against 2578 s in sign-off
-run 10, and its ramps 581 to 801 s against 932 to 1279 s; the cause of the shorter ramps
-was not measured.
-
-History
-~~~~~~~
 
 The whole ``signoff run signoff/zebsel.toml`` of ``.ci/run`` on a clean clone (sign-off
 run 7, 2026-12-25) took 2713 s on 8 cores, 2465 s for the benches and 248 s for the three

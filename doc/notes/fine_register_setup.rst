@@ -6,8 +6,7 @@ conversion and the fine bits one cycle later, at the end of its B phase, 2.5 cyc
 the falling clock edge that launches the fine strobe. The alternating-input bench
 (``alternate``, synthesised logic, extracted core) reads no code outside the two beside
 the nearest transition at any corner, and the latest fine decision reaches the logic
-4.5 ns before the register edge at ss_hot (``signoff sim signoff/zebsel.toml alternate
---corner CORNER`` on the fixed design, run folders build/run_i/altfix_CORNER):
+4.5 ns before the register edge at ss_hot (alternate bench in sign-off run 13):
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +40,10 @@ the nearest transition at any corner, and the latest fine decision reaches the l
      - 2.67 to 3.44
      - 3.72 to 4.45
 
-The last two rows are the crossings of the specification's ranges (``--corner ss_cold
---at vdd=3.6`` and ``--corner ff_cold --at temp=125 --at vdd=3.0 --at dvdd=1.08``, run
-folders build/run_i/alternate_cross_slow and alternate_cross_fast).
+The last two rows are the crossings of the specification's ranges, run outside CI on the
+design of run 13 (``signoff sim signoff/zebsel.toml alternate`` with ``--corner ss_cold
+--at vdd=3.6`` and with ``--corner ff_cold --at temp=125 --at vdd=3.0 --at dvdd=1.08``,
+run folders build/run_i/alternate_cross_slow and alternate_cross_fast).
 
 The flow's constraints (flow/constraint.sdc) give c an arrival of 1.2 to 5.5 ns and f
 1.8 to 6.5 ns after the falling edge, each a three-cycle path, and the row
@@ -84,10 +84,11 @@ The SR latches hold f0 to f2 until the next fine decision, 3 cycles after the la
 c0 to c2 until the next coarse decision, which starts half a cycle into the next B. So
 the register now takes B3 and B2 at the end of the next A, where they have settled for
 more than a cycle, and B1 and B0 at the end of the next B, 4.5 ns after the latest fine
-decision at ss_hot. No analog block changes, so the tap settling, the DNL at ss_hot and every other
-analog row keep their figures, and the power at tt went from 5.23 to 5.25 mW with the
-logic's two more flip-flops and their multiplexers. dout and drdy now change one clock
-cycle later, four cycles after the input is held.
+decision at ss_hot. No analog block changes. Sign-off run 13 gives the figures of
+sign-off run 11 in every analog row but the tap error at ss_cold (1.13 against 1.14 mV),
+and the power at tt went from 5.23 to 5.25 mW with the logic's two more flip-flops and
+their multiplexers. dout and drdy now change one clock cycle later, four cycles after
+the input is held.
 
 The views follow the change. The RTL view delays each of c0 to c2 and f0 to f2 by its
 slowest Liberty path to a flip-flop and the setup time, so the RTL misses an input that
@@ -96,7 +97,7 @@ comparator delays from the constraints' windows. With those windows the logic of
 sign-off run 11 fails the logic bench.
 
 Other fixes that were weighed and not built: a fine strobe with one delay cell less,
-which reads right on this input but takes from the fine taps the settling time that the
-tap_settling row and the DNL at ss_hot need (design note "First code of a quarter
-narrow on the extracted core"), and a faster down-shifter, which would gain a few tenths
-of a nanosecond where more than a nanosecond was missing.
+which takes from the fine taps the settling time that the tap_settling row and the DNL
+at ss_hot need (design note "First code of a quarter narrow on the extracted core"), and
+a faster down-shifter, which would gain a few tenths of a nanosecond, about what was
+missing, and leave no margin for a slower decision.
