@@ -5,9 +5,11 @@ zebsel reset release and first conversion
 .include $ROOT/build/logic/zebsel_control.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* At ss_hot the operating point of the extracted core with the synthesised logic is
-* found only by ngspice's transient operating point. The bench judges the phases and
-* the code after rst_n release, when every latch has been strobed.
+* Use the default sparse solver. With KLU the operating point of the extracted core
+* with the synthesised logic failed at tt, while the sparse solver finds it by gmin
+* stepping or by ngspice's transient operating point at every corner. The bench judges
+* the phases and the code after rst_n release, when every latch has been strobed.
+.option sparse
 .param tclk={12.5n/3}
 
 * Release rst_n 30 ps before the clock edge that starts at 1 ns + 2 tclk (its

@@ -30,7 +30,7 @@ writes.
      - view
      - used by
    * - build/logic/zebsel_control.spice
-     - synthesised netlist, 628 MOSFETs
+     - synthesised netlist, 652 MOSFETs
      - power, reset, stress, alternate
    * - spice/zebsel_control_rtl.spice
      - rtl/zebsel_control.sv in Icarus, 36 MOSFETs of output buffers

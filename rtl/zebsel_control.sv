@@ -23,7 +23,8 @@ module zebsel_control (
     logic       phase_c;
     logic       late_b;
     logic       late_c;
-    logic       armed;
+    logic       take_coarse;
+    logic       take_fine;
     logic [1:0] coarse_code;
     logic [1:0] fine_code;
     logic [1:0] coarse_held;
@@ -77,31 +78,31 @@ module zebsel_control (
     assign coarse_code = {c1, c1 ? c2 : c0};
     assign fine_code = {f1, f1 ? f2 : f0};
 
-    // Arm the output register only after a C phase that followed reset
-    // release. The first loads would otherwise pass on comparator states
-    // latched before the reset.
-    always_ff @(posedge clk or negedge reset_sync_n) begin
-        if (!reset_sync_n)
-            armed <= 1'b0;
-        else if (phase_c)
-            armed <= 1'b1;
-    end
-
     // Take the coarse bits at the end of the next A, before the next coarse
     // strobe starts, and the fine bits at the end of the next B. At the slow
     // corner the fine decisions reach the logic after the end of A, and their
     // SR latches hold them until the next fine strobe.
+    // The two steps follow phase_c through flops of their own, so that the
+    // phase outputs keep their load. Both are clear until a C phase has
+    // followed reset release, so no load passes on comparator states latched
+    // before the reset.
     always_ff @(posedge clk or negedge reset_sync_n) begin
-        if (!reset_sync_n)
+        if (!reset_sync_n) begin
+            take_coarse <= 1'b0;
+            take_fine   <= 1'b0;
             coarse_held <= 2'd0;
-        else if (phase_a)
-            coarse_held <= coarse_code;
+        end else begin
+            take_coarse <= phase_c;
+            take_fine   <= take_coarse;
+            if (take_coarse)
+                coarse_held <= coarse_code;
+        end
     end
 
     // load output register
-    // Load on B without A. An upset sequencer state that holds B together
-    // with A keeps B for two cycles, and would otherwise widen drdy.
-    assign load = phase_b & ~phase_a & armed;
+    // An upset sequencer state can hold C for two cycles, and skipping the
+    // load after a drdy keeps drdy one cycle wide.
+    assign load = take_fine & ~drdy;
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin

@@ -84,17 +84,39 @@ The SR latches hold f0 to f2 until the next fine decision, 3 cycles after the la
 c0 to c2 until the next coarse decision, which starts half a cycle into the next B. So
 the register now takes B3 and B2 at the end of the next A, where they have settled for
 more than a cycle, and B1 and B0 at the end of the next B, 4.5 ns after the latest fine
-decision at ss_hot. No analog block changes. Sign-off run 13 gives the figures of
-sign-off run 11 in every analog row but the tap error at ss_cold (1.13 against 1.14 mV),
-and the power at tt went from 5.23 to 5.25 mW with the logic's two more flip-flops and
-their multiplexers. dout and drdy now change one clock cycle later, four cycles after
-the input is held.
+decision at ss_hot. Two flip-flops of their own, take_coarse and take_fine, follow
+phase_c by one and two cycles and time the two steps, so that the flip-flops behind the
+phase outputs keep about the load they had before: phase_c drives the D input of
+take_coarse in place of the gate that set armed. Both start clear at reset release, so the first
+code after release comes from a whole conversion, as the flip-flop armed ensured before,
+and a load is skipped right after a drdy, so that an upset sequencer state that holds C
+for two cycles still gives a single drdy. No analog block changes. dout and drdy now
+change one clock cycle later, four cycles after the input is held.
 
 The views follow the change. The RTL view delays each of c0 to c2 and f0 to f2 by its
 slowest Liberty path to a flip-flop and the setup time, so the RTL misses an input that
 arrives too late for the netlist's slowest path, and the logic bench draws its
 comparator delays from the constraints' windows. With those windows the logic of
 sign-off run 11 fails the logic bench.
+
+The first form of the fix, in sign-off run 13 (commit 7ad843d), enabled the two steps
+with phase_a and with phase_b and not phase_a. It read right on the alternate bench, but
+the enables loaded the flip-flop behind the sample phase, whose fall in the synthesised
+netlist came 74 ps later than before at ss_hot (1858.9 against 1784.5 ps after the
+rising clock edge, mean of the alternate bench's conversions). The RTL view, whose
+output timing counts only the gate and the buffer behind each flip-flop, did not show
+it. A 64-conversion sine at 38.75 MHz at ss_hot with the synthesised logic (the model's
+sine deck with build/logic/zebsel_control.spice, run folder build/run_i/sine_gates_ss_hot)
+held 80 to 103 ps later than the same sine with the RTL view in sign-off run 13, and 7
+of its 64 codes differed from it by 1 LSB, because the input moves by up to 95 mV/ns. With
+take_coarse and take_fine the sample phase falls 1765.7 ps after the clock edge, and the
+same sine with the synthesised logic (run folder build/run_i/sine_gates2_ss_hot) holds
+within -15 to +6 ps of the RTL view's, differs from it in one code and reads a largest
+input shift of 0.33 LSB against the model.
+
+With KLU, the operating point of the reset bench at tt failed with the synthesised
+logic of this fix, so the reset deck selects the sparse solver, with which it converges
+at every corner.
 
 Other fixes that were weighed and not built: a fine strobe with one delay cell less,
 which takes from the fine taps the settling time that the tap_settling row and the DNL
