@@ -33,15 +33,15 @@ the nearest transition at any corner, and the latest fine decision reaches the l
      - 2.12 to 2.53
    * - slow devices, -40 C, AVDD 3.6 V, DVDD 1.08 V
      - 0
-     - 2.67 to 3.56
+     - 2.67 to 3.55
      - 3.79 to 4.60
    * - fast devices, 125 C, AVDD 3.0 V, DVDD 1.08 V
      - 0
-     - 2.67 to 3.44
+     - 2.67 to 3.90
      - 3.72 to 4.45
 
 The last two rows are the crossings of the specification's ranges, run outside CI on the
-design of run 13 (``signoff sim signoff/zebsel.toml alternate`` with ``--corner ss_cold
+design of run 14 (``signoff sim signoff/zebsel.toml alternate`` with ``--corner ss_cold
 --at vdd=3.6`` and with ``--corner ff_cold --at temp=125 --at vdd=3.0 --at dvdd=1.08``,
 run folders build/run_i/alternate_cross_slow and alternate_cross_fast).
 

@@ -195,7 +195,7 @@ and `--corner ff_cold --at temp=125 --at vdd=3.0 --at dvdd=1.08` for fast device
 | alternate, code_errors (0) and input_delay_margin_ns (0 ns) | 0 and 1.47 | 0 and 1.47 |
 
 The alternate bench was added after run 11 and ran at both crossings on the design of
-sign-off run 13, with run folders build/run_i/alternate_cross_slow and
+sign-off run 14, with run folders build/run_i/alternate_cross_slow and
 alternate_cross_fast. The up-shifter misses at both crossings, and both are rows of their own
 (upshift_delay_crossing and upshift_delay_fast_crossing on the pending list). The fine
 decision follows the next sample phase by 0.25 ns at the fast crossing, as it does by
