@@ -174,7 +174,7 @@ up-shifter. Its code appears on dout at the rising clock edge that starts C of t
 conversion, four clock cycles (16.7 ns at 240 MHz) after that edge, and stays for three
 cycles. The register takes the fine bits a cycle after the coarse bits, because at the
 slow corner the fine decisions reach the logic up to 5.9 ns after the falling edge in C
-that starts the fine strobe (alternating-input bench, sign-off run 13), later than the
+that starts the fine strobe (alternating-input bench, sign-off run 15), later than the
 start of the next B. drdy is high for the
 one cycle that follows the edge that loads dout. You can capture dout on the rising
 clock edge at which drdy falls, when it has been stable for a whole cycle. drdy stays
@@ -198,9 +198,9 @@ long vbp takes to settle after the supplies rise.
      - ff_cold
      - unit
    * - clk rising to drdy
-     - 0.19
-     - 0.30
-     - 0.30
+     - 0.19 to 0.20
+     - 0.31
+     - 0.31 to 0.32
      - 0.13
      - ns
    * - clk rising to dout
@@ -211,7 +211,7 @@ long vbp takes to settle after the supplies rise.
      - ns
 
 These delays are read at the macro's pins with 10 fF on each output, from the records of
-the reset bench in sign-off run 13 (``python3 meas/output_timing.py``). The routed control
+the reset bench in sign-off run 15 (``python3 meas/output_timing.py``). The routed control
 logic meets its setup and hold checks at 300 MHz with a 5% derate at the slow and the fast
 Liberty corner (doc/flow.rst).
 
@@ -219,9 +219,11 @@ Performance
 -----------
 
 Every figure below comes from the whole ``signoff run signoff/zebsel.toml`` of ``.ci/run``
-on a clean clone of commit 7ad843d on 2026-12-26 (sign-off run 13), except the
+on a clean clone of commit 354d4c3 on 2026-12-26 (sign-off run 15), except the
 300-sample offset, which ``signoff sim signoff/zebsel.toml offset --corner CORNER
---samples 300`` gave on commit be8a99c, whose comparators are those of run 13. The view column says whether a figure comes
+--samples 300`` gave on commit be8a99c, whose comparators are those of run 15, and
+the figures marked run 14, which sign-off run 14 gave at corners that run 15 leaves out
+(commit 8b5e6aa, the same circuits and logic). The view column says whether a figure comes
 from the transistor schematic, from the converter with its comparator core (ladder,
 preamplifiers and StrongARM latches) extracted from its layout, from the model, or from
 the logic's own tools. Rows marked unmet miss their limit and are listed with their
@@ -310,7 +312,7 @@ reasons in signoff/pending.
      - met
    * - power, both supplies, reference and bias (4.5 mW)
      - extracted core
-     - 5.25
+     - 5.26
      -
      -
      -
@@ -332,9 +334,9 @@ reasons in signoff/pending.
    * - codes outside the two beside the transition, inputs 2 to 10 mV above a fine tap
        after a conversion that decided the other way (0, project row)
      - extracted core, synthesised logic
+     - 0 (run 14)
      - 0
-     - 0
-     - 0
+     - 0 (run 14)
      - 0
      - met
    * - up-shifter delay (0.6 ns)
@@ -368,11 +370,11 @@ reasons in signoff/pending.
 
 The comparator core is drawn in 780.8 x 83.4 um (0.065 mm2), clean in the kit's DRC and
 in LVS. The control logic passes its Icarus bench and reset test with no failure and no
-unknown output, and the routed block meets setup and hold at the slow (0.085 and 0.243 ns
-of slack) and the fast Liberty corner (0.558 and 0.074 ns) with no route or DRC
+unknown output, and the routed block meets setup and hold at the slow (0.077 and 0.239 ns
+of slack) and the fast Liberty corner (0.554 and 0.073 ns) with no route or DRC
 violation.
 
-The power of 5.25 mW at tt splits into 4.41 mW from AVDD, 0.21 mW from DVDD, 0.59 mW for
+The power of 5.26 mW at tt splits into 4.41 mW from AVDD, 0.23 mW from DVDD, 0.59 mW for
 the reference and 0.03 mW for the bias current. It misses the 4.5 mW of the
 specification. The StrongARM and SR latches and the up-shifters with their phase lines
 charge their nodes to 3.3 V in every conversion and take 1.87 and 1.62 mW of it, and the
@@ -381,7 +383,7 @@ charge that each block's function needs adds up to about 4.2 mW from the supplie
 
 The model's noise is an estimate. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the comparator noise comes from .noise of the preamplifier
-(0.13 to 0.19 mV rms over the corners in sign-off run 13), and kT/C of the hold capacitor
+(0.13 to 0.19 mV rms over the corners in sign-off run 15), and kT/C of the hold capacitor
 adds about 0.06 mV rms. The mismatch draws and the offsets that the extracted comparators
 show in place, -11.1 to +4.5 mV at ss_hot and -9.0 to -1.9 mV at tt, set the SNDR. doc/model.rst describes the model.
 
@@ -407,7 +409,7 @@ Main curves
 .. figure:: datasheet_power.png
 
    Power by block at tt from the kit's device terminal currents, extracted core (sign-off
-   run 13, ``python3 meas/plot_power.py``). The shares add up to more than the supplies
+   run 15, ``python3 meas/plot_power.py``). The shares add up to more than the supplies
    deliver, because the terminal currents leave out the charge of fast edges.
 
 Changes from the published design
@@ -489,14 +491,14 @@ every change and its reason.
      - the analog blocks run on AVDD and the logic on DVDD
    * - power
      - 6.40 mW at a 64 us sampling period
-     - 5.25 mW at 80 MS/s, tt
+     - 5.26 mW at 80 MS/s, tt
      - C V^2 f of the latches and up-shifters at 3.3 V dominates (design note "Power above
        the limit")
    * - devices
      - 122 transistors
-     - 1256 MOSFETs, 678 of them in standard cells (628 in the control logic), 18 rppd
+     - 1280 MOSFETs, 702 of them in standard cells (652 in the control logic), 18 rppd
        ladder segments with the two dummies and two rppd loads in each preamplifier, as the
-       power bench of sign-off run 13 simulates the converter
+       power bench of sign-off run 15 simulates the converter
      - clocked comparators, level shifters and the control logic
 
 High-voltage devices above their rating
@@ -507,7 +509,7 @@ source, and zebsel's AVDD reaches 3.6 V. Between 3.3 and 3.6 V the hv devices th
 whole supply run above their rated voltage. Every hv device with more than 3.3 V across
 any two of its terminals has at least the lengths of the rule that zebsel keeps: 0.6 um
 for NMOS and 0.5 um for PMOS. The stress bench at ff_cold (AVDD 3.6 V) finds no device
-that breaks it (row hv_length_rule, sign-off runs 11 and 13). The largest transient voltages there
+that breaks it (row hv_length_rule, sign-off runs 11 and 15). The largest transient voltages there
 are 4.58 V across gate and source on the coarse preamplifiers' 1 um x 0.6 um equalizer
 NMOS devices, as the StrongARM kicks their outputs, up to 4.2 V on the fine
 preamplifiers' 1 um x 0.5 um equalizer PMOS devices, and 4.0 to 4.2 V on the up-shifters'

@@ -7,7 +7,7 @@ Finding 27 came from a converter bench with the synthesised logic.
 Each finding below was shown by a worked case, and the design carries its fix. The last
 column says which test or run covers the finding now. Sign-off run 11 is the whole
 ``signoff run signoff/zebsel.toml`` of ``.ci/run`` on a clean clone at commit be8a99c,
-and sign-off run 13 the same at commit 7ad843d, whose figures the results table of the
+and sign-off run 15 the same at commit 354d4c3, whose figures the results table of the
 README lists.
 
 .. list-table::

@@ -146,7 +146,7 @@ comparator come three cycles after the last, later than the register edge, so no
 check is lost. The alternating-input bench of the converter measures the arrivals at
 every corner with the 240 MHz clock, and its row decision_arrival_window checks that they lie inside these
 windows. The latest of them, 5.89 ns for f and 4.75 ns for c, came at ss_hot, and the
-earliest, 2.12 ns for f and 1.53 ns for c, at ff_cold, in sign-off run 13.
+earliest, 2.12 ns for f and 1.53 ns for c, at ff_cold, in sign-off run 15.
 
 Each phase output is checked against both clock edges, so every phase edge must
 settle within 1.0 ns of the edge that launches it. The 180 fF load is the 60 fF of
@@ -249,8 +249,8 @@ layer from that fill, which on the top metals (3 um) means 2 um from the block's
 Results
 -------
 
-The figures below come from the flow bench of sign-off run 13 (commit 7ad843d), which
-took 104 s among the other benches. Every row of the flow is met.
+The figures below come from the flow bench of sign-off run 15 (commit 354d4c3), which
+took 112 s among the other benches. Every row of the flow is met.
 
 .. list-table::
    :header-rows: 1
@@ -259,32 +259,32 @@ took 104 s among the other benches. Every row of the flow is met.
      - value
      - worst path
    * - setup_slack_slow_ns
-     - 0.085
+     - 0.077
      - phase_c to cstrobe, against the falling edge
    * - hold_slack_slow_ns
-     - 0.243
+     - 0.239
      - reset_meta to reset_sync_n
    * - setup_slack_fast_ns
-     - 0.558
+     - 0.554
      - phase_c to cstrobe, against the falling edge
    * - hold_slack_fast_ns
-     - 0.074
+     - 0.073
      - reset_meta to reset_sync_n
    * - route_violations
      - 0
      -
 
 The paths from the comparator inputs keep more slack: from f1 through two multiplexers
-to dout[0] 0.956 ns at the slow and 1.416 ns at the fast corner, and from c1 to the
-coarse bits 1.945 and 2.412 ns (``report_checks -from`` on the same 6_final.odb and
-6_final.spef with this SDC). The routed block holds 15 flip-flops, 16 logic gates, 16
-buffers that the flow added at the ports and for repair, and 7 clock buffers and 3
-clock inverters in the tree, 1286 um2 of cells in all (``report_cell_usage`` on the same
+to dout[0] 0.951 ns at the slow and 1.415 ns at the fast corner, and from c1 to the
+coarse bits 1.951 and 2.415 ns (``report_checks -from`` on the same 6_final.odb and
+6_final.spef with this SDC). The routed block holds 16 flip-flops, 14 logic gates, 16
+buffers that the flow added at the ports and for repair, and 8 clock buffers and 2
+clock inverters in the tree, 1303 um2 of cells in all (``report_cell_usage`` on the same
 6_final.odb).
 
 The densities in the table of the section "Density fill" were measured on an earlier
-routed block, before the output register gained two flip-flops, and were not measured
+routed block, before the output register gained three flip-flops, and were not measured
 again. The kit's full rule set (libs.tech/klayout/tech/drc/run_drc.py, density
 included) was run on that earlier block alone, and found no violation. The
-block of run 13 passes the platform's sg13g2_maximal deck with its density rules,
+block of run 15 passes the platform's sg13g2_maximal deck with its density rules,
 which route_violations counts.

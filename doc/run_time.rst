@@ -1,14 +1,26 @@
 Simulation run time
 ===================
 
-A whole ``.ci/run`` on a clean clone of commit 7ad843d took 43 minutes 57 s on 8 cores on
-2026-12-26 (sign-off run 13), under the 50 minutes that a whole run may take and above the
-specification's aim of 30 minutes, which was not reached: ``signoff run
-signoff/zebsel.toml`` took 2458 s, 2242 s for the benches and 216 s for the four planted
-faults, and the core's configuration 108 s. The build and the tests took the rest. The
+A whole ``.ci/run`` on a clean clone of commit 354d4c3 took 55 minutes 23 s on 8 cores on
+2026-12-26 (sign-off run 15), above the 50 minutes that a whole run may take and far above
+the specification's aim of 30 minutes, neither of which was reached: ``signoff run
+signoff/zebsel.toml`` took 3118 s, 2786 s for the benches and 332 s for the four planted
+faults, and the core's configuration 129 s. The build and the tests took the rest. The
 section "Whole run" gives each bench's time in that run, and every ``minutes`` of the
-configurations is at least twice it. Sign-off run 11 (commit be8a99c), before the
-alternate bench was added, took 33 minutes 58 s.
+configurations is at least twice it.
+
+The machine ran slower as the day went on. Sign-off run 13 (commit 7ad843d), with the
+alternate bench at all four corners, took 43 minutes 57 s and 17,578 s of bench time in
+all, and sign-off run 14 (commit 8b5e6aa, the circuits and logic of run 15, alternate at
+all four corners) 51 minutes 17 s and 20,189 s. Run 15, with the alternate bench at ss_hot
+and ff_cold only, took 20,678 s of bench time, and the decision bench alone at ss_hot,
+with nothing else on the machine, took 131 s after run 15 against 117 s at 13:05 the same
+day with six other simulations beside it. On 8 cores the bench time alone of run 15 needs
+43 minutes, so the run cannot meet 50 minutes on this machine while it is this slow. The
+critical path is the model bench at ff_cold, which starts about 9.5 minutes into the run,
+once the ramps, the offset samples and the taps bench have taken the cores, and took
+2207 s. Sign-off run 11 (commit be8a99c), before the alternate bench was added, took
+33 minutes 58 s.
 
 The converter benches ramp, ramp100, taps, polarity and decision, and the model's
 transistor ramp and sine, run the control logic from its RTL through ngspice's d_cosim
@@ -158,13 +170,12 @@ with ``signoff sim`` at the corner, and compares the drdy pulses and the dout co
 conversion by conversion. It exits non-zero on any difference in count or code, or on
 a drdy shift above 0.3 ns.
 
-The converter of sign-off run 13 (the design of commit ef8a917, whose RTL view commit
-7ad843d writes again unchanged, extracted core) was compared at all three corners with
-``make logic-views`` on 2026-12-26, which took 19 minutes 55 s with both views of a
-corner side by side and other simulations on the machine. Both views gave the same 25
-conversions with the same codes at each corner. The RTL view's drdy rose later by at
-most 107 ps at tt, 151 ps at ss_hot and 89 ps at ff_cold, which is the added buf_1 on
-each output.
+The converter of sign-off run 15 (the design of commit 8b5e6aa, extracted core) was
+compared at all three corners with ``make logic-views`` on 2026-12-26, which took 21
+minutes 23 s with both views of a corner side by side and other simulations on the
+machine. Both views gave the same 25 conversions with the same codes at each corner. The
+RTL view's drdy rose later by at most 99 ps at tt, 139 ps at ss_hot and 83 ps at
+ff_cold, which is the added buf_1 on each output.
 
 .. list-table::
    :header-rows: 1
@@ -176,19 +187,23 @@ each output.
    * - tt
      - 25 / 25
      - 0
-     - 107 ps
+     - 99 ps
    * - ss_hot
      - 25 / 25
      - 0
-     - 151 ps
+     - 139 ps
    * - ff_cold
      - 25 / 25
      - 0
-     - 89 ps
+     - 83 ps
 
-The same comparison of sign-off run 11's converter (commit be8a99c) gave 25 conversions
-and no differing code at each corner, with shifts of 108, 144 and 85 ps, and that of
-sign-off run 10's converter (commit 5f65b9a) shifts of 107, 142 and 85 ps.
+The same comparison of sign-off run 13's converter (commit ef8a917) gave 25 conversions
+and no differing code at each corner, with shifts of 107, 151 and 89 ps, that of sign-off
+run 11's converter (commit be8a99c) shifts of 108, 144 and 85 ps, and that of sign-off
+run 10's converter (commit 5f65b9a) shifts of 107, 142 and 85 ps. The taps bench holds no
+input that a fast sine would turn into a hold-time shift, so this comparison did not show
+that the synthesised netlist of run 13 sampled 74 ps later than the RTL view at ss_hot
+(design note "Fine decisions too late for the output register at ss_hot").
 
 When the RTL view was first built, on the first cut of sign-off runs 2 and 3 (schematic
 core), the comparison at tt gave the same 17 conversions
@@ -240,11 +255,139 @@ point, and it took 112 s with the sparse solver.
 Whole run
 ---------
 
-The table gives each bench's wall time in sign-off run 13, from its deck or command to its
+The table gives each bench's wall time in sign-off run 15, from its deck or command to its
 last output file, read from the times of the files in its run folder, with every other
 bench of the run on the machine. signoff ran the benches side by side on the 8 cores, and
-the model bench's four corners ran from about 8 minutes into the run to its end at 37
+the model bench's four corners ran from about 9.5 minutes into the run to its end at 46
 minutes. Every ``minutes`` is at least twice the bench's longest time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ``minutes``
+   * - model
+     - 1982 s
+     - 1764 s
+     - 1879 s
+     - 2207 s
+     - 80
+   * - ramp
+     - 1184 s
+     - 1021 s
+     - 1136 s
+     - 1340 s
+     - 70
+   * - ramp100
+     - 1088 s
+     -
+     -
+     -
+     - 60
+   * - sine
+     -
+     - 1229 s
+     -
+     -
+     - 45
+   * - alternate
+     -
+     - 510 s
+     -
+     - 725 s
+     - 30
+   * - power
+     - 390 s
+     -
+     -
+     -
+     - 20
+   * - taps
+     - 247 s
+     - 229 s
+     - 244 s
+     - 303 s
+     - 20
+   * - polarity
+     - 160 s
+     - 114 s
+     - 140 s
+     - 167 s
+     - 30
+   * - decision
+     - 144 s
+     - 132 s
+     - 136 s
+     - 172 s
+     - 30
+   * - stress
+     -
+     -
+     -
+     - 156 s
+     - 10
+   * - reset
+     - 126 s
+     - 151 s
+     - 125 s
+     - 143 s
+     - 15
+   * - flow
+     - 112 s
+     -
+     -
+     -
+     - 5
+   * - offset, 30 samples
+     - 68 s
+     - 78 s
+     - 84 s
+     - 68 s
+     - 5
+   * - track
+     - 21 s
+     - 18 s
+     - 20 s
+     - 18 s
+     - 5
+   * - shifter, with both crossings at ss_cold and ff_cold
+     - 5 s
+     - 5 s
+     - 6 s, crossing 6 s
+     - 8 s, crossing 5 s
+     - 5
+   * - logic
+     - 1 s
+     -
+     -
+     -
+     - 5
+   * - wiring
+     - under 1 s
+     -
+     -
+     -
+     - 5
+
+The core's decision bench took 120 s of its configuration's 129 s (``minutes`` 5). The
+preamp and charge benches have no row, so ``signoff run`` leaves them out: ``signoff sim``
+ran the preamp bench in about 2 s a corner (``minutes`` 2), and the charge bench
+(``minutes`` 5) was not timed. The model bench's ``minutes`` went from 70 to 80 and the
+sine bench's from 40 to 45 after run 15, whose times they were below twice. The reset
+deck runs on the sparse solver since run 14 (design note "Fine decisions too late for the
+output register at ss_hot"), and took 125 to 151 s against 67 to 94 s with KLU in run 13.
+
+History
+~~~~~~~
+
+In sign-off run 13 (commit 7ad843d) the configuration took 2458 s, 2242 s for the
+benches and 216 s for the four planted faults, the core's configuration 108 s, and the
+whole ``.ci/run`` 43 minutes 57 s, with the alternate bench at every corner. The table
+gives each bench's wall time in run 13, measured as in run 15.
 
 .. list-table::
    :header-rows: 1
@@ -358,24 +501,13 @@ minutes. Every ``minutes`` is at least twice the bench's longest time.
      -
      - 5
 
-The core's decision bench took 100 s of its configuration's 108 s (``minutes`` 5). The
-preamp and charge benches have no row, so ``signoff run`` leaves them out: ``signoff sim``
-ran the preamp bench in about 2 s a corner (``minutes`` 2), and the charge bench
-(``minutes`` 5) was not timed. The configuration took 2458 s against 1906 s in sign-off
-run 11. The alternate bench, new in run 13, ran 2014 s over its four corners beside the
-model bench and the ramps, and every bench that shared the machine with it took longer
-than in run 11 (the model bench 1329 to 1737 s against 1040 to 1321 s, the ramps 835 to
-1124 s against 581 to 801 s).
-
-History
-~~~~~~~
 
 In sign-off run 11 (commit be8a99c) the configuration took 1906 s, 1688 s for the
 benches and 217 s for the three planted faults, the core's configuration 83 s, and the
 whole ``.ci/run`` 33 minutes 58 s. Sign-off run 12, a whole ``.ci/run`` of commit
 d0ffb2f, whose changes against be8a99c are documents and the pending list, gave every
 figure of run 11 to the last digit in 31 minutes 46 s. The table gives each bench's
-wall time in run 11, measured as in run 13.
+wall time in run 11, measured as in run 15.
 
 .. list-table::
    :header-rows: 1

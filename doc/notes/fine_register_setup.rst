@@ -6,7 +6,8 @@ conversion and the fine bits one cycle later, at the end of its B phase, 2.5 cyc
 the falling clock edge that launches the fine strobe. The alternating-input bench
 (``alternate``, synthesised logic, extracted core) reads no code outside the two beside
 the nearest transition at any corner, and the latest fine decision reaches the logic
-4.5 ns before the register edge at ss_hot (alternate bench in sign-off run 13):
+4.5 ns before the register edge at ss_hot (alternate bench at every corner in sign-off
+run 14, commit 8b5e6aa; CI now runs it at ss_hot and ff_cold):
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +18,7 @@ the nearest transition at any corner, and the latest fine decision reaches the l
      - f at the logic, after the launching edge (ns)
    * - tt
      - 0
-     - 2.29 to 3.04
+     - 2.29 to 3.03
      - 3.16 to 3.74
    * - ss_hot
      - 0
@@ -25,12 +26,12 @@ the nearest transition at any corner, and the latest fine decision reaches the l
      - 5.06 to 5.89
    * - ss_cold
      - 0
-     - 2.91 to 3.85
-     - 4.04 to 4.87
+     - 2.91 to 3.83
+     - 4.05 to 4.87
    * - ff_cold
      - 0
-     - 1.53 to 2.00
-     - 2.12 to 2.53
+     - 1.53 to 1.99
+     - 2.12 to 2.52
    * - slow devices, -40 C, AVDD 3.6 V, DVDD 1.08 V
      - 0
      - 2.67 to 3.55
@@ -47,8 +48,8 @@ run folders build/run_i/alternate_cross_slow and alternate_cross_fast).
 
 The flow's constraints (flow/constraint.sdc) give c an arrival of 1.2 to 5.5 ns and f
 1.8 to 6.5 ns after the falling edge, each a three-cycle path, and the row
-decision_arrival_window checks at every corner that the measured arrivals lie inside
-them. The logic bench draws its comparator delays from the same windows.
+decision_arrival_window checks at ss_hot and ff_cold that the measured arrivals lie
+inside them. The logic bench draws its comparator delays from the same windows.
 
 Failure
 -------
@@ -90,14 +91,22 @@ phase outputs keep about the load they had before: phase_c drives the D input of
 take_coarse in place of the gate that set armed. Both start clear at reset release, so the first
 code after release comes from a whole conversion, as the flip-flop armed ensured before,
 and a load is skipped right after a drdy, so that an upset sequencer state that holds C
-for two cycles still gives a single drdy. No analog block changes. dout and drdy now
-change one clock cycle later, four cycles after the input is held.
+for two cycles still gives a single drdy. No analog block changes: sign-off run 15
+gives the figures of sign-off run 11 in every analog row but the tap error at ss_cold
+(1.13 against 1.14 mV), and the power at tt went from 5.23 to 5.26 mW with the logic's
+three more flip-flops. dout and drdy now change one clock cycle later, four cycles after
+the input is held.
 
 The views follow the change. The RTL view delays each of c0 to c2 and f0 to f2 by its
 slowest Liberty path to a flip-flop and the setup time, so the RTL misses an input that
 arrives too late for the netlist's slowest path, and the logic bench draws its
 comparator delays from the constraints' windows. With those windows the logic of
 sign-off run 11 fails the logic bench.
+
+The bench ran at every corner in sign-off runs 13 and 14, which took the whole
+``.ci/run`` to 44 and 51 minutes, so CI runs it at the two corners that bound the
+arrivals. Run 15 took 55 minutes even so, on a machine that ran slower still
+(doc/run_time.rst).
 
 The first form of the fix, in sign-off run 13 (commit 7ad843d), enabled the two steps
 with phase_a and with phase_b and not phase_a. It read right on the alternate bench, but

@@ -1,15 +1,15 @@
 Power above the limit
 =====================
 
-The converter draws 5.25 mW at tt with the extracted core, against the specification's
-4.5 mW (5.2458 mW in sign-off run 13 at commit 7ad843d): 4.41 mW from AVDD, 0.21 mW
+The converter draws 5.26 mW at tt with the extracted core, against the specification's
+4.5 mW (5.2582 mW in sign-off run 15 at commit 354d4c3): 4.41 mW from AVDD, 0.23 mW
 from DVDD, 0.59 mW for the reference and 0.03 mW for the bias current. The power row
 stays on the pending list with this figure. The power pass ended at 5.23 mW
 (``signoff sim signoff/zebsel.toml power --corner tt`` at commit b50f5fd, and the same
-5.2325 mW in sign-off run 11 at commit be8a99c), and the output register's two more
-flip-flops and their multiplexers added 0.013 mW from DVDD since (design note "Fine
+5.2325 mW in sign-off run 11 at commit be8a99c), and the output register's three more
+flip-flops and their multiplexers added 0.026 mW from DVDD since (design note "Fine
 decisions too late for the output register at ss_hot"), the logic's share going from
-0.18 to 0.20 mW. The design's aim of
+0.18 to 0.22 mW. The design's aim of
 about 4.7 mW for the power pass was not reached either: the measured steps below stop
 0.5 mW above it, and the charge floors at the end of this note show where the rest lies. Sign-off run 10 read
 6.57 mW. The power bench gives each block's share from the kit's device terminal currents,

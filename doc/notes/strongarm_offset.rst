@@ -45,7 +45,7 @@ follows that rise in the slowest conversions. The codes of those conversions are
 right: the alternating-input bench, which runs the synthesised logic and puts fine
 comparator 2 2 to 10 mV above its tap after a conversion that decided the other way,
 reads no code outside the two beside the transition at any corner (row alternate_codes,
-sign-off run 13). The taps, ramp and decision benches run the logic from its RTL, and
+at every corner in sign-off run 14 and at ss_hot and ff_cold in sign-off run 15). The taps, ramp and decision benches run the logic from its RTL, and
 until the RTL view took the input paths and the setup time into account they could not
 show a decision that reached the logic too late (design note "Fine decisions too late
 for the output register at ss_hot"). A faster fine StrongARM was sought with a limited

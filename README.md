@@ -50,8 +50,8 @@ simulations kept the 8 cores of the machine busy. Then
     make test
 
 runs the schematic check, the pytest tests and the whole sign-off of every
-configuration in signoff/. The whole `.ci/run`, which runs it, took 44 minutes on 8
-cores in sign-off run 13.
+configuration in signoff/. The whole `.ci/run`, which runs it, took 55 minutes on 8
+cores in sign-off run 15, above the 50 minutes that a run may take (doc/run_time.rst).
 
 You run one bench at one corner while you work with
 
@@ -68,7 +68,7 @@ It gives the ports, the operating conditions, the timing from clk to dout and dr
 main curves and the changes from the published design.
 
 Every figure below comes from the whole `signoff run signoff/zebsel.toml` of `.ci/run` on
-a clean clone of commit 7ad843d on 2026-12-26 (sign-off run 13), unless its row names
+a clean clone of commit 354d4c3 on 2026-12-26 (sign-off run 15), unless its row names
 another run. The comparator core (ladder, preamplifiers and StrongARM latches) is
 simulated from its extraction in every converter bench. The offset, shifter, preamp and
 charge benches build their circuits from the leaf schematics, the offset bench because
@@ -76,13 +76,14 @@ the specification states the offset on the schematic. The rest of the converter 
 schematic with estimated wire loads. The view column says which. signoff prints "on the
 schematic" for every row of this configuration, because most of its cells are
 schematic. The run ended SIGNOFF OPEN: every row that it missed is listed with its
-reason in signoff/pending, and the table marks it unmet. The whole `.ci/run` took 43
-minutes 57 s, 40 minutes 58 s of it for this configuration (doc/run_time.rst). Against
-sign-off run 11 (commit be8a99c), run 13 adds the alternate bench and the output
+reason in signoff/pending, and the table marks it unmet. The whole `.ci/run` took 55
+minutes 23 s, 51 minutes 58 s of it for this configuration, above the 50 minutes that a
+run may take, on a machine that ran about a sixth slower than in run 13 (doc/run_time.rst). Against
+sign-off run 11 (commit be8a99c), run 15 adds the alternate bench and the output
 register that takes the fine bits a cycle later. It gives run 11's figure in every row
 that both runs have, except the tap error at ss_cold (1.13 against 1.14 mV), the power
-(5.25 against 5.23 mW) and the flow's setup slack (0.085 and 0.558 against 0.081 and
-0.556 ns).
+(5.26 against 5.23 mW) and the flow's slack (0.077, 0.239, 0.554 and 0.073 ns against
+0.081, 0.243, 0.556 and 0.074 ns).
 
 | row (limit) | view | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -98,11 +99,11 @@ that both runs have, except the tap error at ss_cold (1.13 against 1.14 mV), the
 | sndr_stretch (24.5 dB) | model | 25.46 | 25.08 | 25.63 | 25.44 | met |
 | model_agreement, largest transition difference (0.25 LSB) | model and extracted core | 0.13 | 0.13 | 0.13 | 0.13 | met |
 | model_sine_codes, largest input shift against a 64-conversion sine (0.5 LSB) | model and extracted core | | 0.32 | | | met |
-| power (4.5 mW) | extracted core | 5.25 | | | | unmet |
+| power (4.5 mW) | extracted core | 5.26 | | | | unmet |
 | fine_decision, strobe to the slowest fine decision (1.78 ns) | extracted core | | 1.63 | | | met |
 | fine_decision_before_sample, slowest fine decision after the next sample rise (0 ns) | extracted core | | 0.95 | | | unmet |
-| alternate_codes, codes outside the two beside the transition (0) | extracted core, synthesised logic | 0 | 0 | 0 | 0 | met |
-| decision_arrival_window, margin of the arrivals of c and f inside the logic's input delays (0 ns) | extracted core, synthesised logic | 1.09 | 0.61 | 1.64 | 0.32 | met |
+| alternate_codes, codes outside the two beside the transition (0) | extracted core, synthesised logic | 0 (run 14) | 0 | 0 (run 14) | 0 | met |
+| decision_arrival_window, margin of the arrivals of c and f inside the logic's input delays (0 ns) | extracted core, synthesised logic | 1.09 (run 14) | 0.61 | 1.63 (run 14) | 0.32 | met |
 | comparator_polarity, wrong levels (0) | extracted core | 0 | 0 | 0 | 0 | met |
 | slow_decision_gates, two selects closed (0) | extracted core | 0 | 0 | 0 | 0 | met |
 | slow_decision_code, code error (1 LSB) | extracted core | 0 | 0 | 0 | 0 | met |
@@ -117,9 +118,15 @@ that both runs have, except the tap error at ss_cold (1.13 against 1.14 mV), the
 | fast_codes, 100 MS/s, stretch (16) | extracted core | 16 | | | | met |
 | fast_dnl and fast_inl, stretch (0.5 LSB) | extracted core | 0.33 and 0.23 | | | | met |
 | logic_bench, failures (0) and logic_reset, unknown outputs (0) | RTL in Icarus | 0 and 0 | | | | met |
-| flow_setup_slow and flow_hold_slow (0 ns) | routed logic | 0.085 and 0.243 | | | | met |
-| flow_setup_fast and flow_hold_fast (0 ns) | routed logic | 0.558 and 0.074 | | | | met |
+| flow_setup_slow and flow_hold_slow (0 ns) | routed logic | 0.077 and 0.239 | | | | met |
+| flow_setup_fast and flow_hold_fast (0 ns) | routed logic | 0.554 and 0.073 | | | | met |
 | flow_violations (0) | routed logic | 0 | | | | met |
+
+The alternate bench runs at ss_hot and ff_cold, where the decisions reach the logic
+latest and earliest. Sign-off run 14, a whole `.ci/run` of commit 8b5e6aa with the same
+circuits and logic, ran it at every corner and gave the figures marked run 14; it took
+51 minutes, above the 50 that a run may take, so run 15 leaves out tt and ss_cold.
+Run 15 took 55 minutes even so, because the machine ran slower still.
 
 The 300-sample row is not a row of the configuration: it was run with `signoff sim
 signoff/zebsel.toml offset --corner CORNER --samples 300` on commit be8a99c (run folders
@@ -154,12 +161,12 @@ ended SIGNOFF PASS. signoff gives the core an area of 64,119 um2. The rule rows 
 
 The power bench at tt gives each block's share from the kit's device terminal currents:
 StrongARM and SR latches 1.87 mW, up-shifters with their phase lines 1.62 mW,
-preamplifiers 0.84 mW, ladder 0.59 mW, select and connect 0.43 mW, logic 0.20 mW, bias
+preamplifiers 0.84 mW, ladder 0.59 mW, select and connect 0.43 mW, logic 0.22 mW, bias
 0.07 mW, multiplexers 0.05 mW, down-shifters 0.02 mW and the rest 0.01 mW. The shares add
-up to 5.70 mW against the 5.25 mW that the supplies deliver, because the terminal currents
+up to 5.72 mW against the 5.26 mW that the supplies deliver, because the terminal currents
 leave out the charge of fast edges. The power pass brought the total from 6.57 mW in
 sign-off run 10 to 5.23 mW in sign-off run 11 in six recorded steps, and the output
-register's two more flip-flops add 0.013 mW; the design note "Power above the
+register's three more flip-flops add 0.026 mW; the design note "Power above the
 limit" gives each step with its figure, the charge per conversion of the comparators and
 the select by node group, and each block's charge floor, which add up to about 4.2 mW
 from the supplies.
@@ -194,9 +201,9 @@ and `--corner ff_cold --at temp=125 --at vdd=3.0 --at dvdd=1.08` for fast device
 | reset, one_hot_errors (0) and first_code_error (0 LSB) | 0 and 0 | 0 and 0 |
 | alternate, code_errors (0) and input_delay_margin_ns (0 ns) | 0 and 1.47 | 0 and 1.47 |
 
-The alternate bench was added after run 11 and ran at both crossings on the design of
-sign-off run 14, with run folders build/run_i/alternate_cross_slow and
-alternate_cross_fast. The up-shifter misses at both crossings, and both are rows of their own
+The alternate bench was added after run 11 and ran at both crossings on commit 8b5e6aa,
+whose circuits and logic run 15 signs off, with run folders
+build/run_i/alternate_cross_slow and alternate_cross_fast. The up-shifter misses at both crossings, and both are rows of their own
 (upshift_delay_crossing and upshift_delay_fast_crossing on the pending list). The fine
 decision follows the next sample phase by 0.25 ns at the fast crossing, as it does by
 more at ss_hot, where the row fine_decision_before_sample is judged. The ramp at the
