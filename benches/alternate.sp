@@ -5,8 +5,9 @@ zebsel fine decisions that turn over conversion by conversion
 .include $ROOT/build/logic/zebsel_control.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The synthesised logic is kept, because the RTL view takes c and f at the clock
-* edge with no input path and no setup time, and so cannot miss a late decision.
+* The synthesised logic is kept, because the RTL view delays each of c and f by its
+* slowest path alone, and so cannot give a code that mixes a late decision with an
+* earlier one, as the flip-flops of the netlist can.
 .param tclk={12.5n/3}
 .param trelease=10n
 

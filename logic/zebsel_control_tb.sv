@@ -440,7 +440,7 @@ module zebsel_control_tb;
                 || !$value$plusargs("fine_arrival_min_ps=%d", fine_arrival_min)
                 || !$value$plusargs("fine_arrival_max_ps=%d", fine_arrival_max)
                 || coarse_arrival_max < coarse_arrival_min || fine_arrival_max < fine_arrival_min) begin
-            $display("logic bench: the four arrival windows must be given in ps, each minimum below its maximum");
+            $display("logic bench: the four arrival window ends must be given in ps, no minimum above its maximum");
             $finish;
         end
         release_offsets = '{1, 7, 350, 1041, 2082, 2083, 2084, 2700, 3500, 4165};
